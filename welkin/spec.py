@@ -1,0 +1,194 @@
+"""Load and validate the specification file (CACE 5.x datasheet shape).
+
+The spec file is the only place limits are written. This loader refuses a malformed file with a
+message naming the row and field, so a typo cannot silently loosen a limit.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC_FILE = ROOT / "spec" / "welkin_biquad.yaml"
+
+# Units a limit may carry; anything else is a typo until someone adds it here on purpose.
+KNOWN_UNITS = {"", "%", "Hz", "kHz", "MHz", "dB", "deg", "V", "mV", "uV", "uVrms", "mVrms",
+               "A", "uA", "nA", "mm2", "um2", "ns", "us", "s", "F", "pF", "fF", "degC"}
+LIMIT_KEYS = ("minimum", "typical", "maximum")
+REQUIRED_TOP = ("name", "PDK", "cace_format", "pins", "default_conditions", "conditions", "parameters")
+REQUIRED_PARAM = ("description", "unit", "spec", "brief", "revisions")
+
+
+class SpecError(ValueError):
+    """A malformed specification; the message names the row and field."""
+
+
+class _UniqueKeyLoader(yaml.SafeLoader):
+    """SafeLoader that refuses duplicate keys (PyYAML keeps the last one silently)."""
+
+
+def _construct_mapping(loader, node, deep=False):
+    seen = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node, deep=deep)
+        if key in seen:
+            raise SpecError(f"duplicate row or field '{key}' (line {key_node.start_mark.line + 1})")
+        seen.add(key)
+    return loader.construct_mapping(node, deep)
+
+
+_UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+
+
+@dataclass(frozen=True)
+class Limit:
+    name: str
+    unit: str
+    minimum: float | None
+    typical: float | None
+    maximum: float | None
+    brief: str
+    revision: dict | None
+    description: str = ""
+
+    def check(self, value: float) -> bool:
+        """True when value lies within the limit in force."""
+        if value is None or not math.isfinite(value):
+            return False
+        if self.minimum is not None and value < self.minimum:
+            return False
+        if self.maximum is not None and value > self.maximum:
+            return False
+        return True
+
+    def margin(self, value: float) -> float:
+        """Distance to the nearest limit in force, positive when passing."""
+        m = math.inf
+        if self.minimum is not None:
+            m = min(m, value - self.minimum)
+        if self.maximum is not None:
+            m = min(m, self.maximum - value)
+        return m
+
+
+@dataclass
+class Spec:
+    raw: dict
+    limits: dict[str, Limit] = field(default_factory=dict)
+
+    def __getitem__(self, name: str) -> Limit:
+        return self.limits[name]
+
+    @property
+    def corners(self) -> list[dict]:
+        return self.raw["conditions"]["corners"]
+
+    def corner(self, name: str) -> dict:
+        for c in self.corners:
+            if c["name"] == name:
+                return c
+        raise SpecError(f"conditions.corners: no corner named '{name}'")
+
+    @property
+    def short_corners(self) -> list[dict]:
+        return [self.corner(n) for n in self.raw["conditions"]["short_corners"]]
+
+    @property
+    def monte_carlo(self) -> dict:
+        return self.raw["conditions"]["monte_carlo"]
+
+    def default(self, name: str):
+        return self.raw["default_conditions"][name]["typical"]
+
+
+def _number(row: str, fld: str, v) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(float(v)):
+        raise SpecError(f"parameter '{row}', field '{fld}': limit '{v}' is not a number")
+    return float(v)
+
+
+def _parse_param(name: str, p) -> Limit:
+    if not isinstance(p, dict):
+        raise SpecError(f"parameter '{name}': not a mapping")
+    for k in REQUIRED_PARAM:
+        if k not in p:
+            raise SpecError(f"parameter '{name}', field '{k}': missing")
+    unit = p["unit"]
+    if unit not in KNOWN_UNITS:
+        raise SpecError(f"parameter '{name}', field 'unit': unknown unit '{unit}'")
+    spec = p["spec"]
+    if not isinstance(spec, dict) or not any(k in spec for k in LIMIT_KEYS):
+        raise SpecError(f"parameter '{name}', field 'spec': needs minimum, typical or maximum")
+    vals = {}
+    for k in LIMIT_KEYS:
+        if k in spec:
+            entry = spec[k]
+            if not isinstance(entry, dict) or "value" not in entry:
+                raise SpecError(f"parameter '{name}', field 'spec.{k}.value': missing")
+            vals[k] = _number(name, f"spec.{k}.value", entry["value"])
+    unknown = set(spec) - set(LIMIT_KEYS)
+    if unknown:
+        raise SpecError(f"parameter '{name}', field 'spec': unknown key(s) {sorted(unknown)}")
+    if "minimum" in vals and "maximum" in vals and vals["minimum"] > vals["maximum"]:
+        raise SpecError(f"parameter '{name}', field 'spec': minimum above maximum")
+    if not isinstance(p["brief"], str) or not p["brief"].strip():
+        raise SpecError(f"parameter '{name}', field 'brief': the brief's figure must be given")
+    revs = p["revisions"] or []
+    if not isinstance(revs, list):
+        raise SpecError(f"parameter '{name}', field 'revisions': must be a list")
+    if len(revs) > 1:
+        raise SpecError(f"parameter '{name}', field 'revisions': revised {len(revs)} times; "
+                        "a limit may be revised only once")
+    rev = None
+    if revs:
+        rev = revs[0]
+        for k in ("milestone", "reason", "brief_limit"):
+            if not isinstance(rev, dict) or not rev.get(k):
+                raise SpecError(f"parameter '{name}', field 'revisions[0].{k}': missing")
+        if rev["milestone"] != "hand-analysis":
+            raise SpecError(f"parameter '{name}', field 'revisions[0].milestone': limits are revised "
+                            "only at the hand-analysis milestone")
+    return Limit(name, unit, vals.get("minimum"), vals.get("typical"), vals.get("maximum"),
+                 p["brief"], rev, p["description"])
+
+
+def parse(text: str) -> Spec:
+    try:
+        raw = yaml.load(text, Loader=_UniqueKeyLoader)
+    except yaml.YAMLError as e:
+        raise SpecError(f"spec is not valid YAML: {e}") from None
+    if not isinstance(raw, dict):
+        raise SpecError("spec: top level must be a mapping")
+    for k in REQUIRED_TOP:
+        if k not in raw:
+            raise SpecError(f"spec: top-level field '{k}' missing")
+    params = raw["parameters"]
+    if not isinstance(params, dict) or not params:
+        raise SpecError("spec: 'parameters' must be a non-empty mapping")
+    spec = Spec(raw)
+    for name, p in params.items():
+        spec.limits[name] = _parse_param(name, p)
+    cond = raw["conditions"]
+    for k in ("corners", "short_corners", "monte_carlo"):
+        if k not in cond:
+            raise SpecError(f"conditions: field '{k}' missing")
+    for c in cond["corners"]:
+        for k in ("name", "lib", "vdd", "temperature"):
+            if k not in c:
+                raise SpecError(f"conditions.corners '{c.get('name', '?')}', field '{k}': missing")
+    for n in cond["short_corners"]:
+        spec.corner(n)
+    for k in ("seed", "samples_full", "samples_short"):
+        if not isinstance(cond["monte_carlo"].get(k), int):
+            raise SpecError(f"conditions.monte_carlo, field '{k}': must be an integer")
+    return spec
+
+
+def load(path: Path | str = SPEC_FILE) -> Spec:
+    path = Path(path)
+    if not path.exists():
+        raise SpecError(f"spec file not found: {path}")
+    return parse(path.read_text())
