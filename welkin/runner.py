@@ -1,0 +1,132 @@
+"""Characterise the block: every measurement over the declared conditions, then the spec check.
+
+    python -m welkin.runner [--short] [--only MEASURE] [--condition TAG] [--rerun] [--jobs N]
+
+Each (measurement, condition) runs in its own folder under build/char/<measurement>/<tag>/ and leaves
+its figures in result.json there, so a run resumes where it stopped and one condition can be rerun.
+Parallel jobs are sized to the cores: ngspice already uses about two threads per run.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from welkin import spec as specmod
+from welkin import speccheck
+from welkin.kit import SetupError
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "char"
+
+# name -> "module:function". Each function takes (corner: dict, short: bool, seed: int | None,
+# lib_suffix: str, tag: str) and returns {spec_parameter_or_figure: value}. Figures not named in the
+# spec are kept for the datasheet and reports.
+MEASURES: dict[str, str] = {}
+# Measurements whose figures depend on matching run under Monte Carlo too.
+MC_MEASURES: set[str] = set()
+
+
+def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
+    """Short: the spec's short corners. Full: every process section x temperature x supply."""
+    if short:
+        return [dict(c) for c in spec.short_corners]
+    cond = spec.raw["conditions"]
+    out = []
+    for c in spec.corners:
+        for t in cond["temperatures"]:
+            for v in cond["supplies"]:
+                out.append({"name": f"{c['name'].split('_')[0]}_{c['lib']}_t{t}_v{v}".replace("-", "m"),
+                            "lib": c["lib"], "temperature": t, "vdd": v, "label": c.get("label", "")})
+    # The named corners (e.g. ss 85 C 1.71 V) are among these combinations, keep their names too.
+    seen = {(o["lib"], o["temperature"], o["vdd"]) for o in out}
+    for c in spec.corners:
+        if (c["lib"], c["temperature"], c["vdd"]) not in seen:
+            out.append(dict(c))
+    return out
+
+
+def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
+    folder = CHAR / measure / tag
+    res_file = folder / "result.json"
+    if res_file.exists() and not rerun:
+        return measure, tag, json.loads(res_file.read_text()), 0.0, True
+    t0 = time.time()
+    mod, fn = MEASURES[measure].split(":")
+    res = getattr(importlib.import_module(mod), fn)(corner, short=short, seed=seed,
+                                                     lib_suffix=lib_suffix, tag=tag)
+    folder.mkdir(parents=True, exist_ok=True)
+    res_file.write_text(json.dumps({"corner": corner, "seed": seed, "figures": res}, indent=1))
+    return measure, tag, json.loads(res_file.read_text()), time.time() - t0, False
+
+
+def plan(spec, short: bool, only: str | None = None, condition: str | None = None):
+    mc = spec.monte_carlo
+    n_mc = mc["samples_short"] if short else mc["samples_full"]
+    tt = dict(spec.corner("tt"))
+    jobs = []
+    for m in MEASURES:
+        if only and m != only:
+            continue
+        for c in conditions(spec, short):
+            jobs.append((m, c, short, None, "", c["name"]))
+        if m in MC_MEASURES:
+            for i in range(n_mc):
+                jobs.append((m, tt, short, mc["seed"] + i, mc["lib_suffix"], f"mc{i:03d}"))
+    if condition:
+        jobs = [j for j in jobs if j[5] == condition]
+    return jobs
+
+
+def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None, quiet=False):
+    spec = specmod.load()
+    todo = plan(spec, short, only, condition)
+    n_jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    corner_results: dict[str, dict] = {}
+    mc_results: dict[str, dict] = {}
+    t_start = time.time()
+    with ProcessPoolExecutor(max_workers=n_jobs) as ex:
+        futs = [ex.submit(_job, *j, rerun) for j in todo]
+        for k, f in enumerate(as_completed(futs), 1):
+            measure, tag, data, dt, cached = f.result()
+            target = mc_results if tag.startswith("mc") else corner_results
+            target.setdefault(tag, {}).update(data["figures"])
+            if not quiet:
+                print(f"[{k}/{len(todo)}] {measure} {tag} "
+                      f"{'(cached)' if cached else f'{dt:.0f} s'} (elapsed {time.time() - t_start:.0f} s)",
+                      flush=True)
+    return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--short", action="store_true", default=os.environ.get("SHORT") == "1")
+    ap.add_argument("--only")
+    ap.add_argument("--condition")
+    ap.add_argument("--rerun", action="store_true")
+    ap.add_argument("--jobs", type=int)
+    a = ap.parse_args(argv)
+    try:
+        spec, corners, mc = characterise(a.short, a.only, a.condition, a.rerun, a.jobs)
+    except SetupError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    rows = speccheck.summarise(spec, corners, mc)
+    out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows}, indent=1, default=str))
+    print(speccheck.table(rows))
+    bad = speccheck.failed(rows)
+    if bad:
+        print(f"FAIL: {', '.join(bad)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
