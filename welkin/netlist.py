@@ -6,6 +6,7 @@ netlist/ use these names; nothing retypes a design number.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import yaml
@@ -22,6 +23,9 @@ def design_params() -> dict[str, float]:
         if isinstance(node, dict):
             for k, v in node.items():
                 walk(f"{prefix}_{k}" if prefix else str(k), v)
+        elif isinstance(node, str) and re.fullmatch(r"[-+]?\d*\.?\d+([eE][-+]?\d+)?", node):
+            # PyYAML reads 1.0e5 (no exponent sign) as a string: refuse rather than drop it.
+            raise ValueError(f"design parameter '{prefix}' is the string '{node}', not a number")
         elif isinstance(node, (int, float)) and not isinstance(node, bool):
             if prefix in params:
                 raise ValueError(f"design parameter '{prefix}' defined twice")
