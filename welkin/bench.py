@@ -27,7 +27,11 @@ def render(name: str, corner: dict, params: dict | None = None, seed: int | None
     head += netlist.params_spice()
     for k, v in (params or {}).items():
         head += f".param {k}={v}\n"
-    for c in cells or []:
+    # Every cell netlist by default (unused subcircuits cost nothing); a planted-fault run passes
+    # its own list, e.g. an altered copy under build/ by absolute path.
+    if cells is None:
+        cells = sorted(p.name for p in CELL_DIR.glob("*.spice"))
+    for c in cells:
         head += f'.include "{CELL_DIR / c}"\n'
     return src.replace("*@CONDITIONS", head)
 
@@ -37,3 +41,25 @@ def run(name: str, corner: dict, tag: str | None = None, **kw) -> Run:
     threads = kw.pop("threads", None)
     deck = render(name, corner, **kw)
     return run_deck(deck, Path("bench") / name / (tag or corner["name"]), name=name, threads=threads)
+
+
+def main(argv=None) -> int:
+    """Render bench/<name>.spice at a spec corner into build/bench/<name>/standalone/ for ngspice -b."""
+    import argparse
+
+    from welkin import spec as specmod
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("name")
+    ap.add_argument("--corner", default="tt")
+    a = ap.parse_args(argv)
+    from welkin.ngspice import BUILD, SPICEINIT
+    folder = BUILD / "bench" / a.name / "standalone"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(threads=2))
+    (folder / f"{a.name}.spice").write_text(render(a.name, specmod.load().corner(a.corner)))
+    print(f"cd {folder} && ngspice -b {a.name}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
