@@ -26,21 +26,21 @@ class SpecError(ValueError):
     """A malformed specification; the message names the row and field."""
 
 
-class _UniqueKeyLoader(yaml.SafeLoader):
-    """SafeLoader that refuses duplicate keys (PyYAML keeps the last one silently)."""
-
-
-def _construct_mapping(loader, node, deep=False):
-    seen = set()
-    for key_node, _ in node.value:
-        key = loader.construct_object(key_node, deep=deep)
-        if key in seen:
-            raise SpecError(f"duplicate row or field '{key}' (line {key_node.start_mark.line + 1})")
-        seen.add(key)
-    return loader.construct_mapping(node, deep)
-
-
-_UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+def _check_duplicates(node, path=()):
+    """Walk the composed YAML tree; PyYAML keeps the last of duplicate keys silently."""
+    if isinstance(node, yaml.MappingNode):
+        seen = set()
+        for k, v in node.value:
+            key = k.value
+            if key in seen:
+                where = f"row '{path[1]}', " if len(path) >= 2 and path[0] == "parameters" else ""
+                what = "row" if path == ("parameters",) else "field"
+                raise SpecError(f"{where}duplicate {what} '{key}' (line {k.start_mark.line + 1})")
+            seen.add(key)
+            _check_duplicates(v, path + (key,))
+    elif isinstance(node, yaml.SequenceNode):
+        for v in node.value:
+            _check_duplicates(v, path)
 
 
 @dataclass(frozen=True)
@@ -157,7 +157,8 @@ def _parse_param(name: str, p) -> Limit:
 
 def parse(text: str) -> Spec:
     try:
-        raw = yaml.load(text, Loader=_UniqueKeyLoader)
+        _check_duplicates(yaml.compose(text, Loader=yaml.SafeLoader))
+        raw = yaml.safe_load(text)
     except yaml.YAMLError as e:
         raise SpecError(f"spec is not valid YAML: {e}") from None
     if not isinstance(raw, dict):
