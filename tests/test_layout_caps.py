@@ -1,0 +1,142 @@
+"""Capacitor arrays: placement, Magic full-deck DRC, extracted unit counts, planted faults, area.
+
+Everything is generated under build/layout/ (faults and the extra-unit design copy in sub-folders).
+"""
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import pytest
+import yaml
+
+from welkin import kit, spec
+from welkin.layout import caparray as ca
+from welkin.layout import verify as v
+
+BUILD = ca.OUT_DIR
+UNIT = "welkin_capunit"
+
+
+def _cells(plans):
+    return [p["cell"] for p in plans.values()]
+
+
+@pytest.fixture(scope="module")
+def design():
+    return ca.load_design()
+
+
+@pytest.fixture(scope="module")
+def plans():
+    return ca.build(BUILD)
+
+
+def _half_counts(grid):
+    out = {}
+    for n in grid.values():
+        out[n] = out.get(n, 0) + 1
+    return out
+
+
+def test_placement_counts_and_centroid(design):
+    for name, p in ca.plan(design).items():
+        got = _half_counts(p["grid"])
+        for c in ca.ARRAYS[name]:
+            for h in "pn":
+                assert got[f"{c}_{h}"] == design["caps"][c], (name, c, h)
+        assert len(p["grid"]) == p["ncols"] * p["nrows"]
+        cen = ca.centroids(p["ncols"], p["nrows"], p["grid"])
+        n_odd = sum(design["caps"][c] % 2 for c in ca.ARRAYS[name])
+        for c in ca.ARRAYS[name]:
+            (px, py), (nx, ny) = cen[f"{c}_p"], cen[f"{c}_n"]
+            # the differential pair's common centroid is exact
+            assert abs(px + nx) < 1e-9 and abs(py + ny) < 1e-9, (name, c, cen[f"{c}_p"])
+            if design["caps"][c] % 2 == 0:  # even halves are paired about the centre exactly
+                assert max(abs(px), abs(py)) < 1e-9, (name, c, px, py)
+            else:  # odd: one unit per half off by <= 1/2 pitch across, a few rows at most up/down
+                assert abs(px) <= 0.5 and abs(py) <= n_odd / 2, (name, c, px, py)
+
+
+def test_placement_interleaves_halves(design):
+    """p and n halves alternate by column pair: both halves sit on both sides of the centre."""
+    for p in ca.plan(design).values():
+        C = p["ncols"]
+        for h in "pn":
+            cols = {c for (c, r), n in p["grid"].items() if n.endswith(f"_{h}")}
+            assert min(cols) < C / 2 <= max(cols)
+
+
+def test_drc_clean_full_deck(plans):
+    res = v.drc([UNIT] + _cells(plans), BUILD)
+    for cell, r in res.items():
+        assert v.drc_clean(r), f"{cell}: {r}"
+
+
+def test_klayout_drc_second_opinion(plans):
+    if not shutil.which("klayout"):
+        pytest.skip("klayout not on PATH")
+    deck = kit.kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
+    for cell in _cells(plans):
+        rep = BUILD / f"{cell}.lyrdb"
+        subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={BUILD / cell}.gds",
+                        "-rd", f"top_cell={cell}", "-rd", f"report={rep}", "-rd", "feol=true",
+                        "-rd", "beol=true", "-rd", "offgrid=true"],
+                       check=True, capture_output=True, timeout=300)
+        items = ET.parse(rep).getroot().find("items")
+        assert items is not None and len(items) == 0, f"{cell}: {len(items)} KLayout DRC items"
+
+
+def _check_units(plans, design, out_dir):
+    spices = v.extract(_cells(plans), out_dir)
+    for name, p in plans.items():
+        ports, units = v.mim_units(spices[p["cell"]], p["cell"])
+        mag = (out_dir / f"{p['cell']}.mag").read_text()
+        for c in ca.ARRAYS[name]:
+            for h in "pn":
+                n = f"{c}_{h}"
+                assert {f"{n}_top", f"{n}_bot"} <= set(ports), (p["cell"], n)
+                # extracted: units wired between this cap's own top and bottom ports
+                assert units[(f"{n}_top", f"{n}_bot")] == design["caps"][c], (p["cell"], n, units)
+                # drawn: unit instances named after the cap in the .mag
+                assert len(re.findall(rf"^use {UNIT}\s+u_{n}_\d+_\d+$", mag, re.M)) == design["caps"][c]
+        assert "dummy" in ports
+        wired = sum(k for (t, b), k in units.items() if (t, b) != ("dummy", "dummy"))
+        assert wired == 2 * sum(design["caps"][c] for c in ca.ARRAYS[name])  # nothing stray
+
+
+def test_extracted_units_match_design(plans, design):
+    _check_units(plans, design, BUILD)
+
+
+def test_extra_unit_in_design_shows_in_layout(design):
+    """One more unit of each cap in a design copy appears as one more unit in the layout."""
+    out = BUILD / "extra_unit"
+    out.mkdir(parents=True, exist_ok=True)
+    d2 = yaml.safe_load(ca.DESIGN_FILE.read_text())
+    for c in d2["caps"]:
+        d2["caps"][c] += 1
+    f = out / "design_extra_unit.yaml"
+    f.write_text(yaml.safe_dump(d2))
+    plans2 = ca.build(out, design_file=f, gds=False)
+    _check_units(plans2, ca.load_design(f), out)
+
+
+def test_planted_spacing_fault_fails_drc():
+    """The same arrays with the unit-to-unit row gap cut by 0.3 um must fail DRC (capm.11)."""
+    out = BUILD / "fault_spacing"
+    plans_f = ca.build(out, row_gap_cut_um=0.3, gds=False)
+    res = v.drc(_cells(plans_f), out)
+    for cell, r in res.items():
+        assert r["total"] > 0, cell
+        assert any("capm.11" in w for w in r["why"]), (cell, r["why"])
+
+
+def test_area_within_block_budget(plans):
+    """The arrays alone must fit the block's area limit (the rest of the block needs room too)."""
+    lim = spec.load()["area"]
+    assert lim.unit == "mm2"
+    total_mm2 = sum(p["area_um2"] for p in plans.values()) * 1e-6
+    assert total_mm2 > 0
+    assert lim.check(total_mm2), f"capacitor arrays {total_mm2:.4f} mm2 vs limit {lim.maximum}"

@@ -1,0 +1,72 @@
+"""Magic DRC (full deck) and extraction of generated cells, parsed into Python figures.
+
+DRC counts come from verif/drc.tcl ("drc list count total" and "drc listall why"); a cell is
+clean only when its total is 0 and no rule is listed. Extraction writes an LVS-style SPICE
+netlist (ext2spice lvs) under <dir>/ext/, from which unit capacitors are counted per net pair.
+"""
+from __future__ import annotations
+
+import re
+from collections import Counter
+from pathlib import Path
+
+from welkin.layout.caparray import ROOT, run_magic
+
+DRC_SCRIPT = ROOT / "verif" / "drc.tcl"
+
+
+def drc(cells: list[str], cwd: Path) -> dict[str, dict]:
+    """{cell: {"total": n, "why": {rule: boxes}}} for .mag cells in cwd."""
+    out = run_magic(f"set drc_cells {{{' '.join(cells)}}}\nsource {{{DRC_SCRIPT}}}", Path(cwd))
+    res: dict[str, dict] = {}
+    for c in re.findall(r"^DRC_MISSING (\S+)$", out, re.M):
+        raise FileNotFoundError(f"DRC: no {c}.mag in {cwd}")
+    for c, n in re.findall(r"^DRC_TOTAL (\S+) (\d+)$", out, re.M):
+        res[c] = {"total": int(n), "why": {}}
+    for c, why, n in re.findall(r"^DRC_WHY (\S+) (.*) \| (\d+)$", out, re.M):
+        res[c]["why"][why] = int(n)
+    missing = set(cells) - set(res)
+    if missing:
+        raise RuntimeError(f"DRC printed no count for {sorted(missing)}:\n{out[-2000:]}")
+    return res
+
+
+def drc_clean(r: dict) -> bool:
+    return r["total"] == 0 and not r["why"]
+
+
+def extract(cells: list[str], cwd: Path) -> dict[str, Path]:
+    """LVS netlists (ext2spice lvs) of the cells; returns {cell: spice path}."""
+    cwd = Path(cwd).resolve()
+    (cwd / "ext").mkdir(parents=True, exist_ok=True)
+    script = "\n".join(f"load {c}\nextract path ext\nextract all\next2spice lvs\n"
+                       f"ext2spice -p ext -o ext/{c}.spice" for c in cells)
+    run_magic(script, cwd)
+    return {c: cwd / "ext" / f"{c}.spice" for c in cells}
+
+
+def mim_units(spice: Path, cell: str) -> tuple[list[str], Counter]:
+    """Ports of `cell` and the count of MiM units per (top, bottom) net pair, flattening one level
+    of unit subcells (each holding one sky130_fd_pr__cap_mim_m3_1)."""
+    text = Path(spice).read_text().replace("\n+", " ")
+    subs = {m.group(1): (m.group(2).split(), m.group(3))
+            for m in re.finditer(r"^\.subckt (\S+)(.*?)\n(.*?)^\.ends", text, re.M | re.S)}
+    unit_pins = {}  # subckt name -> (index of top pin, index of bottom pin)
+    for name, (pins, body) in subs.items():
+        devs = [l.split() for l in body.splitlines() if l.startswith("X")]
+        if len(devs) == 1 and devs[0][3] == "sky130_fd_pr__cap_mim_m3_1":
+            unit_pins[name] = (pins.index(devs[0][1]), pins.index(devs[0][2]))
+    ports, body = subs[cell]
+    count: Counter = Counter()
+    for line in body.splitlines():
+        f = line.split()
+        if not f or not f[0].startswith("X"):
+            continue
+        sub = next((x for x in f[1:] if x in unit_pins), None)
+        if sub is None and "sky130_fd_pr__cap_mim_m3_1" in f:  # a flat device
+            count[(f[1], f[2])] += 1
+        elif sub is not None:
+            nets = f[1:f.index(sub)]
+            it, ib = unit_pins[sub]
+            count[(nets[it], nets[ib])] += 1
+    return ports, count
