@@ -1,0 +1,5 @@
+import sys
+
+from welkin.model import main
+
+sys.exit(main())
