@@ -1,0 +1,49 @@
+"""welkin_clkgen: non-overlap gaps, phi->phid delay and phase widths, short form
+(tt + the two extreme spec corners x f_CLK low/design/high), and the planted fault."""
+import math
+
+import pytest
+
+from welkin import spec
+from welkin.clk import post, run
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    return run.clock_sweep(short=True)
+
+
+def test_f_clk_range_from_spec_and_design():
+    lo, mid, hi = run.f_clk_range()
+    assert lo < mid < hi and math.isclose(hi / lo, 6.0)
+
+
+def test_non_overlap_all_corners_and_f_clk(sweep):
+    assert len(sweep) == 9
+    bad = [(r["corner"]["name"], r["f_clk"], r["fail"]) for r in sweep if r["fail"]]
+    assert not bad, bad
+
+
+def test_post_rejects_overlap_and_missing_edges():
+    # synthetic edges: phi2 turns on 0.5 ns before phi1 is off -> negative gap
+    good = {"period_ns": 250.0, "tedge_phi1": 0.3, "tedge_phi1d": 0.3, "tedge_phi1_b": 0.3}
+    for w, base in ((1, 125.0), (2, 250.0), (3, 375.0)):
+        off, on = ("phi2", "phi1") if w != 2 else ("phi1", "phi2")
+        for s in (off, off + "_b"):
+            good[f"t{w}_{s}"] = base
+        for s in (off + "d", off + "d_b"):
+            good[f"t{w}_{s}"] = base + 1.5
+        for s in (on, on + "_b", on + "d", on + "d_b"):
+            good[f"t{w}_{s}"] = base + 4.5
+    assert post.clock_failures(post.clock_figures(good)) == []
+    overlap = dict(good, t2_phi2=249.5)
+    assert post.clock_failures(post.clock_figures(overlap))
+    missing = dict(good, t2_phi2d=-1e9)
+    assert post.clock_failures(post.clock_figures(missing))
+
+
+def test_planted_fault_no_nonoverlap_delay_is_caught():
+    tt = spec.load().corner("tt")
+    r = run.run_clock(tt, run.f_clk_range()[1], tag="fault_nodelay_",
+                      clkgen=run.clkgen_variant_nodelay())
+    assert any("non-overlap" in m for m in r["fail"]), r["fig"]
