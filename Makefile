@@ -9,10 +9,11 @@ BUILD := build
 SHORT ?= 0
 export SHORT
 
-.PHONY: all setup check-env analysis netlist sim datasheet test clean
+.PHONY: all setup check-env analysis netlist sim sim-short datasheet test clean \
+	ota clk layout drc lvs pex model symbol bench
 .DEFAULT_GOAL := all
 
-# Main job: characterise the block and write its datasheet.
+# Main job: characterise the block over the spec's conditions and write its datasheet.
 all: datasheet
 
 setup: .venv/.done
@@ -25,19 +26,43 @@ check-env: setup
 	@$(PY) -m welkin.check_env
 
 # Milestone 1: hand analysis -> design file (design/) and report (docs/hand_analysis.md).
-analysis: setup check-env
+analysis: check-env
 	$(PY) -m welkin.analysis.run
 
-netlist: analysis
+# Design numbers as .param lines for every cell and bench (build/netlist/welkin_params.spice).
+netlist: check-env
 	$(PY) -m welkin.netlist
 
+# Full characterisation (all corners x temperatures x supplies, full MC); SHORT=1 for the CI form.
 sim: netlist
-	$(PY) -m welkin.runner
+	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,)
 
-datasheet: analysis
+datasheet: sim
 	$(PY) -m welkin.datasheet
 
-test: setup check-env
+# Cell reports over all five corners.
+ota: netlist
+	$(PY) -m welkin.ota.report
+clk: netlist
+	$(PY) -m welkin.clk.report
+
+# One bench rendered for a standalone ngspice run: make bench B=ota_open CORNER=tt
+bench: netlist
+	$(PY) -m welkin.bench $(B) --corner $(or $(CORNER),tt)
+
+layout: check-env
+	$(PY) -m welkin.layout.caparray
+drc: layout
+	$(PY) -m welkin.layout.verify
+lvs pex:
+	@echo "error: $@ needs the whole-block layout, not built yet (issue #6)"; exit 1
+
+model: check-env
+	$(PY) -m welkin.model
+symbol: check-env
+	$(PY) -m pytest -q tests/test_pins.py
+
+test: check-env
 	$(PY) -m pytest -q tests
 
 clean:

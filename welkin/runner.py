@@ -27,7 +27,10 @@ CHAR = ROOT / "build" / "char"
 # name -> "module:function". Each function takes (corner: dict, short: bool, seed: int | None,
 # lib_suffix: str, tag: str) and returns {spec_parameter_or_figure: value}. Figures not named in the
 # spec are kept for the datasheet and reports.
-MEASURES: dict[str, str] = {}
+MEASURES: dict[str, str] = {
+    "ota": "welkin.measures:ota",
+    "clock": "welkin.measures:clock",
+}
 # Measurements whose figures depend on matching run under Monte Carlo too.
 MC_MEASURES: set[str] = set()
 

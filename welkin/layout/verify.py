@@ -70,3 +70,22 @@ def mim_units(spice: Path, cell: str) -> tuple[list[str], Counter]:
             it, ib = unit_pins[sub]
             count[(nets[it], nets[ib])] += 1
     return ports, count
+
+
+def main() -> int:
+    """`make drc`: full-deck DRC of every generated cell in build/layout/; non-zero on any error."""
+    import json
+    from welkin.layout.caparray import OUT_DIR
+    cells = sorted(p.stem for p in Path(OUT_DIR).glob("welkin_*.mag"))
+    if not cells:
+        print(f"error: no generated cells in {OUT_DIR}: run make layout first")
+        return 2
+    res = drc(cells, OUT_DIR)
+    for c, r in res.items():
+        print(f"{c}: {r['total']} DRC errors {r['why'] or ''}")
+    (Path(OUT_DIR) / "drc_summary.json").write_text(json.dumps(res, indent=1))
+    return 0 if all(drc_clean(r) for r in res.values()) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
