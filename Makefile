@@ -52,9 +52,12 @@ bench: netlist
 
 layout: check-env
 	$(PY) -m welkin.layout.caparray
+	$(PY) -m welkin.layout.cells
 drc: layout
 	$(PY) -m welkin.layout.verify
-lvs pex:
+lvs: layout
+	$(PY) -m welkin.layout.verify lvs
+pex:
 	@echo "error: $@ needs the whole-block layout, not built yet (issue #6)"; exit 1
 
 model: check-env

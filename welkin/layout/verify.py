@@ -73,19 +73,71 @@ def mim_units(spice: Path, cell: str) -> tuple[list[str], Counter]:
 
 
 def main() -> int:
-    """`make drc`: full-deck DRC of every generated cell in build/layout/; non-zero on any error."""
+    """`make drc`: full-deck DRC of every generated cell under build/layout/ (planted-fault and
+    what-if copies excepted); non-zero on any error."""
     import json
     from welkin.layout.caparray import OUT_DIR
-    cells = sorted(p.stem for p in Path(OUT_DIR).glob("welkin_*.mag"))
-    if not cells:
+    groups: dict[Path, list[str]] = {}
+    for p in sorted(Path(OUT_DIR).rglob("welkin_*.mag")):
+        rel = p.relative_to(OUT_DIR).parts[:-1]
+        if any("fault" in d or d in ("extra_unit", "ext") for d in rel):
+            continue
+        groups.setdefault(p.parent, []).append(p.stem)
+    if not groups:
         print(f"error: no generated cells in {OUT_DIR}: run make layout first")
         return 2
-    res = drc(cells, OUT_DIR)
+    res = {}
+    for folder, cells_ in groups.items():
+        res.update(drc(cells_, folder))
     for c, r in res.items():
         print(f"{c}: {r['total']} DRC errors {r['why'] or ''}")
     (Path(OUT_DIR) / "drc_summary.json").write_text(json.dumps(res, indent=1))
     return 0 if all(drc_clean(r) for r in res.values()) else 1
 
 
+# ---- LVS of transistor-level cells (welkin.layout.cells / welkin.layout.lvs) --------------------
+
+def extract_lvs(cell: str, cwd: Path, out: Path | None = None) -> Path:
+    """ext2spice lvs of cell (from cwd) to out (default build/layout/<cell>.mag.lvs.spice)."""
+    from welkin.layout.caparray import OUT_DIR
+    cwd = Path(cwd).resolve()
+    out = Path(out or Path(OUT_DIR) / f"{cell}.mag.lvs.spice").resolve()
+    (cwd / "ext").mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    run_magic(f"load {cell}\nselect top cell\nextract path ext\nextract all\next2spice lvs\n"
+              f"ext2spice -p ext -o {{{out}}}", cwd)
+    if not out.exists():
+        raise RuntimeError(f"extraction wrote no {out}")
+    return out
+
+
+def lvs_cell(cell: str, cwd: Path | None = None, build: bool = True) -> dict:
+    """`make lvs` for one transistor-level cell: (re)generate it (unless build=False), extract,
+    render the schematic LVS netlist, run netgen. Returns {"pass", "final", "report", ...}; the
+    summary line is res["final"]."""
+    from welkin.layout import cells, lvs
+    cwd = Path(cwd or cells.OUT_DIR)
+    if build:
+        cells.build(cell, cwd)
+    lay = extract_lvs(cell, cwd, cwd / f"{cell}.mag.lvs.spice" if cwd != cells.OUT_DIR else None)
+    sch = lvs.write_lvs_netlist(cell)
+    return lvs.run_netgen(lay, sch, cell, lay.parent / f"{cell}.lvs.report")
+
+
+def lvs_main(cells_: list[str] | None = None) -> int:
+    """Run lvs_cell on each transistor-level cell; non-zero unless all pass."""
+    from welkin.layout import cells
+    ok = True
+    for c in cells_ or cells.CELLS:
+        r = lvs_cell(c)
+        print(f"{c}: LVS {'pass' if r['pass'] else 'FAIL'}: {r['final']} ({r['report']})")
+        ok &= r["pass"]
+    return 0 if ok else 1
+
+
 if __name__ == "__main__":
+    import sys
+    # `python -m welkin.layout.verify` : DRC (as before); `... verify lvs [cell ...]` : LVS
+    if sys.argv[1:2] == ["lvs"]:
+        raise SystemExit(lvs_main(sys.argv[2:] or None))
     raise SystemExit(main())
