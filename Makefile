@@ -53,6 +53,7 @@ bench: netlist
 layout: check-env
 	$(PY) -m welkin.layout.caparray
 	$(PY) -m welkin.layout.cells
+	$(PY) -m welkin.layout.ota_layout
 drc: layout
 	$(PY) -m welkin.layout.verify
 lvs: layout
