@@ -1,0 +1,131 @@
+"""The biquad: ideal reference model against h_bp, the parasitic test, and the transistor-level block
+on the short form (tt + the spec's extreme corners) with its planted faults.
+
+Limits come from welkin.spec.load(). Faults are planted as bench parameter overrides or as copies
+under build/ (welkin.biquadsim.faults), never in sources.
+"""
+import numpy as np
+import pytest
+
+from welkin.biquadsim import common, parasitic
+from welkin.biquadsim.transfer import run_transfer
+from welkin.spec import load
+
+SPEC = load()
+TT = SPEC.corner("tt")
+F_CLK = common.design()["f_clk_hz"]
+F0_NOM = common.design()["f0_hz"]
+TONES = parasitic.F_TONES
+
+
+def ref(tag, params=None, n_settle=800, n_window=400):
+    return run_transfer("biquad_ref_ideal", TT, TONES, 0.02, n_settle, n_window, F_CLK,
+                        params=params, tag=tag)
+
+
+def spec_ok(fit) -> dict:
+    return {"f0": SPEC["f0"].check(fit.f0 / 1e3), "q": SPEC["q"].check(fit.q),
+            "gain_center": SPEC["gain_center"].check(fit.gain_db)}
+
+
+@pytest.fixture(scope="module")
+def ref_nominal():
+    return ref("test_nominal")
+
+
+def test_ref_ideal_matches_h_bp(ref_nominal):
+    tr = ref_nominal
+    h = common.h_predicted(tr.f, F_CLK, common.units(), a0=parasitic.A0)
+    assert np.max(np.abs(np.abs(tr.h) / np.abs(h) - 1)) < 3e-3
+    assert np.max(np.abs(np.angle(tr.h / h, deg=True))) < 0.5
+    f0, q, g = common.predicted(common.units(), F_CLK, a0=parasitic.A0)
+    assert tr.fit.f0 == pytest.approx(f0, rel=1e-3)
+    assert tr.fit.q == pytest.approx(q, rel=1e-2)
+    assert tr.fit.gain == pytest.approx(g, rel=3e-3)
+
+
+def test_ref_ideal_meets_spec(ref_nominal):
+    assert all(spec_ok(ref_nominal.fit).values()), ref_nominal.fit
+
+
+def test_ref_fault_extra_unit_in_c21_moves_f0():
+    """Planted: one extra unit in c_21 (the f0-setting cap chosen by the analysis)."""
+    u = common.units()
+    tr = ref("fault_c21", params={"caps_c_21": int(u["c_21"]) + 1})
+    nom = common.predicted(common.units(), F_CLK)[0]
+    assert abs(tr.fit.f0 / nom - 1) > 0.01
+    assert not spec_ok(tr.fit)["f0"]
+
+
+def test_ref_fault_swapped_int2_phases_fails_q():
+    """Planted: phi1<->phi2 on c_12 and integrator 2. The loop then has two delayed integrators:
+    Q must leave its limits (or the response is no longer a 2nd-order bandpass at all)."""
+    from welkin.post.fit import FitError
+    try:
+        tr = ref("fault_swap", params={"swap_int2": 1})
+        q_ok = SPEC["q"].check(tr.fit.q)
+    except (FitError, ValueError):
+        q_ok = False
+    assert not q_ok
+
+
+# --- the parasitic test -------------------------------------------------------------------------
+C_STRAY = 50e-15
+
+
+def test_parasitic_integrators():
+    g0 = parasitic.integrator_gains(0.0)
+    g1 = parasitic.integrator_gains(C_STRAY)
+    # no stray: both at C1/C
+    assert g0["ps"] == pytest.approx(g0["ideal"], rel=1e-4)
+    assert g0["si"] == pytest.approx(g0["ideal"], rel=1e-4)
+    # with the stray: the sensitive one moves as sympy predicts, the insensitive one does not
+    assert g1["ps"] == pytest.approx(g1["ps_pred"], rel=1e-3)
+    assert g1["ps"] / g0["ps"] - 1 > 0.02
+    assert g1["si"] == pytest.approx(g1["si_pred"], rel=1e-4)
+    assert abs(g1["si"] / g0["si"] - 1) < 1e-4
+
+
+def test_parasitic_biquads(ref_nominal):
+    si = parasitic.biquad_f0(C_STRAY, ps=False)
+    ps = parasitic.biquad_f0(C_STRAY, ps=True)
+    f0_ps_pred = parasitic.biquad_prediction(C_STRAY, True)[0]
+    assert abs(si.fit.f0 / ref_nominal.fit.f0 - 1) < 1e-3
+    assert ps.fit.f0 / ref_nominal.fit.f0 - 1 > 0.01
+    assert ps.fit.f0 == pytest.approx(f0_ps_pred, rel=2e-3)
+
+
+# --- transistor level ----------------------------------------------------------------------------
+from welkin.biquadsim import block  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cells():
+    missing = block.missing_cells()
+    if missing:
+        pytest.skip(f"cells missing: {', '.join(missing)}")
+    return block.CELLS
+
+
+@pytest.mark.parametrize("corner", SPEC.raw["conditions"]["short_corners"])
+def test_block_short(cells, corner):
+    c = SPEC.corner(corner)
+    m = block.measure(c)
+    print(f"{corner} ({c['lib']}, {c['temperature']} C, {c['vdd']} V): {m}")
+    assert SPEC["f0"].check(m["f0_khz"]), m
+    assert SPEC["q"].check(m["q"]), m
+    assert SPEC["gain_center"].check(m["gain_db"]), m
+    assert SPEC["supply_current"].check(m["i_avdd_ua"]), m
+    assert SPEC["thd"].check(m["thd_db"]), m
+
+
+def test_block_fault_c21(cells):
+    m = block.measure(TT, params={"caps_c_21": int(common.units()["c_21"]) + 1}, tag="fault_c21",
+                      thd=False)
+    assert not SPEC["f0"].check(m["f0_khz"]), m
+
+
+def test_block_fault_swap_int2(cells):
+    m = block.measure(TT, netlist=block.swapped_int2_netlist(), tag="fault_swap", thd=False,
+                      allow_fit_error=True)
+    assert not SPEC["q"].check(m["q"]), m
