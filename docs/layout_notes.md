@@ -2,57 +2,90 @@
 
 ## How to run
 ```sh
-PYTHONPATH=. .venv/bin/python -m welkin.layout.caparray     # build/layout/*.mag, *.gds, caparray_area.json
-PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_layout_caps.py   # ~20 s on 2 cores
+PYTHONPATH=. .venv/bin/python -m welkin.layout.caparray     # build/layout/welkin_caparray.mag/.gds, caparray_area.json
+PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_layout_caps.py   # ~17 s
 ```
 - `welkin/layout/caparray.py` reads `design/welkin_biquad_design.yaml` (`cap_unit.w_um/l_um`,
-  `caps.*`), decides the placement and writes `build/layout/caparray_params.tcl`, then runs
-  `layout/welkin_caparray.tcl` in batch Magic (`-dnull -noconsole`, the kit's magicrc) in `build/layout/`.
+  `caps.*`), decides the placement and computes every rectangle (um), writes them to
+  `build/layout/caparray_params.tcl`, then runs `layout/welkin_caparray.tcl` in batch Magic
+  (`-dnull -noconsole`, the kit's magicrc) in `build/layout/`. The Tcl makes the unit from the kit's
+  generator, checks the enclosures Python assumes, and paints the lists.
+- `build()` replaces only its own files (`welkin_caparray*.mag/.gds`, `welkin_capunit*.mag`); other
+  cells in the folder stay.
 - `welkin/layout/verify.py`: full-deck DRC through `verif/drc.tcl` (`drc style drc(full)`,
   `drc list count total`, `drc listall why`; never `drc count`), and extraction (`ext2spice lvs`) with
   MiM units counted per (top, bottom) net pair.
 
 ## Cells
-- `welkin_capunit`: one `sky130_fd_pr__cap_mim_m3_1` from the kit's generator
-  (`magic::gencell`, `w`/`l` from the design file), renamed so the name is stable. Pin 1 / top plate
-  is capm+met4, bottom plate met3 with the generator's via3 strip up to met4 on the right.
-- `welkin_caparray_int1`: c_in, c_q, c_21, c_a (both halves); `welkin_caparray_int2`: c_12, c_b.
-- Ports (met3 labels at the left end of each bus): `<cap>_<p|n>_top`, `<cap>_<p|n>_bot`, `dummy`.
-  Instance names `u_<cap>_<p|n>_<col>_<row>` (ring included, 1-based), `u_dummy_...` for dummies.
+- `welkin_capunit`: one `sky130_fd_pr__cap_mim_m3_1` from the kit's generator (`magic::gencell`,
+  `w`/`l` from the design file) with its bottom-plate via3 strip erased: met3 0.2 um around the capm,
+  met4 0.195 um inside it. The array contacts the plates itself.
+- `welkin_caparray`: all six capacitors of both integrators (c_in, c_q, c_21, c_a, c_12, c_b, p and n
+  halves) in one array with one dummy ring. (It replaces `welkin_caparray_int1/int2`: one ring for
+  both saves the second ring and its buses.)
+- Ports: met3 labels at the left end of each bus, `<cap>_<p|n>_top` (12) then `<cap>_<p|n>_bot` (12),
+  then `dummy` (ring and spare units, top and bottom plates shorted: tie it to a quiet supply, e.g.
+  avss). Instance names `u_<cap>_<p|n>_<col>_<row>` (1-based, inner grid), `u_dummy_...` for spares.
 
 ## Placement
-Inner grid of column pairs mirrored about the centre; column pairs alternate p / n half from the
-centre outwards (halves interleaved). Each cap half's units go in point-mirrored pairs, so an even
-half has its centroid exactly at the centre; an odd count leaves one unit per half, and X_p / X_n of
-it share one mirror pair in the central columns (the pair's common centroid is exact, each half is
-off by <= 1/2 pitch across). Small caps sit in the central rows, the integrating cap around them.
-Spare cells fall at the outer rows and join the dummy ring. One full ring of dummy units surrounds
-the grid; dummies have top and bottom plates shorted and their met3 merged: one net, port `dummy`
-(tie it to a quiet supply, e.g. avss, at the top level).
+Inner grid `ncols x nrows` (nrows even). Cells come in point-mirror pairs (c, r) <-> (C-1-c, R-1-r)
+that hold the same half, so every even half has its centroid exactly at the centre. An odd half leaves
+one unit per half: X_p and X_n take one mirror pair ("mixed"), so the p/n common centroid is exact
+and each half is off by (distance of that unit)/count. Pairs fill column by column from the centre
+out, each column top to bottom; within a capacitor the p and n halves alternate column by column
+(halves interleaved); a mixed pair sits where the p part meets the n part, so it adds no run.
+One-unit halves (c_in, c_q) sit on top of the central columns (X_n at the bottom of the mirror
+column): a single unit cannot be centred, there it needs no routing track. Spare cells go last
+(bottom of column 0, top of the last column) and join the ring. `choose_layout` tries every even row
+count and both orders (small or large capacitors first) on the computed geometry and keeps the
+smallest bounding box with aspect within 1:2. Design file of this run: 19 x 12, large caps first
+(c_a, c_b in the middle columns, c_21 / c_12 at the outer ones).
 
 ## Routing and spacings
-- Units on their own met3 plates, 1.2 um apart in rows (capm.11: capm >= 1.34 um from unrelated
-  met3, with the 0.2 um plate enclosure and a 0.06 um margin). Plates are not shared between caps.
-- Vertical met4 tracks in the channel between columns (0.4 um wide, 0.3 um apart), one per net met
-  there. Bottom plates: met3 plate extension -> via3 on the track. Top plates: met4 stub out of the
-  plate, down to met3 only 1.34 um clear of the capm, met3 to the track, via3 up.
-- Tracks end on met3 buses: top-plate nets above the array, bottom-plate nets below (0.5 um wide).
-- Column pitch grows with the number of tracks in the channel (w + 3.46 + 0.7 per track).
+- Runs: consecutive units of one half in a column share one met3 bottom plate and one met4 top plate
+  (met3 and met4 bridges across the 0.84 um capm gap, capm.2a). Different runs in a column are
+  2.02 um apart (capm.11 1.34 um from the next run's pad); the gap pattern of a column is the union
+  of its own and its mirror column's breaks, so the drawn positions stay point symmetric (the test
+  checks the drawn centroids in um).
+- Columns 1.56 um apart (capm.11: 0.2 um met3 enclosure + 1.34 + margin). Between two plate met4s
+  (0.195 um inset) that gap holds two met4 tracks (0.4 wide, 0.3 apart, 0.4 from the wide plates,
+  met4.5b); a channel with more tracks widens by 0.7 um per track.
+- A column's top run goes straight up: top plate by a met4 strap off its plate, bottom plate by a
+  via3 pad just above the run and a second met4 strap. Every other run takes two tracks in the
+  channel left or right of its column (top plate: met4 stub at its top unit; bottom plate: via3 pad
+  just below the run, met4 to the far track); higher runs use nearer tracks, so nothing crosses.
+  The left/right split is chosen per column by a small dynamic programme over the channels (20 routed
+  runs, channels of 0-4 tracks here).
+- All straps and tracks end on met3 buses above the ring (0.32 um, the via3 width; 0.62 um pitch).
+- Dummy ring: 2 um wide MiM strips below and beside the array and a 2 um piece above each column next
+  to its straps (straps and tracks pass between the pieces), all on one met3 net with their top
+  plates tied down by via3. The ring keeps the edge units' neighbourhood like the inner ones; it is
+  not made of full units (that cost ~5,000 um2).
+- Spacings checked by the kit's Magic full deck and KLayout's sky130A_mr (its capm.2b: MiM plates
+  1.2 um apart unless met3 fills the gap, hence the 1.5 um corner gap of the ring strips).
 
 ## Figures (design file of this run: unit 8 x 8 um, c_in 1, c_q 1, c_21 8, c_a 51, c_12 7, c_b 45)
-| cell | inner grid | DRC (Magic full) | KLayout mr | bbox area |
+| cell | inner grid | DRC (Magic full) | KLayout mr | bbox |
 |---|---|---|---|---|
 | welkin_capunit | 1 | 0 | - | - |
-| welkin_caparray_int1 | 8 x 16 (+ring) | 0 | 0 | 26 508 um2 |
-| welkin_caparray_int2 | 12 x 9 (+ring) | 0 | 0 | 21 569 um2 |
+| welkin_caparray | 19 x 12 (+ring) | 0 | 0 | 193.1 x 134.2 um = 25 908 um2 |
 
-Total capacitor arrays: 48 077 um2 = 0.048 mm2 of the 0.06 mm2 block budget. The unit capm area
-(226 units x 64 um2 = 0.0145 mm2) is 30 % of it; the dummies (about 1/3 of the cells), channels and
-buses make up the rest. Planted fault (row gap cut by 0.3 um, build/layout/fault_spacing/):
-Magic reports capm.11 (and capm.2a) errors on both arrays; the test fails unless it does.
+Total capacitor array area 25 908 um2 = 0.026 mm2 (was 48 077 um2 for two arrays), 43 % of the
+0.06 mm2 block; the unit capm area (226 x 64 um2) is 56 % of it. What remains: column/run gaps
+(~20 %), the 24 buses (15 um high, ~11 %), ring (~7 %), wider channels (~3 %). The test holds the
+array to `ARRAY_AREA_SHARE` (0.47) of the spec's block area limit. Centroids (grid pitches): even
+halves exact; c_a_p (-0.02, 0.09), c_b_p (-0.11, 0.12), c_12_p (-1.29, -0.21), one-unit c_in_p and
+c_q_p on the top row of the centre columns (5.5 rows up; their n halves mirrored).
+Planted fault (every column gap cut by 0.3 um, build/layout/fault_spacing/): Magic reports capm.11
+(and met4.2/met4.5b); the test fails unless capm.11 is reported. The extra-unit design copy
+(build/layout/extra_unit/) extracts one more unit per half and is DRC clean too.
 
 ## Missing
 - Routing from the buses to the switches/OTAs, summing-node shielding, and the top-level placement.
 - LVS against the xschem netlist: the arrays carry shorted dummy MiMs (net `dummy`), which the
   schematic must model (or the LVS setup must ignore) to match.
-- Area: the two arrays could share one dummy ring (one array, two sections) to save area.
+- Coupling: top-plate tracks (to the summing-node switches) run beside bottom-plate tracks of other
+  halves in the same channel; the straps pass over the ring's met3 (a small capacitance to `dummy`).
+  Extracted C of these is not yet checked against the settling/gain budget.
+- Stretch area (24 000 um2) not reached: the 24 buses and the 1.56 um column gaps are most of the
+  rest; putting some nets' buses below the array would need joins and was not tried.
