@@ -1,0 +1,31 @@
+# Magic generator: the block welkin_biquad. welkin.layout.top builds the leaf cells into the
+# working folder, places them and routes every net; it writes param_file with
+#   insts  {{cell inst x y orient} ...} leaf cell origins (um); orient {} or v (flipped: y -> -y)
+#   rects  {{layer x1 y1 x2 y2} ...}    routing paint (um)
+#   erase  {{layer x1 y1 x2 y2} ...}    (only for planted faults in copies under build/)
+#   labels {{net layer x1 y1 x2 y2} ...} ports, in the order of the top subckt's pins
+# Set param_file and write_gds before sourcing; run from the output folder.
+units microns
+source $param_file
+proc bx {x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um }
+load $cell -silent
+drc off
+foreach i $insts {
+    lassign $i c n x y o
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $c {*}$o child 0 0 parent ${x}um ${y}um
+    identify $n
+}
+foreach r $rects { lassign $r l a b c d; bx $a $b $c $d; paint $l }
+foreach r $erase { lassign $r l a b c d; bx $a $b $c $d; erase $l }
+set np 0
+foreach r $labels {
+    lassign $r n l a b c d
+    bx $a $b $c $d
+    label $n c $l
+    port make [incr np]
+}
+select top cell
+puts "BBOX $cell [join [lmap v [box values] {format %.3f $v}] { }]"
+save $cell
+if {$write_gds} { gds write $cell.gds }
