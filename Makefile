@@ -10,7 +10,7 @@ SHORT ?= 0
 export SHORT
 
 .PHONY: all setup check-env analysis netlist sim sim-short datasheet test clean \
-	ota clk layout drc lvs pex model symbol bench
+	ota clk layout drc lvs pex model symbol bench speedbench
 .DEFAULT_GOAL := all
 
 # Main job: characterise the block over the spec's conditions and write its datasheet.
@@ -60,6 +60,10 @@ lvs: layout
 	$(PY) -m welkin.layout.verify lvs
 pex:
 	@echo "error: $@ needs the whole-block layout, not built yet (issue #6)"; exit 1
+
+# Transient set-up benchmark against a naive ngspice set-up (not a test): build/speedbench/report.md
+speedbench: netlist
+	$(PY) -m welkin.speedbench
 
 model: check-env
 	$(PY) -m welkin.model

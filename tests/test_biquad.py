@@ -107,16 +107,7 @@ def cells():
     return block.CELLS
 
 
-@pytest.mark.parametrize("corner", SPEC.raw["conditions"]["short_corners"])
-def test_block_short(cells, corner):
-    c = SPEC.corner(corner)
-    m = block.measure(c)
-    print(f"{corner} ({c['lib']}, {c['temperature']} C, {c['vdd']} V): {m}")
-    assert SPEC["f0"].check(m["f0_khz"]), m
-    assert SPEC["q"].check(m["q"]), m
-    assert SPEC["gain_center"].check(m["gain_db"]), m
-    assert SPEC["supply_current"].check(m["i_avdd_ua"]), m
-    assert SPEC["thd"].check(m["thd_db"]), m
+# f0, Q, gain, THD and current at the short corners are held in tests/test_characterisation.py.
 
 
 def test_block_fault_c21(cells):

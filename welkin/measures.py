@@ -18,3 +18,46 @@ def clock(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str =
     return {"clk_gap_min_ns": min(r["fig"]["gap_min"] for r in runs),
             "clk_delay_min_ns": min(r["fig"]["delay_min"] for r in runs),
             "clk_failures": float(sum(len(r["fail"]) for r in runs))}
+
+
+def _spec_figures(m: dict, f0_nom_khz: float) -> dict:
+    out = {"f0": m["f0_khz"], "f0_error": 100 * abs(m["f0_khz"] / f0_nom_khz - 1), "q": m["q"],
+           "gain_center": m["gain_db"], "supply_current": m["i_avdd_ua"]}
+    if "thd_db" in m:
+        out["thd"] = m["thd_db"]
+    out.update({f"biquad_{k}": v for k, v in m.items()})
+    return out
+
+
+def biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """Transfer fit (f0, Q, centre gain), supply current, and THD at 200 mVpp (not per MC sample:
+    distortion does not depend on matching)."""
+    from welkin.biquadsim import block, common
+    m = block.measure(corner, tag=f"char_{tag}", thd=seed is None, allow_fit_error=True, seed=seed,
+                      lib_suffix=lib_suffix)
+    return _spec_figures(m, common.design()["f0_hz"] / 1e3)
+
+
+def tuning(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """f0 at the ends of the f_CLK range that should tune f0 over 25-150 kHz. The clock is taken
+    past each end by the f0 error limit, so the range is shown with that margin; an end counts as
+    reached only when f0/f_CLK there stays within the spec's f0 error of the design ratio."""
+    from welkin import spec as specmod
+    from welkin.biquadsim import block, common
+    s = specmod.load()
+    d = common.design()
+    ratio = d["f0_hz"] / d["f_clk_hz"]
+    out = {"tuning_f_clk_hz": [], "tuning_f0_hz": []}
+    margin = s["f0_error"].maximum / 100
+    for key, f0_end_khz, beyond in (("f0_tuning_min", s["f0_tuning_min"].maximum, 1 - margin),
+                                    ("f0_tuning_max", s["f0_tuning_max"].minimum, 1 + margin)):
+        f_clk = f0_end_khz * 1e3 / ratio * beyond
+        m = block.measure(corner, tag=f"char_{tag}_fclk{f_clk / 1e6:g}M", thd=False,
+                          allow_fit_error=True, f_clk=f_clk)
+        f0 = m["f0_khz"] * 1e3
+        err = 100 * abs(f0 / f_clk / ratio - 1)
+        out[key] = f0 / 1e3 if err <= s["f0_error"].maximum else float("nan")
+        out[f"{key}_ratio_error_pct"] = err
+        out["tuning_f_clk_hz"].append(f_clk)
+        out["tuning_f0_hz"].append(f0)
+    return out

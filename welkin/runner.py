@@ -27,12 +27,17 @@ CHAR = ROOT / "build" / "char"
 # name -> "module:function". Each function takes (corner: dict, short: bool, seed: int | None,
 # lib_suffix: str, tag: str) and returns {spec_parameter_or_figure: value}. Figures not named in the
 # spec are kept for the datasheet and reports.
+# Longest first, so the pool stays full to the end.
 MEASURES: dict[str, str] = {
+    "biquad": "welkin.measures:biquad",
+    "tuning": "welkin.measures:tuning",
     "ota": "welkin.measures:ota",
     "clock": "welkin.measures:clock",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
-MC_MEASURES: set[str] = set()
+MC_MEASURES: set[str] = {"biquad"}
+# Measurements run at the typical corner only in the short form (CI budget).
+TYPICAL_ONLY_SHORT: set[str] = {"tuning"}
 
 
 def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
@@ -77,6 +82,8 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
         if only and m != only:
             continue
         for c in conditions(spec, short):
+            if short and m in TYPICAL_ONLY_SHORT and c["name"] != tt["name"]:
+                continue
             jobs.append((m, c, short, None, "", c["name"]))
         if m in MC_MEASURES:
             for i in range(n_mc):

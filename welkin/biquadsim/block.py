@@ -52,10 +52,11 @@ def swapped_int2_netlist() -> Path:
     return p
 
 
-def _run(corner, params, tag, net: Path | None):
+def _run(corner, params, tag, net: Path | None, seed=None, lib_suffix=""):
     cells = CELLS[:-1] + [str(net) if net else CELLS[-1]]
     netlist.write()
-    deck = bench.render("biquad_tran", corner, params=params, cells=cells)
+    deck = bench.render("biquad_tran", corner, params=params, cells=cells, seed=seed,
+                        lib_suffix=lib_suffix)
     r = run_deck(deck, Path("bench") / "biquad_tran" / tag, name="biquad_tran", timeout=TIMEOUT)
     if not (r.folder / "wave.txt").exists():
         raise RuntimeError(f"biquad_tran wrote no wave.txt; see {r.folder}/biquad_tran.log")
@@ -63,30 +64,34 @@ def _run(corner, params, tag, net: Path | None):
 
 
 def measure(corner: dict, params: dict | None = None, netlist: Path | None = None,
-            tag: str | None = None, thd: bool = True, allow_fit_error: bool = False) -> dict:
+            tag: str | None = None, thd: bool = True, allow_fit_error: bool = False,
+            seed: int | None = None, lib_suffix: str = "", f_clk: float | None = None) -> dict:
+    """f_clk: run at another clock (f0 tracking); the tones scale with it."""
     d = common.design()
-    f_clk = d["f_clk_hz"]
+    f_clk = f_clk or d["f_clk_hz"]
     tag = f"{corner['name']}_{tag or 'nominal'}"
     tc = 1 / f_clk
-    freqs = tones_for(f_clk, N_WINDOW, F_TARGETS)
+    freqs = tones_for(f_clk, N_WINDOW, [f * f_clk / d["f_clk_hz"] for f in F_TARGETS])
     p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_SETTLE + N_WINDOW + 2) * tc:.6g}",
          "t_win0": f"{N_SETTLE * tc:.6g}", **tone_params(freqs, [0.02] * len(freqs)), **(params or {})}
-    r = _run(corner, p, tag + "_tf", netlist)
+    r = _run(corner, p, tag + "_tf", netlist, seed, lib_suffix)
     t, vo, vi = read_wave(r.folder)
     out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan)}
     try:
         tr = measure_transfer(t, vo, vi, f_clk, freqs, N_SETTLE, N_WINDOW)
-        out.update(f0_khz=tr.fit.f0 / 1e3, q=tr.fit.q, gain_db=tr.fit.gain_db)
+        out.update(f0_khz=tr.fit.f0 / 1e3, q=tr.fit.q, gain_db=tr.fit.gain_db,
+                   transfer_f_hz=[float(f) for f in tr.f],
+                   transfer_db=[float(20 * np.log10(abs(h))) for h in tr.h])
     except FitError as e:
         if not allow_fit_error:
             raise
         out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
     if thd:
         # 200 mVpp differential output at f0: 0.1 V peak over the measured gain
-        f0 = spectrum.coherent_tone(f_clk, d["f0_hz"], N_WINDOW)
+        f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_WINDOW)
         gain = 10 ** (out["gain_db"] / 20)
         p2 = dict(p, **tone_params([f0], [0.1 / gain]))
-        r2 = _run(corner, p2, tag + "_thd", netlist)
+        r2 = _run(corner, p2, tag + "_thd", netlist, seed, lib_suffix)
         t, vo, vi = read_wave(r2.folder)
         y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
         out["thd_db"] = spectrum.thd(y, f_clk, f0)

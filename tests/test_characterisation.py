@@ -1,0 +1,39 @@
+"""The short characterisation (CI form of `make`): every bench over the spec's short corners and a
+short fixed-seed Monte Carlo, held against the spec file. Results are cached under build/char/, so
+`make sim SHORT=1` and this test share one set of runs."""
+import pytest
+
+from welkin import runner, speccheck
+from welkin import spec as specmod
+
+
+@pytest.fixture(scope="module")
+def short_run():
+    spec, corners, mc = runner.characterise(short=True, quiet=False)
+    rows = speccheck.summarise(spec, corners, mc)
+    print("\n" + speccheck.table(rows))
+    return spec, corners, mc, rows
+
+
+def test_short_run_covers_corners_and_mc(short_run):
+    spec, corners, mc, _ = short_run
+    assert {c["name"] for c in spec.short_corners} <= set(corners)
+    assert len(mc) == spec.monte_carlo["samples_short"]
+    assert all("f0" in r and "q" in r for r in mc)
+
+
+@pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "ota_gbw", "supply_current",
+                                 "thd", "f0_tuning_min", "f0_tuning_max"])
+def test_spec_row_measured_and_passing(short_run, row):
+    rows = {r["name"]: r for r in short_run[3]}
+    assert rows[row]["status"] == "pass", rows[row]
+
+
+def test_planted_spec_fault_is_caught(short_run):
+    """The same measured figures against a spec whose f0 window excludes them must fail."""
+    spec, corners, mc, _ = short_run
+    f0_typ = corners["tt"]["f0"]
+    text = specmod.SPEC_FILE.read_text().replace(
+        "maximum: {value: 101.0, fail: true}", f"maximum: {{value: {f0_typ - 0.01:.3f}, fail: true}}", 1)
+    bad = specmod.parse(text)
+    assert "f0" in speccheck.failed(speccheck.summarise(bad, corners, mc))

@@ -1,28 +1,83 @@
 # welkin-biquad
 
 ```sh
-make            # set up (venv from requirements.txt) and run the main job: characterise the block, write its datasheet
-make test       # set up and run the tests (what CI runs, short form of every bench)
+make            # set up (venv from requirements.txt) and run the main job: characterise the block over all conditions and write docs/datasheet.md
+make test       # set up and run the tests: CI's job, with the short form of every bench and the spec check
 ```
 
-Both need `PDK_ROOT` pointing at a folder holding `sky130A`, and ngspice, xschem, Magic, netgen,
-KLayout and OpenVAF on PATH.
+Both need `PDK_ROOT` pointing at a folder holding `sky130A` (`export PDK_ROOT=/path/to/pdks`), and
+ngspice 45, Magic 8.3, netgen, KLayout, xschem 3.4 and OpenVAF on PATH. A missing kit, tool or kit file
+stops with one line naming it.
 
-A clock-tuned, fully differential switched-capacitor bandpass biquad on SKY130 (sky130A):
-f0 = f_CLK/40 = 100 kHz at 4 MHz, Q = 8, 0 dB centre gain.
+A clock-tuned, fully differential switched-capacitor bandpass biquad on SKY130 (sky130A) for the
+wake-up tone of a low-power wake-up receiver: f0 = f_CLK/40 (100 kHz at 4 MHz, tunable 25–150 kHz with
+f_CLK = 1–6 MHz), Q = 8, 0 dB centre gain, 1.8 V. Two-integrator (LDI) loop of stray-insensitive SC
+integrators with bottom-plate sampling, two folded-cascode OTAs with SC common-mode feedback, a
+non-overlapping clock generator, one 10 µA reference-current input.
 
-## Layout of the repository
+## What is where
 | folder | view |
 |---|---|
-| `spec/` | the specification (CACE 5.x datasheet YAML), the only place limits are written |
-| `design/` | the design file written by the hand analysis (capacitor units, OTA targets, switch sizes) |
-| `welkin/` | Python: spec loader, hand analysis (`analysis/`), bench runner, post-processing (`post/`) |
-| `netlist/` | cell netlists (SPICE, sky130 devices only) |
-| `bench/` | ngspice benches, one per figure |
-| `xschem/` | symbols and schematics |
-| `layout/` | Magic Tcl layout generators |
-| `verif/` | DRC / LVS / extraction scripts |
-| `docs/` | generated reports and the datasheet |
-| `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs from elsewhere |
+| `spec/welkin_biquad.yaml` | the specification (CACE 5.x datasheet shape): the only place limits are written |
+| `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
+| `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers), `post/` (FFT, fit, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check), `model/`, `runner.py`, `speccheck.py`, `datasheet.py` |
+| `netlist/` | cell netlists in SPICE (sky130 devices only): `welkin_ota`, `welkin_bias`, `welkin_clkgen`, `welkin_tgate`, top `welkin_biquad` |
+| `bench/` | ngspice benches, one per figure; `*@CONDITIONS` is replaced by corner, temperature, supply, seed and design parameters |
+| `layout/` | Magic Tcl generators (capacitor arrays, transistor cells, OTA, whole block) |
+| `verif/` | Magic DRC script |
+| `model/` | Verilog-A behavioural model |
+| `xschem/` | symbol of the top cell |
+| `docs/` | generated reports: `hand_analysis.md`, `ota_report.md`, `clk_switch_report.md`, `datasheet.md`, `layout_notes.md` |
+| `tests/` | pytest; `cases/` inputs we wrote |
 
-All generated output (netlists, waveforms, GDS, extraction, logs) goes to `build/` (git-ignored).
+Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) goes to `build/`.
+
+## Make targets
+| target | does |
+|---|---|
+| `make` / `make datasheet` | `sim` then `docs/datasheet.md` |
+| `make analysis` | hand analysis: rewrites `design/welkin_biquad_design.yaml`, `docs/hand_analysis.md` |
+| `make netlist` | design numbers as `.param` lines: `build/netlist/welkin_params.spice` |
+| `make sim` | every bench over all corners × temperatures × supplies and the full Monte Carlo (`SHORT=1`: CI form); resumable, one folder per run under `build/char/`; `python -m welkin.runner --only biquad --condition tt --rerun` reruns one |
+| `make ota`, `make clk` | cell reports over the five corners |
+| `make layout` / `drc` / `lvs` | Magic generators; full-deck DRC; netgen LVS |
+| `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
+| `make symbol` | pin agreement of symbol, spec, netlist |
+| `make speedbench` | ngspice set-up benchmark (below) |
+| `make bench B=ota_open CORNER=tt` | one bench rendered for a standalone `ngspice -b` run |
+
+## Conditions
+Corners are labelled by what the devices measurably do (`tests/test_corners.py` checks the labels
+against the models; the kit's `fs`/`sf` header comments are reversed): `tt` 27 °C 1.8 V, `ss_hot_low`
+85 °C 1.71 V, `ff_cold_high` −40 °C 1.89 V, `snfp` (section `fs`: slow n, fast p), `fnsp` (section
+`sf`). Full run: the five process sections × {−40, 27, 85} °C × {1.71, 1.8, 1.89} V, plus 30 Monte
+Carlo samples (kit `tt_mm`, device and MiM mismatch, `.option seed`), seed 20261216. Short run (CI):
+tt and the two extremes, 8 MC samples, f0 tuning at tt only.
+
+## Verilog-A behavioural model
+`model/welkin_biquad.va` (compiled by `make model` with OpenVAF into `build/model/welkin_biquad.osdi`;
+load with `pre_osdi` in `.control`, instance `N1 inp inn outp outn clk vcm ibias_10u avdd avss wb` and
+`.model wb welkin_biquad c_in=.. c_q=.. c_21=.. c_a=.. c_12=.. c_b=.. f_clk=..`). It is a continuous-time
+second-order bandpass whose poles are the biquad's z-plane poles mapped by s = ln(z)/T and whose gain
+equals |H(z)| at f0, so f0, Q and gain follow the unit counts and the `f_clk` parameter; its AC response
+matches H(z) within 0.03 dB from f0/2 to 2 f0. OpenVAF has no event control, so the model is not
+sampled. It does not model: sampling and hold (staircase output, sinc droop), aliasing of inputs near
+multiples of f_CLK, clock feedthrough, charge injection, noise, slew, finite OTA gain and bandwidth,
+output swing and distortion, supply current. `clk` is ignored; `ibias_10u` is a 60 kΩ load to avss.
+
+## CACE
+The spec file keeps CACE's 5.x datasheet shape. CACE 2.13.0 (PyPI `cace`) was tried on it: it refuses
+the file ("No tool listed in f0") because each parameter must name a CACE tool with a bench template in
+CACE's own substitution language, and its flow netlists xschem schematics of the DUT. Our figures need
+multi-run post-processing (coherent multi-tone FFT and a least-squares fit for f0/Q/gain, Monte Carlo
+per seed, corner-dependent trnoise sizing), which CACE would only run as opaque Python tools, and our
+cells are SPICE netlists rather than xschem schematics. So `welkin.runner` is the engine; the file stays
+CACE-shaped so a later move is a matter of adding `tool:` entries.
+
+## Python packages
+numpy, scipy, sympy, matplotlib, pytest, spicelib, PyYAML (pinned in `requirements.txt`, all served by
+PyPI). spicelib is installed as the brief asks; the benches write their own data lines, so the code
+does not need it.
+
+## Run times
+(filled in from measured runs)
