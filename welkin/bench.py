@@ -8,6 +8,7 @@ passed here as `params` and written after the design parameters so they win.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from welkin import netlist
@@ -21,7 +22,7 @@ CELL_DIR = ROOT / "netlist"
 def render(name: str, corner: dict, params: dict | None = None, seed: int | None = None,
            lib_suffix: str = "", cells: list[str] | None = None) -> str:
     src = (BENCH_DIR / f"{name}.spice").read_text()
-    if "*@CONDITIONS" not in src:
+    if not re.search(r"^\*@CONDITIONS$", src, re.M):
         raise ValueError(f"bench/{name}.spice has no *@CONDITIONS line")
     head = corner_header(corner["lib"] + lib_suffix, corner["temperature"], corner["vdd"], seed)
     head += netlist.params_spice()
@@ -33,7 +34,9 @@ def render(name: str, corner: dict, params: dict | None = None, seed: int | None
         cells = sorted(p.name for p in CELL_DIR.glob("*.spice"))
     for c in cells:
         head += f'.include "{CELL_DIR / c}"\n'
-    return src.replace("*@CONDITIONS", head)
+    # Only the line that is exactly *@CONDITIONS: a mention in a comment stays a comment. Bench-local
+    # .param defaults must stand above it, since ngspice keeps the last definition.
+    return re.sub(r"^\*@CONDITIONS$", lambda _: head.rstrip("\n"), src, count=1, flags=re.M)
 
 
 def run(name: str, corner: dict, tag: str | None = None, **kw) -> Run:
