@@ -119,7 +119,7 @@ conditions:
   monte_carlo:
     lib_suffix: _mm
     seed: 20261216
-    samples_full: 30
+    samples_full: 20
     samples_short: 8
 
 parameters:

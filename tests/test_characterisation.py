@@ -23,7 +23,7 @@ def test_short_run_covers_corners_and_mc(short_run):
 
 
 @pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "ota_gbw", "supply_current",
-                                 "thd", "f0_tuning_min", "f0_tuning_max"])
+                                 "thd", "noise_out", "f0_tuning_min", "f0_tuning_max"])
 def test_spec_row_measured_and_passing(short_run, row):
     rows = {r["name"]: r for r in short_run[3]}
     assert rows[row]["status"] == "pass", rows[row]
@@ -37,3 +37,13 @@ def test_planted_spec_fault_is_caught(short_run):
         "maximum: {value: 101.0, fail: true}", f"maximum: {{value: {f0_typ - 0.01:.3f}, fail: true}}", 1)
     bad = specmod.parse(text)
     assert "f0" in speccheck.failed(speccheck.summarise(bad, corners, mc))
+
+
+def test_noise_measurement_agrees_with_hand_analysis(short_run):
+    """The trnoise-injected in-band noise (runner) against the hand analysis fed with the same OTA
+    noise: a broken injection or a broken prediction shows here."""
+    import math
+    _, corners, _, _ = short_run
+    for name, r in corners.items():
+        if "noise_out" in r:
+            assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)

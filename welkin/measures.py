@@ -61,3 +61,10 @@ def tuning(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str 
         out["tuning_f_clk_hz"].append(f_clk)
         out["tuning_f0_hz"].append(f0)
     return out
+
+
+def alias(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """A tone at f_CLK - f0 folds onto f0 and passes with about the centre gain: the reason for the
+    later continuous-time anti-alias pre-filter."""
+    from welkin.biquadsim import block
+    return block.alias(corner, tag=f"char_{tag}_alias")

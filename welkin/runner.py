@@ -31,32 +31,34 @@ CHAR = ROOT / "build" / "char"
 MEASURES: dict[str, str] = {
     "biquad": "welkin.measures:biquad",
     "tuning": "welkin.measures:tuning",
+    "alias": "welkin.measures:alias",
+    "noise": "welkin.biquadsim.noise:measure",
     "ota": "welkin.measures:ota",
     "clock": "welkin.measures:clock",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
 MC_MEASURES: set[str] = {"biquad"}
-# Measurements run at the typical corner only in the short form (CI budget).
-TYPICAL_ONLY_SHORT: set[str] = {"tuning"}
+# Measurements run only at the spec's named corners (full) or the typical corner (short): the
+# tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
+NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
+TT_ONLY_SHORT: set[str] = {"tuning", "alias"}
 
 
 def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
-    """Short: the spec's short corners. Full: every process section x temperature x supply."""
+    """Short: the spec's short corners. Full: every process section x temperature x supply; a
+    combination that is a named corner of the spec keeps that corner's name."""
     if short:
         return [dict(c) for c in spec.short_corners]
     cond = spec.raw["conditions"]
+    named = {(c["lib"], c["temperature"], c["vdd"]): c for c in spec.corners}
     out = []
-    for c in spec.corners:
+    for lib in dict.fromkeys(c["lib"] for c in spec.corners):
         for t in cond["temperatures"]:
             for v in cond["supplies"]:
-                out.append({"name": f"{c['name'].split('_')[0]}_{c['lib']}_t{t}_v{v}".replace("-", "m"),
-                            "lib": c["lib"], "temperature": t, "vdd": v, "label": c.get("label", "")})
-    # The named corners (e.g. ss 85 C 1.71 V) are among these combinations, keep their names too.
-    seen = {(o["lib"], o["temperature"], o["vdd"]) for o in out}
-    for c in spec.corners:
-        if (c["lib"], c["temperature"], c["vdd"]) not in seen:
-            out.append(dict(c))
-    return out
+                c = named.pop((lib, t, v), None)
+                out.append(dict(c) if c else {"name": f"{lib}_t{t}_v{v}".replace("-", "m"), "lib": lib,
+                                             "temperature": t, "vdd": v, "label": ""})
+    return out + [dict(c) for c in named.values()]
 
 
 def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
@@ -77,12 +79,14 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     mc = spec.monte_carlo
     n_mc = mc["samples_short"] if short else mc["samples_full"]
     tt = dict(spec.corner("tt"))
+    names = {c["name"] for c in spec.corners}
     jobs = []
     for m in MEASURES:
         if only and m != only:
             continue
         for c in conditions(spec, short):
-            if short and m in TYPICAL_ONLY_SHORT and c["name"] != tt["name"]:
+            if (m in NAMED_ONLY and c["name"] not in names) or \
+                    (short and m in TT_ONLY_SHORT and c["name"] != tt["name"]):
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
         if m in MC_MEASURES:

@@ -77,6 +77,10 @@ def measure(corner: dict, params: dict | None = None, netlist: Path | None = Non
     r = _run(corner, p, tag + "_tf", netlist, seed, lib_suffix)
     t, vo, vi = read_wave(r.folder)
     out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan)}
+    # Differential output offset (charge injection, OTA offset): the tones are coherent, so they
+    # average to zero over the window and the mean of the samples is the offset.
+    y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
+    out["offset_mv"] = float(np.mean(y) * 1e3)
     try:
         tr = measure_transfer(t, vo, vi, f_clk, freqs, N_SETTLE, N_WINDOW)
         out.update(f0_khz=tr.fit.f0 / 1e3, q=tr.fit.q, gain_db=tr.fit.gain_db,
@@ -97,3 +101,21 @@ def measure(corner: dict, params: dict | None = None, netlist: Path | None = Non
         out["thd_db"] = spectrum.thd(y, f_clk, f0)
         out["vout_pp"] = 2 * abs(spectrum.tone(y, f_clk, f0))
     return out
+
+
+def alias(corner: dict, amplitude: float = 0.1, tag: str = "alias") -> dict:
+    """A tone at f_CLK - f0 (what an anti-alias pre-filter must remove): where it lands in the
+    sampled output and how much of it passes, against the gain of a tone at f0 itself."""
+    d = common.design()
+    f_clk = d["f_clk_hz"]
+    tc = 1 / f_clk
+    f0c = spectrum.coherent_tone(f_clk, d["f0_hz"], N_WINDOW)
+    f_in = f_clk - f0c
+    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_SETTLE + N_WINDOW + 2) * tc:.6g}",
+         "t_win0": f"{N_SETTLE * tc:.6g}", **tone_params([f_in], [amplitude])}
+    r = _run(corner, p, f"{corner['name']}_{tag}", None)
+    t, vo, vi = read_wave(r.folder)
+    y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
+    lands = spectrum.alias_bin(f_in, f_clk)
+    g = abs(spectrum.tone(y, f_clk, lands)) / amplitude
+    return {"alias_in_hz": f_in, "alias_out_hz": lands, "alias_gain_db": float(20 * np.log10(g))}

@@ -6,15 +6,16 @@ a two-layer channel router (vertical met3 columns, horizontal met4 trunks, via3 
 its net's trunk); layout/welkin_biquad.tcl places the cells and paints the rectangles.
 
 Floorplan (y up):
-    clkgen                      (phase pins face down)
-    channel H2                  (phases: clkgen -> switch gates)
-    row of 32 tgates + feed-throughs (phases, supplies down to H)
-    channel H                   (signals, supplies)
+    channel H2                  (phases: clkgen, OTAs -> switch gates), above the gate pins
+    clkgen (flipped) | row of 32 tgates   both UNDER channel H: they hold no met3/met4, so H's
+    channel H (signals, supplies)          met3 columns and met4 trunks overlay them
     OTA1 | OTA2 (bias on top) | staircase | cap array (buses at its top-left)
 Every terminal owns one met3 column; columns of different nets never share an x (the greedy row
-placement skips x ranges taken by fixed columns below), so the channel needs no vertical
-constraints and a left-edge packing of trunks is enough. Summing-node trunks (s1p s1n s2p s2n) get
-a track of their own between two avss shield trunks; clock trunks live in H2 only.
+placement skips x ranges taken by fixed columns; the clkgen is shifted until its pins find free
+columns), so a left-edge packing of trunks is enough. H's trunks stay below the tgate gate pins,
+whose columns rise to H2, so a gate column and a signal column at one x never meet. Summing-node
+trunks (s1p s1n s2p s2n) get a track of their own between two avss shield trunks; clock trunks
+live in H2 only (OTA phase pins reach it directly, no feed-throughs).
 """
 from __future__ import annotations
 
@@ -54,7 +55,7 @@ INTEG = {"c_a_p": ("s1p", "outp"), "c_a_n": ("s1n", "outn"),
          "c_b_p": ("s2p", "v2p"), "c_b_n": ("s2n", "v2n")}
 OTA_MAP = {"ota1": {"inp": "s1n", "inn": "s1p"},
            "ota2": {"inp": "s2n", "inn": "s2p", "outp": "v2p", "outn": "v2n"}}
-FEED = ("phi1", "phi1_b", "phi2", "phi2_b", "avdd", "avss")
+CLOCKS = ("phi1", "phi1_b", "phi2", "phi2_b", "phi1d", "phi1d_b", "phi2d", "phi2d_b")
 
 
 def snap(v: float) -> float:
@@ -136,10 +137,8 @@ class Router:
         # each column runs from its pin to its net's trunk, via3 there
         for n, x, yp, side, w in self.cols:
             (x1, x2, y), = trunks[n][:1]
-            if side == "bot":
-                rects.append(("metal3", snap(x - w / 2), snap(yp), snap(x + w / 2), snap(y + 0.25)))
-            else:
-                rects.append(("metal3", snap(x - w / 2), snap(y - 0.25), snap(x + w / 2), snap(yp)))
+            # pin to trunk, whichever side the trunk lies (the band overlays the cell rows)
+            rects.append(("metal3", snap(x - w / 2), snap(min(yp, y - 0.25)), snap(x + w / 2), snap(max(yp, y + 0.25))))
             rects.append(("metal3", snap(x - CW / 2), snap(y - 0.25), snap(x + CW / 2), snap(y + 0.25)))
             rects.append(("via3", snap(x - V3 / 2), snap(y - V3 / 2), snap(x + V3 / 2), snap(y + V3 / 2)))
         # shield trunks: tie each to avss columns it crosses (via3 on them)
@@ -184,16 +183,15 @@ def plan(out: Path, leaves_bb: dict) -> dict:
             xc, y_ring = ox + (r[0] + r[2]) / 2, oy + ob[3] + 0.3
             # the pin's own 0.3 um trunk up past the guard ring, then a CW column (no notches at pads)
             rects.append(("metal3", snap(ox + r[0]), snap(oy + r[3] - 0.1), snap(ox + r[2]), snap(y_ring + 0.1)))
-            H.add(OTA_MAP[name].get(pin, pin), xc, y_ring, "bot")
+            (H2 if pin in CLOCKS else H).add(OTA_MAP[name].get(pin, pin), xc, y_ring, "bot")
     # bias above the OTAs, between OTA1's and OTA2's pin columns
     x_lo = ota_x[0] + max(r[2] for r in ota_pins.values()) + GAP
     bx = x_lo - bb_b[0]
     by = ota_top + GAP - bb_b[1]
     inst.append(("welkin_bias", "bias", bx, by))
     for pin, r in lab["welkin_bias"].items():
-        y_ring = by + bb_b[3] + 0.3
-        rects.append(("metal3", snap(bx + r[0]), snap(by + r[3] - 0.1), snap(bx + r[2]), snap(y_ring + 0.1)))
-        H.add(pin, bx + (r[0] + r[2]) / 2, y_ring, "bot")
+        # the column starts on the pin: trunks (met4) may pass over the bias (no met4 in it)
+        H.add(pin, bx + (r[0] + r[2]) / 2, by + r[3] - 0.1, "bot")
     # staircase: bus k (by height) extends left to column k; lower buses reach further
     ab = leaves_bb["welkin_caparray"]
     arr_lab = sorted(lab["welkin_caparray"].items(), key=lambda kv: kv[1][1])
@@ -218,13 +216,13 @@ def plan(out: Path, leaves_bb: dict) -> dict:
             y1, y2 = ay + r[1], ay + r[3]
         rects.append(("metal3", snap(x - CW / 2), snap(y1), snap(ax + r[0] + 0.3), snap(y2)))
         H.add(net, x, y1, "bot")
-    h_y0 = max(ay + ab[3], by + bb_b[3]) + 1.0
+    h_y0 = ay + ab[3] + 1.0
     # --- tgate row (positions found greedily, pins on columns free of the bottom ones)
     tg_lab = lab["welkin_tgate"]
     # column x (cell coordinates) per pin: via2 on the pin's met2
     tg_cols = {"avss": 0.27, "b": 1.0, "avdd": 2.38, "a": 3.2, "ctl": 1.06, "ctl_b": 3.17}
     tgb = leaves_bb["welkin_tgate"]
-    blocked_h = [(c[1], c[4]) for c in H.cols]
+    blocked_h = [(c[1], c[4]) for c in H.cols + H2.cols]
     items = []
     for src, s, key, ph in BRANCHES:
         l, r_ = f"l_{key}", f"r_{key}"
@@ -233,11 +231,37 @@ def plan(out: Path, leaves_bb: dict) -> dict:
                               (f"{key}_s3", r_, "vcm", rs), (f"{key}_s4", r_, s, rd)):
             items.append(("tg", nm, {"a": a, "b": b, "ctl": ctl, "ctl_b": ctl + "_b",
                                      "avdd": "avdd", "avss": "avss"}))
-    # feed-throughs spread among the tgates
-    for i, f in enumerate(FEED):
-        items.insert(5 * i + 4 + i, ("ft", f"ft_{f}", f))
     cb = leaves_bb["welkin_clkgen"]
-    cx = 1.0 - cb[0]
+    # --- clkgen flipped (pins up) over channel H and the bias; shifted until every pin finds a
+    # column free of the OTA/bias/array columns; supplies join H, phases H2
+    ck = cellinfo["welkin_clkgen"]
+    cy = max(by + bb_b[3], h_y0) + 0.8 + cb[3]          # flipped: local y -> cy - y
+    ck_cols = []
+    for shift in [k * 0.1 for k in range(200)]:
+        cx = 1.0 - cb[0] + shift
+        blocked2 = [(c[1], c[4]) for c in H2.cols + H.cols]
+        ck_cols = []
+        for pin, r in lab["welkin_clkgen"].items():
+            if pin == "clk":
+                continue
+            # the track's full length: its bottom edge strip (tiles are split at vias)
+            track = max((m for m in ck["rects"]["metal2"] if abs(m[1] - r[1]) < 0.003
+                         and m[0] <= r[0] + 0.01 and m[2] >= r[2] - 0.01), key=lambda m: m[2] - m[0])
+            xx = track[0] + 0.25
+            while not _free(cx + xx, CW, blocked2) and xx <= track[2] - 0.25:
+                xx += 0.05
+            if xx > track[2] - 0.25:
+                break
+            blocked2.append((cx + xx, CW))
+            ck_cols.append((pin, cx + xx, cy - (r[1] + r[3]) / 2))
+        else:
+            break
+    else:
+        raise RuntimeError("no clkgen position with free pin columns")
+    vias2 = []
+    for pin, xc, yc in ck_cols:
+        (H if pin in ("avdd", "avss") else H2).add(pin, xc, yc, "bot")
+        vias2.append((xc, yc))
     x = cx + cb[2] + GAP   # tgates right of the clkgen (flipped, in the same band)
     placed = []
     for it in items:
@@ -246,28 +270,19 @@ def plan(out: Path, leaves_bb: dict) -> dict:
                 x += 0.1
             placed.append((it, x - tgb[0]))
             x += TG_P
-        else:
-            while not _free(x, CW, blocked_h):
-                x += 0.1
-            placed.append((it, x))
-            x += 1.0
-    # channel H: route once to learn its height, then place the row above it
-    tg_dy = -tgb[1] + 0.8   # tgate origin above the channel top
+    # channel H overlays the tgate row (no met3/met4 in tgates or clkgen): its trunks must stay
+    # below the gate pins, whose columns rise to the clock trunks (H2) above the row
     for it, px in placed:
         if it[0] == "tg":
             for p in ("avss", "b", "avdd", "a"):
                 r = tg_lab[p]
                 H.add(it[2][p], px + tg_cols[p], (r[1] + r[3]) / 2, "top")  # y fixed below
-        else:
-            H.add(it[2], px, 0.0, "top")
-    # y of top pins depend on the channel height: route with provisional y, then fix
     h_rects, h_trunks, h_top = H.route(h_y0, shield=SUMMING)
-    ty = h_top + tg_dy
+    ctl_c = (tg_lab["ctl"][1] + tg_lab["ctl"][3]) / 2
+    ty = snap(max(h_y0 - 1.0 - tgb[1], h_top + 0.3 - ctl_c))
     H.cols = [(n_, x_, (ty + y_ if s_ == "top" else y_), s_, w_) for n_, x_, y_, s_, w_ in H.cols]
-    # feed-through tops join H2 at the tgate row's top
     h_rects, h_trunks, h_top = H.route(h_y0, shield=SUMMING)
     tg_top = ty + tgb[3]
-    vias2 = []
     for it, px in placed:
         if it[0] == "tg":
             inst.append(("welkin_tgate", it[1], px, ty))
@@ -277,29 +292,8 @@ def plan(out: Path, leaves_bb: dict) -> dict:
             for p in ("ctl", "ctl_b"):
                 r = tg_lab[p]
                 H2.add(it[2][p], px + tg_cols[p], ty + (r[1] + r[3]) / 2, "bot")
-        else:
-            H2.add(it[2], px, ty, "bot")   # continues the H column up to H2
-    # --- clkgen flipped (pins up) beside the row, columns on its pin tracks
-    blocked2 = [(c[1], c[4]) for c in H2.cols]
-    ck = cellinfo["welkin_clkgen"]
-    cy = h_top + 0.8 + cb[3]          # flipped: local y -> cy - y
-    for pin, r in lab["welkin_clkgen"].items():
-        if pin == "clk":
-            continue
-        yc = cy - (r[1] + r[3]) / 2
-        # the track's full length: its bottom edge strip (tiles are split at vias)
-        track = max((m for m in ck["rects"]["metal2"] if abs(m[1] - r[1]) < 0.003
-                     and m[0] <= r[0] + 0.01 and m[2] >= r[2] - 0.01), key=lambda m: m[2] - m[0])
-        xx = track[0] + 0.25
-        while not _free(cx + xx, CW, blocked2):
-            xx += 0.05
-            if xx > track[2] - 0.25:
-                raise RuntimeError(f"no free column on clkgen pin {pin}")
-        blocked2.append((cx + xx, CW))
-        H2.add(pin, cx + xx, yc, "bot")
-        vias2.append((cx + xx, yc))
     inst.append(("welkin_clkgen", "clkgen", cx, cy, "v"))
-    h2_y0 = max(tg_top, cy - cb[1]) + 0.8
+    h2_y0 = max(ty + ctl_c + 0.3, cy - cb[1] + 0.8)
     h2_rects, h2_trunks, h2_top = H2.route(h2_y0)
     rects += h_rects + h2_rects
     for x_, y_ in vias2:

@@ -1,0 +1,46 @@
+"""Top-level layout welkin_biquad: full-deck Magic DRC, netgen LVS against the flattened,
+params-evaluated netlist, bounding-box area against the spec, and planted layout faults (an opened
+summing node, a short between two nets) that LVS must catch. Faults are built into copies under
+build/layout/top_fault_*, never into the sources.
+"""
+import json
+
+import pytest
+
+from welkin import spec
+from welkin.layout import top
+from welkin.layout.verify import drc, drc_clean
+
+FAULT_DIR = top.OUT_DIR.parent
+
+
+@pytest.fixture(scope="module")
+def built():
+    return top.build()
+
+
+def test_drc_zero(built):
+    r = drc([top.CELL], top.OUT_DIR)[top.CELL]
+    assert drc_clean(r), r
+
+
+def test_lvs_match(built):
+    r = top.lvs()
+    assert r["pass"], r
+
+
+def test_area_vs_spec(built):
+    """Bounding box of the top cell (area.json, written by the build) against the spec's area row."""
+    lim = spec.load()["area"]
+    a = json.loads((top.OUT_DIR / "area.json").read_text())["area_mm2"]
+    assert a > 0
+    assert a <= lim.maximum, f"block area {a:.4f} mm2 > {lim.maximum} mm2"
+
+
+@pytest.mark.parametrize("fault", ["open_s1p", "short"])
+def test_planted_fault_fails_lvs(built, fault):
+    d = FAULT_DIR / f"top_fault_{fault}"
+    top.build(d, fault=fault)
+    r = top.lvs(d)
+    assert not r["pass"], f"{fault}: LVS did not catch it ({r['report']})"
+    assert r["mismatch"], r

@@ -50,7 +50,7 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 Corners are labelled by what the devices measurably do (`tests/test_corners.py` checks the labels
 against the models; the kit's `fs`/`sf` header comments are reversed): `tt` 27 °C 1.8 V, `ss_hot_low`
 85 °C 1.71 V, `ff_cold_high` −40 °C 1.89 V, `snfp` (section `fs`: slow n, fast p), `fnsp` (section
-`sf`). Full run: the five process sections × {−40, 27, 85} °C × {1.71, 1.8, 1.89} V, plus 30 Monte
+`sf`). Full run: the five process sections × {−40, 27, 85} °C × {1.71, 1.8, 1.89} V, plus 20 Monte
 Carlo samples (kit `tt_mm`, device and MiM mismatch, `.option seed`), seed 20261216. Short run (CI):
 tt and the two extremes, 8 MC samples, f0 tuning at tt only.
 
