@@ -23,7 +23,7 @@ def test_short_run_covers_corners_and_mc(short_run):
 
 
 @pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "ota_gbw", "supply_current",
-                                 "thd", "noise_out", "f0_tuning_min", "f0_tuning_max"])
+                                 "thd", "noise_out", "area", "f0_tuning_min", "f0_tuning_max"])
 def test_spec_row_measured_and_passing(short_run, row):
     rows = {r["name"]: r for r in short_run[3]}
     assert rows[row]["status"] == "pass", rows[row]

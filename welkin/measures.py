@@ -68,3 +68,10 @@ def alias(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str =
     later continuous-time anti-alias pre-filter."""
     from welkin.biquadsim import block
     return block.alias(corner, tag=f"char_{tag}_alias")
+
+
+def area(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """Bounding box of the generated whole-block layout (condition-independent: run once)."""
+    from welkin.layout import top
+    info = top.build(top.OUT_DIR / "char")
+    return {"area": info["area_mm2"], "layout_leaf_area_um2": info["leaf_area_um2"]}

@@ -33,6 +33,7 @@ MEASURES: dict[str, str] = {
     "tuning": "welkin.measures:tuning",
     "alias": "welkin.measures:alias",
     "noise": "welkin.biquadsim.noise:measure",
+    "area": "welkin.measures:area",
     "ota": "welkin.measures:ota",
     "clock": "welkin.measures:clock",
 }
@@ -42,6 +43,8 @@ MC_MEASURES: set[str] = {"biquad"}
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
 TT_ONLY_SHORT: set[str] = {"tuning", "alias"}
+# Condition-independent (layout): once, labelled with the typical corner.
+TT_ONLY: set[str] = {"area"}
 
 
 def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
@@ -86,7 +89,7 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
             continue
         for c in conditions(spec, short):
             if (m in NAMED_ONLY and c["name"] not in names) or \
-                    (short and m in TT_ONLY_SHORT and c["name"] != tt["name"]):
+                    ((m in TT_ONLY or (short and m in TT_ONLY_SHORT)) and c["name"] != tt["name"]):
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
         if m in MC_MEASURES:
