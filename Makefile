@@ -37,8 +37,10 @@ netlist: check-env
 sim: netlist
 	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,)
 
-datasheet: sim
-	$(PY) -m welkin.datasheet
+# The datasheet is written even when a row fails; the target then still exits non-zero.
+datasheet: netlist
+	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,); rc=$$?; \
+	$(PY) -m welkin.datasheet && exit $$rc
 
 # Cell reports over all five corners.
 ota: netlist

@@ -4,7 +4,7 @@
 
 Each (measurement, condition) runs in its own folder under build/char/<measurement>/<tag>/ and leaves
 its figures in result.json there, so a run resumes where it stopped and one condition can be rerun.
-Parallel jobs are sized to the cores: ngspice already uses about two threads per run.
+Parallel jobs are sized to the cores, one single-threaded ngspice run per core.
 """
 from __future__ import annotations
 
@@ -103,7 +103,10 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
 def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None, quiet=False):
     spec = specmod.load()
     todo = plan(spec, short, only, condition)
-    n_jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    # One ngspice thread per run and one run per core: a second thread gained ~10 % on the block
+    # transient (measured), a second run in parallel ~100 %.
+    os.environ.setdefault("WELKIN_THREADS", "1")
+    n_jobs = jobs or max(1, os.cpu_count() or 2)
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}
     t_start = time.time()
