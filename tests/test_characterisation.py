@@ -47,3 +47,18 @@ def test_noise_measurement_agrees_with_hand_analysis(short_run):
     for name, r in corners.items():
         if "noise_out" in r:
             assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)
+
+
+def test_transistor_transfer_matches_h_z_point_by_point(short_run):
+    """Each measured tone of the transistor-level block against H(z) from the design file's unit
+    counts: within 0.3 dB (finite OTA gain and bandwidth, MiM edge capacitance, charge injection)."""
+    import numpy as np
+    from welkin.biquadsim import common
+    _, corners, _, _ = short_run
+    f_clk = common.design()["f_clk_hz"]
+    for name, r in corners.items():
+        if "biquad_transfer_f_hz" not in r:
+            continue
+        f = np.array(r["biquad_transfer_f_hz"])
+        err = np.array(r["biquad_transfer_db"]) - 20 * np.log10(np.abs(common.h_predicted(f, f_clk, common.units())))
+        assert np.max(np.abs(err)) < 0.3, (name, list(zip(f, err)))
