@@ -16,7 +16,25 @@ FAULT_DIR = top.OUT_DIR.parent
 
 @pytest.fixture(scope="module")
 def built():
-    return top.build()
+    return top.build(gds=True)
+
+
+def test_klayout_drc_second_opinion(built):
+    """KLayout's sky130A_mr deck on the written GDS (Magic's full deck is the sign-off)."""
+    import shutil
+    import subprocess
+    import xml.etree.ElementTree as ET
+
+    from welkin import kit
+    if not shutil.which("klayout"):
+        pytest.fail("klayout not on PATH")
+    deck = kit.kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
+    rep = top.OUT_DIR / f"{top.CELL}.lyrdb"
+    subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={top.OUT_DIR / top.CELL}.gds",
+                    "-rd", f"top_cell={top.CELL}", "-rd", f"report={rep}", "-rd", "feol=true",
+                    "-rd", "beol=true", "-rd", "offgrid=true"], check=True, capture_output=True, timeout=600)
+    items = ET.parse(rep).getroot().find("items")
+    assert items is not None and len(items) == 0, f"{len(items)} KLayout DRC items"
 
 
 def test_drc_zero(built):
