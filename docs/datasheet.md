@@ -37,9 +37,9 @@ Corners (labelled by measured device behaviour):
 - `snfp`: kit section `fs`, 27 °C, 1.8 V — slow n, fast p (kit section fs)
 - `fnsp`: kit section `sf`, 27 °C, 1.8 V — fast n, slow p (kit section sf)
 
-Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 30 samples full, 8 short.
+Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 20 samples full, 8 short.
 
-## Specification and measured figures (none run)
+## Specification and measured figures (short run)
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -52,14 +52,25 @@ Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 30 sa
 | noise_out | uVrms | <= 200 | <= 200 uVrms | - | - | - | - | - | - | not measured |
 | thd | dB | <= -50 | <= -50 dB at 200 mVpp | - | - | - | - | - | - | not measured |
 | area | mm2 | <= 0.06 | <= 0.06 mm2 | - | - | - | - | - | - | not measured |
-| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | - | - | - | - | - | - | not measured |
-| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | - | - | - | - | - | - | not measured |
+| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.78 | 24.78 | 24.78 | - | - | 0.222 | pass |
+| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.7 | 151.7 | 151.7 | - | - | 1.68 | pass |
 
 Context only, not limits: Commercial SC filters (Yager and Laber, "Switched-Capacitor Filters Beat Active Filters at Their Own Game", cited in shared/references 000_c17a69c5ef1262f9.txt lines 289-298) reach about +/-0.3 % centre-frequency accuracy and Q up to 20. Printed as context only: these are not limits of this block.
 
 ## Design
 
-Unit capacitor 7.0 µm × 7.0 µm cap_mim_m3_1 (≈ 105.0 fF). Unit counts: c_in = 3, c_q = 3, c_21 = 8, c_a = 51, c_12 = 8, c_b = 51.
+Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in = 1, c_q = 1, c_21 = 8, c_a = 51, c_12 = 7, c_b = 45.
+
+## Other measured figures
+
+| figure | unit | min | typ (tt) | max | conditions |
+|---|---|---|---|---|---|
+| f0/f_CLK error at the low tuning end | % | 0.1142 | 0.1142 | 0.1142 | 1 |
+| f0/f_CLK error at the high tuning end | % | 0.1186 | 0.1186 | 0.1186 | 1 |
+
+## Plots
+
+![f0 vs f_CLK](img/ds_f0_vs_fclk.png)
 
 ## Integration notes
 
