@@ -40,7 +40,7 @@ def corners(short: bool) -> list[dict]:
 
 
 def _jobs() -> int:
-    return int(os.environ.get("WELKIN_JOBS", min(2, os.cpu_count() or 1)))
+    return int(os.environ.get("WELKIN_JOBS", min(2, len(os.sched_getaffinity(0)))))
 
 
 def _pmap(fn, items):
