@@ -123,8 +123,9 @@ def write_lvs_netlist(cell: str, out_dir: Path = NET_OUT, flat: dict | None = No
 
 def parse_report(text: str) -> dict:
     final = re.findall(r"Final result:\s*(.*)", text)
+    # Pins matter to the user of the block: a pin-matching failure fails LVS even under "match".
     ok = ("Circuits match uniquely." in text and "Property errors were found" not in text
-          and "do not match" not in text)
+          and "do not match" not in text and "failed pin matching" not in text)
     return {"pass": ok, "final": final[-1].strip() if final else "no final result",
             "property_errors": "Property errors were found" in text,
             "mismatch": "do not match" in text}
