@@ -10,7 +10,7 @@ SHORT ?= 0
 export SHORT
 
 .PHONY: all setup check-env analysis netlist sim sim-short datasheet test clean \
-	ota clk layout drc lvs pex model symbol bench speedbench
+	ota clk layout drc lvs pex model symbol bench speedbench lef parasitic schematic
 .DEFAULT_GOAL := all
 
 # Main job: characterise the block over the spec's conditions and write its datasheet.
@@ -58,6 +58,8 @@ layout: check-env
 	$(PY) -m welkin.layout.ota_layout
 drc: layout
 	$(PY) -m welkin.layout.verify
+lef: check-env
+	$(PY) -m welkin.layout.lef
 lvs: layout
 	$(PY) -m welkin.layout.verify lvs
 pex:
@@ -66,6 +68,13 @@ pex:
 # Transient set-up benchmark against a naive ngspice set-up (not a test): build/speedbench/report.md
 speedbench: netlist
 	$(PY) -m welkin.speedbench
+
+# The parasitic test (sensitive vs stray-insensitive integrators and biquads, ideal parts).
+parasitic: netlist
+	$(PY) -m welkin.biquadsim.parasitic
+# xschem views regenerated from the SPICE cells and checked by netgen
+schematic: check-env
+	$(PY) -m welkin.schematic --check
 
 model: check-env
 	$(PY) -m welkin.model

@@ -15,8 +15,8 @@ CASE = ROOT / "tests" / "cases" / "xschem_sym" / "sym_load.sch"
 TOP = ROOT / "netlist" / "welkin_biquad.spice"
 OUT = ROOT / "build" / "tests" / "pins"
 # Where the layout flow is expected to put its views (none exists yet; see the skip reasons).
-LEF = [ROOT / "build" / "lef" / "welkin_biquad.lef", ROOT / "build" / "layout" / "welkin_biquad.lef"]
-MAG = [ROOT / "build" / "layout" / "welkin_biquad.mag"]
+LEF = [ROOT / "lef" / "welkin_biquad.lef"]
+MAG = [ROOT / "build" / "layout" / "top" / "welkin_biquad.mag"]
 
 
 def spec_pins():
@@ -122,15 +122,26 @@ def test_top_netlist_matches_spec():
 
 def test_lef_matches_spec():
     lef = first(LEF)
-    if lef is None:
-        pytest.skip("no LEF yet: the whole-block layout does not exist (looked for "
-                    + ", ".join(str(p.relative_to(ROOT)) for p in LEF) + ")")
+    assert lef is not None, "no lef/welkin_biquad.lef: run make lef"
     assert sorted(lef_pins(lef.read_text())) == sorted(spec_pins())
 
 
+def test_lef_is_current_and_sized_as_the_layout():
+    """The committed LEF is what `make lef` writes from the layout now, and its SIZE is the layout's
+    bounding box."""
+    import json
+    from welkin.layout import lef, top
+    fresh = lef.write(ROOT / "build" / "tests" / "lef" / "welkin_biquad.lef")
+    assert fresh.read_text() == LEF[0].read_text(), "lef/welkin_biquad.lef is stale: run make lef"
+    x1, y1, x2, y2 = json.loads((top.OUT_DIR / "area.json").read_text())["bbox_um"]
+    w, h = lef.size(fresh.read_text())
+    assert abs(w - (x2 - x1)) < 0.01 and abs(h - (y2 - y1)) < 0.01
+
+
 def test_layout_ports_match_spec():
+    from welkin.layout import top
+    if first(MAG) is None:
+        top.build()
     mag = first(MAG)
-    if mag is None:
-        pytest.skip("no layout yet: the whole-block layout does not exist (looked for "
-                    + ", ".join(str(p.relative_to(ROOT)) for p in MAG) + ")")
+    assert mag is not None, "the whole-block layout was not built"
     assert mag_pins(mag.read_text()) == spec_pins()
