@@ -62,3 +62,17 @@ def test_transistor_transfer_matches_h_z_point_by_point(short_run):
         f = np.array(r["biquad_transfer_f_hz"])
         err = np.array(r["biquad_transfer_db"]) - 20 * np.log10(np.abs(common.h_predicted(f, f_clk, common.units())))
         assert np.max(np.abs(err)) < 0.3, (name, list(zip(f, err)))
+
+
+def test_verilog_a_model_matches_transistor_transfer(short_run):
+    """The Verilog-A model's AC response (OpenVAF) against the transistor-level FFT transfer at tt,
+    tone by tone in band: within 0.3 dB."""
+    import numpy as np
+    from welkin import model
+    _, corners, _, _ = short_run
+    r = corners["tt"]
+    m = model.run(tag="vs_transistor")
+    f = np.array(r["biquad_transfer_f_hz"])
+    db_model = np.interp(f, m.f, 20 * np.log10(np.abs(m.h)))
+    err = np.array(r["biquad_transfer_db"]) - db_model
+    assert np.max(np.abs(err)) < 0.3, list(zip(f, err))
