@@ -63,9 +63,16 @@ def generate(vds: float = 0.6) -> list:
     return out
 
 
+def _table(dev: str, l_um: float):
+    """The table, swept first on a fresh machine (build/ is not committed)."""
+    if not all(table_path(d, l).exists() for d in DEVS for l in LENGTHS):
+        generate()
+    return np.load(table_path(dev, l_um))
+
+
 def lookup(dev: str, l_um: float, gm_id: float) -> dict:
     """Device quantities at a gm/Id on the strong-inversion side of the table."""
-    t = np.load(table_path(dev, l_um))
+    t = _table(dev, l_um)
     g = t["gm_id"]
     # Walk down from the top of the vgs sweep while gm/Id rises: the strong/moderate branch
     # (the deep-subthreshold tail of the pfet table is not monotonic).
@@ -86,5 +93,5 @@ if __name__ == "__main__":
 
 def id_w_at_vgs(dev: str, l_um: float, vgs: float) -> float:
     """Current density (A/um) of a device at |vgs| (for bias diodes that must give a voltage)."""
-    t = np.load(table_path(dev, l_um))
+    t = _table(dev, l_um)
     return float(np.interp(vgs, t["vgs"], t["id_w"]))
