@@ -80,4 +80,24 @@ PyPI). spicelib is installed as the brief asks; the benches write their own data
 does not need it.
 
 ## Run times
-(filled in from measured runs)
+- `make test` (CI): 28 min 55 s wall on a fresh clone pinned to 2 cores (`taskset -c 0,1`, other
+  cores busy), venv set-up included; 202 tests. The short characterisation is most of it: 17
+  transistor-level block transients of ~120 s each (3 corners × transfer and THD, 8 MC samples,
+  2 tuning ends, the alias tone) plus noise, OTA and clock benches, run one per core. It scales as
+  (block transients) × 120 s / cores.
+- `make` (full): FULL_RUN_TIME
+- Set-up benchmark (`make speedbench`, block transient at tt, 80 clock periods; error = largest
+  difference of the per-period output samples from a reltol 1e-4, 1 ns reference):
+
+  | set-up | wall time | vs naive | max sampled error |
+  |---|---|---|---|
+  | naive: ngspice default solver (KLU), 1 ns max step | 44.9 s | 1.0× | 3.1e-4 V |
+  | KLU, 10 ns max step | 331 s | 0.14× | 2.2e-3 V |
+  | **project: sparse solver, trapezoidal, 10 ns max step** | 18.9 s | 2.4× | 4.7e-5 V |
+  | sparse, reltol 2e-3 | 13.8 s | 3.3× | 1.1e-4 V |
+  | reference: sparse, reltol 1e-4, 1 ns | 50.1 s | 0.9× | 0 |
+
+  KLU took ~7× more Newton iterations per time step than the sparse solver on this block; the
+  kit's `libs.tech/ngspice` library (the other naive choice) cannot run it at all (no model bin for the
+  134.66 µm single-finger input device), `libs.tech/combined` loads in ~4 s. One ngspice thread per
+  run and one run per core: a second thread gained ~10 % on the block, a second parallel run ~100 %.
