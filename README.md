@@ -54,6 +54,19 @@ against the models; the kit's `fs`/`sf` header comments are reversed): `tt` 27 �
 Carlo samples (kit `tt_mm`, device and MiM mismatch, `.option seed`), seed 20261216. Short run (CI):
 tt and the two extremes, 8 MC samples, f0 tuning at tt only.
 
+## Hand-over views
+| view | where | made by |
+|---|---|---|
+| datasheet | `docs/datasheet.md` | `make` (regenerated, never hand-edited) |
+| symbol | `xschem/welkin_biquad.sym` | written once; `tests/test_pins.py` holds its pins against spec, netlist, layout and LEF |
+| schematics | `xschem/*.sch`, `*.sym` | `make schematic`, generated from `netlist/*.spice` and matched to them by netgen |
+| layout | `build/layout/top/welkin_biquad.mag`, `.gds` | `make layout` (Magic Tcl generators; GDS never committed) |
+| LEF | `lef/welkin_biquad.lef` | `make lef` (Magic `lef write -hide`), checked current and sized as the layout |
+| behavioural model | `model/welkin_biquad.va` | `make model` |
+
+The block is 344.94 × 164.23 µm. Its pins are met4 squares inside the block (the LEF obstructs
+li1–met4 elsewhere): reach them from met5 through via4.
+
 ## Verilog-A behavioural model
 `model/welkin_biquad.va` (compiled by `make model` with OpenVAF into `build/model/welkin_biquad.osdi`;
 load with `pre_osdi` in `.control`, instance `N1 inp inn outp outn clk vcm ibias_10u avdd avss wb` and
