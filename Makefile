@@ -62,8 +62,9 @@ lef: check-env
 	$(PY) -m welkin.layout.lef
 lvs: layout
 	$(PY) -m welkin.layout.verify lvs
-pex:
-	@echo "error: $@ needs the whole-block layout, not built yet (issue #6)"; exit 1
+# C-only and R+C extraction of the whole block; each view passes LVS with its parasitics stripped.
+pex: check-env
+	$(PY) -m welkin.layout.pex
 
 # Transient set-up benchmark against a naive ngspice set-up (not a test): build/speedbench/report.md
 speedbench: netlist

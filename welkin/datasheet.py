@@ -124,7 +124,12 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str) ->
     L += ["", f"Monte Carlo: kit `*{mc['lib_suffix']}` sections (device and MiM mismatch), seed {mc['seed']}, "
           f"{mc['samples_full']} samples full, {mc['samples_short']} short.", ""]
     rows = speccheck.summarise(spec, (summary or {}).get("corners", {}), (summary or {}).get("mc", []))
-    L += [f"## Specification and measured figures ({kind} run)", "", speccheck.table(rows), ""]
+    L += [f"## Specification and measured figures ({kind} run)", ""]
+    if summary and not summary.get("complete", True):
+        n_c, n_mc = len(summary.get("corners", {})), len(summary.get("mc", []))
+        L += [f"_Partial run: {n_c} conditions and {n_mc} MC samples had finished when it was "
+              "summarised; a figure is held over the conditions it was measured at._", ""]
+    L += [speccheck.table(rows), ""]
     revs = [(n, lim.revision) for n, lim in spec.limits.items() if lim.revision]
     if revs:
         L += ["Revised limits (hand-analysis milestone):", ""]

@@ -100,9 +100,13 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     return jobs
 
 
-def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None, quiet=False):
+def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None, quiet=False,
+                 cached_only=False):
     spec = specmod.load()
     todo = plan(spec, short, only, condition)
+    if cached_only:
+        # Summarise what has been run so far (an interrupted full run), running nothing.
+        todo = [j for j in todo if (CHAR / j[0] / j[5] / "result.json").exists()]
     # One ngspice thread per run and one run per core: a second thread gained ~10 % on the block
     # transient (measured), a second run in parallel ~100 %.
     os.environ.setdefault("WELKIN_THREADS", "1")
@@ -123,6 +127,10 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
 
 
+def _n_cached(spec, short: bool) -> int:
+    return sum((CHAR / j[0] / j[5] / "result.json").exists() for j in plan(spec, short))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--short", action="store_true", default=os.environ.get("SHORT") == "1")
@@ -130,16 +138,21 @@ def main(argv=None) -> int:
     ap.add_argument("--condition")
     ap.add_argument("--rerun", action="store_true")
     ap.add_argument("--jobs", type=int)
+    ap.add_argument("--cached-only", action="store_true", help="summarise finished runs, run nothing")
     a = ap.parse_args(argv)
     try:
-        spec, corners, mc = characterise(a.short, a.only, a.condition, a.rerun, a.jobs)
+        spec, corners, mc = characterise(a.short, a.only, a.condition, a.rerun, a.jobs,
+                                         cached_only=a.cached_only)
     except SetupError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     rows = speccheck.summarise(spec, corners, mc)
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows}, indent=1, default=str))
+    n_planned = len(plan(spec, a.short, a.only, a.condition))
+    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows, "planned_runs": n_planned,
+                               "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
+                              indent=1, default=str))
     print(speccheck.table(rows))
     bad = speccheck.failed(rows)
     if bad:

@@ -47,6 +47,13 @@ UNIT = "welkin_capunit"
 # One array for both integrators (one shared dummy ring).
 ARRAYS = {"all": ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")}
 DUMMY = "dummy"
+# One-unit capacitors: a few fF of coupling is a percent of them. Their routed runs get an avss
+# (ring) shield track between the top-plate and bottom-plate tracks.
+SHIELDED = ("c_in", "c_q")
+# Bus order: all top-plate buses (switched between vcm and a summing node: quiet), then all
+# bottom-plate buses (driven). The one top/bottom neighbour pair is this half's own plates, where
+# 0.6 um of bus coupling only adds ~0.5 % to a 51-unit integrating capacitor.
+JUNCTION = "c_a_n"
 
 # Spacings (um), from the kit's Magic rules; the generator checks the unit's enclosures.
 E3 = 0.2          # met3 of the kit's unit around its capm
@@ -194,6 +201,8 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
 
     # which side (channel) each routed run uses: a dynamic programme along the channels, then single
     # flips while the drawn width shrinks (channel k is drawn as wide as its mirror C-k)
+    def ntr(c, i):  # tracks of a routed run: top, [shield,] bottom
+        return 3 if runs[c][i][0].rsplit("_", 1)[0] in SHIELDED else 2
     routed = []
     for c, rs in enumerate(runs):
         routed.append([i for i, (n, _, _) in enumerate(rs[:-1]) if n != DUMMY])
@@ -201,16 +210,18 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
             raise ValueError(f"spare cells inside column {c}")
     # exact split per column (dynamic programme along the row of channels): dp[x] = least width
     # so far with x runs of the current column sent to its right channel
-    dp = {0: (0.0, [])}
+    dp = {0: (0.0, [])}   # keyed by the tracks sent right
     for c in range(C):
         nxt = {}
         for y, (cost, hist) in dp.items():
-            for x in range(len(routed[c]) + 1):
-                v = cost + _chan_gap(2 * (y + len(routed[c]) - x))
-                if x not in nxt or v < nxt[x][0]:
-                    nxt[x] = (v, hist + [x])
+            tr = [ntr(c, i) for i in routed[c]]
+            for x in range(len(routed[c]) + 1):   # the x highest runs go right
+                v = cost + _chan_gap(y + sum(tr[:len(tr) - x]))
+                k = sum(tr[len(tr) - x:])
+                if k not in nxt or v < nxt[k][0]:
+                    nxt[k] = (v, hist + [x])
         dp = nxt
-    hist = min(dp.items(), key=lambda kv: kv[1][0] + _chan_gap(2 * kv[0]))[1][1]
+    hist = min(dp.items(), key=lambda kv: kv[1][0] + _chan_gap(kv[0]))[1][1]
     side = {}
     for c in range(C):
         nl = len(routed[c]) - hist[c]
@@ -220,7 +231,7 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     def loads():
         t = [0] * (C + 1)   # tracks in channel k (between column k-1 and k)
         for (c, i), s in side.items():
-            t[c if s == "L" else c + 1] += 2
+            t[c if s == "L" else c + 1] += ntr(c, i)
         return t
 
     def width():
@@ -277,8 +288,8 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
         rect("metal4", cx - 0.2, pt - 0.5, cx + 0.2, pt + 0.65)
 
     # buses (met3, above the ring): one per port, the bus order fixes the port order
-    nets = sorted({n for n in grid.values() if n != DUMMY})
-    ports = [f"{n}_top" for n in nets] + [f"{n}_bot" for n in nets]
+    nets = sorted({n for n in grid.values() if n != DUMMY}, key=lambda n: (n == JUNCTION, n))
+    ports = [f"{n}_top" for n in nets] + [f"{n}_bot" for n in nets[::-1]]
     y_bus0 = pt + CAPM11 + 0.02
     bus = {}
     for i, n in enumerate(ports):
@@ -323,14 +334,18 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
                 to_bus(bx, yt + 0.25, f"{n}_bot")
                 continue
             s = side[(c, i)]
-            k = side_runs[s].index(i)
+            k0 = sum(ntr(c, j) for j in side_runs[s][:side_runs[s].index(i)])
             sign = 1 if s == "R" else -1
             edge = cr if s == "R" else cl
 
             def trk_x(idx):   # left edge of track idx on this side
                 e = edge + sign * (T0 + idx * TP)
                 return e if s == "R" else e - TW
-            t1, t2 = trk_x(2 * k), trk_x(2 * k + 1)
+            t1, t2 = trk_x(k0), trk_x(k0 + ntr(c, i) - 1)
+            if ntr(c, i) == 3:   # shield: from above the bottom stub up to the ring's top met3
+                ts = trk_x(k0 + 1)
+                rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
+                vias.append((ts + TW / 2, pt + 0.45))
             ys = ypos[(c, r1)] + l / 2                    # top plate stub at the top unit
             far1 = t1 + TW if s == "R" else t1
             rect("metal4", edge - sign * 0.5, ys - 0.2, far1, ys + 0.2)

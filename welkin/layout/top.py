@@ -55,6 +55,17 @@ INTEG = {"c_a_p": ("s1p", "outp"), "c_a_n": ("s1n", "outn"),
          "c_b_p": ("s2p", "v2p"), "c_b_n": ("s2n", "v2n")}
 OTA_MAP = {"ota1": {"inp": "s1n", "inn": "s1p"},
            "ota2": {"inp": "s2n", "inn": "s2p", "outp": "v2p", "outn": "v2n"}}
+# Nets driven by a source that changes between phases: in channel H they get tracks above the
+# supplies, apart from the quiet ones (top-plate nodes r_*, vcm, bias), which a few fF from a
+# driven net would turn into an unwanted branch into a summing node.
+DRIVEN = ("inp", "inn", "outp", "outn", "v2p", "v2n")
+
+
+def _band(net: str) -> int:
+    """Track band in channel H, bottom up: quiet nets, avss, avdd, driven nets."""
+    return 3 if net in DRIVEN or net.startswith("l_") else 1 if net == "avss" else 2 if net == "avdd" else 0
+
+
 CLOCKS = ("phi1", "phi1_b", "phi2", "phi2_b", "phi1d", "phi1d_b", "phi2d", "phi2d_b")
 
 
@@ -120,14 +131,15 @@ class Router:
             tracks.append([s])
         if summ:
             tracks.append([[shield_net + "#sh", summ[-1][1] - 0.2, summ[-1][2] + 0.2]])
-        nres = len(tracks)
-        for s in [s for s in spans if s[0] not in shield]:
-            for t in tracks[nres:]:
-                if t[-1][2] + SP + 0.1 <= s[1]:
-                    t.append(s)
-                    break
-            else:
-                tracks.append([s])
+        for band in sorted({_band(s[0]) for s in spans if s[0] not in shield}):
+            nres = len(tracks)   # left-edge packing within a band only
+            for s in [s for s in spans if s[0] not in shield and _band(s[0]) == band]:
+                for t in tracks[nres:]:
+                    if t[-1][2] + SP + 0.1 <= s[1]:
+                        t.append(s)
+                        break
+                else:
+                    tracks.append([s])
         rects, trunks = [], {}
         for i, t in enumerate(tracks):
             y = snap(y0 + TW / 2 + i * TP)

@@ -64,7 +64,7 @@ tt and the two extremes, 8 MC samples, f0 tuning at tt only.
 | LEF | `lef/welkin_biquad.lef` | `make lef` (Magic `lef write -hide`), checked current and sized as the layout |
 | behavioural model | `model/welkin_biquad.va` | `make model` |
 
-The block is 344.94 × 164.23 µm. Its pins are met4 squares inside the block (the LEF obstructs
+The block is 346.28 × 164.23 µm. Its pins are met4 squares inside the block (the LEF obstructs
 li1–met4 elsewhere): reach them from met5 through via4.
 
 ## Verilog-A behavioural model
