@@ -1,0 +1,260 @@
+"""Parasitic extraction of the whole block (welkin_biquad) into build/layout/pex/.
+
+    python -m welkin.layout.pex          (build the top there, extract, LVS the extracted views)
+
+Writes, from one layout built by welkin.layout.top.build into build/layout/pex/:
+  welkin_biquad.mag.lvs.spice  ext2spice lvs (hierarchical, no parasitics): the LVS view
+  welkin_biquad.mag.cx.spice   flat, C-only (cthresh 0): every extracted cap to substrate/coupling
+  welkin_biquad.mag.rcx.spice  flat, R+C (extresist tolerance 10; extresist all; extresist on)
+The parasitic views are LVS-checked too: parasitic C/R elements are removed in Python (strip_parasitics:
+every C line; every R line whose nodes are merged back into one net, i.e. the split node names
+"net.n" of extresist folded onto their net) and netgen compares the rest with the schematic LVS
+netlist of welkin.layout.top.schematic. So "matches" means the same devices, sizes and nets as the
+LVS view, and the parasitic netlist only adds C and R.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from welkin.layout import top
+from welkin.layout.caparray import ROOT, run_magic
+
+OUT_DIR = ROOT / "build" / "layout" / "pex"
+CELL = top.CELL
+VIEWS = {"lvs": f"{CELL}.mag.lvs.spice", "cx": f"{CELL}.mag.cx.spice", "rcx": f"{CELL}.mag.rcx.spice"}
+
+
+def extract(out: Path = OUT_DIR, build: bool = True, rc: bool = True) -> dict[str, Path]:
+    """Build the block into out (unless build=False) and write the extracted views; {view: path}."""
+    out = Path(out).resolve()
+    if build:
+        top.build(out)
+    for v in VIEWS.values():
+        (out / v).unlink(missing_ok=True)
+    # flat parasitic views: hierarchy off so each net carries one name (top port or cell path)
+    s = [f"load {CELL}", "select top cell", "extract path ext", "extract do capacitance",
+         "extract do coupling", "extract all",
+         "ext2spice lvs", f"ext2spice -p ext -o {VIEWS['lvs']}",
+         "ext2spice format ngspice", "ext2spice hierarchy off", "ext2spice subcircuit top on",
+         "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -p ext -o {VIEWS['cx']}"]
+    if rc:
+        s += ["extract do resistance", "extract all", "extresist tolerance 10", "extresist all",
+              "ext2spice extresist on", "ext2spice cthresh 0", "ext2spice rthresh 0",
+              f"ext2spice -p ext -o {VIEWS['rcx']}"]
+    run_magic("\n".join(s), out, timeout=1200)
+    res = {k: out / v for k, v in VIEWS.items() if (out / v).exists()}
+    missing = set(VIEWS) - set(res) - (set() if rc else {"rcx"})
+    if missing:
+        raise RuntimeError(f"extraction wrote no {sorted(missing)} in {out}")
+    return res
+
+
+def _lines(text: str) -> list[str]:
+    return text.replace("\n+", " ").splitlines()
+
+
+def strip_parasitics(src: Path, dst: Path) -> dict:
+    """Copy src without parasitic C and R (extresist's split nodes "net.N" folded back onto "net").
+    Returns counts {"c": removed caps, "r": removed resistors, "c_total_f": sum of removed C}."""
+    lines = _lines(Path(src).read_text())
+    # R elements of extresist connect net and net.N (or two net.N): union-find the names
+    parent: dict[str, str] = {}
+
+    def find(a):
+        while parent.get(a, a) != a:
+            a = parent[a]
+        return a
+
+    rs = [l.split() for l in lines if re.match(r"^R", l)]
+    for f in rs:
+        a, b = find(f[1]), find(f[2])
+        if a != b:
+            # keep the shorter (unsplit) name as the representative
+            keep, drop = sorted((a, b), key=lambda n: (n.count("."), len(n)))
+            parent[drop] = keep
+    out, n_c, c_tot = [], 0, 0.0
+    for l in lines:
+        f = l.split()
+        if f and re.match(r"^C", f[0]):
+            n_c += 1
+            c_tot += _value(f[3])
+            continue
+        if f and re.match(r"^R", f[0]):
+            continue
+        if f and f[0][0] in "Xx" and parent:
+            # nets only (keep model and k=v params)
+            f = [find(t) if (0 < i and "=" not in t) else t for i, t in enumerate(f)]
+            l = " ".join(f)
+        out.append(l)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return {"c": n_c, "r": len(rs), "c_total_f": c_tot}
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
+
+
+def _value(s: str) -> float:
+    m = re.match(r"^([-+\d.eE]+)([a-zA-Z]*)", s)
+    v = float(m.group(1))
+    suf = m.group(2).lower()
+    return v * (_SCALE.get(suf[:1], 1.0) if suf and not suf.startswith("meg") else (1e6 if suf else 1))
+
+
+def lvs_views(views: dict[str, Path], out: Path = OUT_DIR) -> dict[str, dict]:
+    """netgen on every view against the schematic LVS netlist; parasitic views after stripping."""
+    from welkin.layout.lvs import run_netgen
+    out = Path(out).resolve()
+    sch = top.schematic(out, views["lvs"])
+    res = {}
+    for k, p in views.items():
+        lay = p
+        if k != "lvs":
+            lay = out / f"{CELL}.{k}.stripped.spice"
+            stats = strip_parasitics(p, lay)
+        r = run_netgen(lay, sch, CELL, out / f"{CELL}.{k}.lvs.txt")
+        if k != "lvs":
+            r.update(stripped=stats)
+        res[k] = r
+    return res
+
+
+def ports(spice: Path, cell: str = CELL) -> list[str]:
+    text = "\n".join(_lines(Path(spice).read_text()))
+    m = re.search(rf"^\.subckt {cell}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{spice}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def sim_netlist(view: Path, out: Path, pins: list[str]) -> Path:
+    """The extracted view as a netlist the bench can include: its subckt renamed, wrapped in a
+    welkin_biquad subckt with the bench's pin order (Magic orders ports as it finds them)."""
+    text = "\n".join(_lines(Path(view).read_text()))
+    have = ports(view)
+    if sorted(have) != sorted(pins):
+        raise ValueError(f"{view}: ports {have} != {pins}")
+    inner = f"{CELL}_pex"
+    text = re.sub(rf"^(\.subckt\s+){CELL}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M | re.I)
+    wrap = (f"\n* wrapper: the bench's pin order\n.subckt {CELL} {' '.join(pins)}\n"
+            f"Xpex {' '.join(have)} {inner}\n.ends {CELL}\n")
+    tmp = Path(f"{out}.{os.getpid()}.tmp")      # parallel runner jobs may write it at once
+    tmp.write_text(text + wrap)
+    os.replace(tmp, out)
+    return Path(out)
+
+
+def main() -> int:
+    import time
+    t0 = time.time()
+    views = extract()
+    t1 = time.time()
+    res = lvs_views(views)
+    ok = True
+    for k, r in res.items():
+        print(f"{k}: {views[k].name}: LVS {'pass' if r['pass'] else 'FAIL'}: {r['final']}"
+              f"{' stripped ' + str(r['stripped']) if 'stripped' in r else ''}")
+        ok &= r["pass"]
+    print(f"extraction {t1 - t0:.1f} s, LVS {time.time() - t1:.1f} s")
+    return 0 if ok else 1
+
+
+
+# ---- capacitor ratios from the extracted layout ------------------------------------------------
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def branch_caps(spice: Path) -> dict:
+    """Sum of MiM W*L*m (um2) per role, found from terminals in a flat extracted netlist (not from
+    names or the design file). Transmission gates (an nfet and a pfet on the same channel nets)
+    give a switch graph; a branch cap has both plates switched to vcm, its left (bottom) plate's
+    other switch goes to its source, its right (top) plate's to a summing node. An integrating cap
+    has its top on a summing node and its bottom unswitched (an OTA output). Integrator 1 is the one
+    whose integrating cap ends on the block outputs outp/outn (the bandpass output).
+    Returns {"c_in": [p-half, n-half], ..., "unclassified": [(top, bot, area)]}."""
+    devs = [l.split() for l in _lines(Path(spice).read_text()) if l[:1] in "Xx"]
+    kv = lambda f: {k.lower(): float(v) for k, v in (t.split("=", 1) for t in f if "=" in t)}  # noqa: E731
+    chan: dict[frozenset, set] = {}
+    caps, lines_of = [], {}
+    for f in devs:
+        model = next((t for t in f[1:] if t.startswith("sky130_fd_pr__")), None)
+        if model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+            chan.setdefault(frozenset((f[1], f[3])), set()).add(model[14])
+        elif model == MIM:
+            p = kv(f)
+            caps.append((f[1], f[2], p["w"] * p["l"] * p.get("m", 1) * p.get("mult", 1)))
+            lines_of.setdefault((f[1], f[2]), []).append(" ".join(f))
+    sw: dict[str, set] = {}
+    for pair, kinds in chan.items():
+        if kinds == {"n", "p"} and len(pair) == 2:
+            a, b = tuple(pair)
+            sw.setdefault(a, set()).add(b)
+            sw.setdefault(b, set()).add(a)
+    other = lambda n: [x for x in sw.get(n, ()) if x != "vcm"]  # noqa: E731
+    branches, rest = [], []
+    for top_, bot, a in caps:
+        if "vcm" in sw.get(top_, ()) and "vcm" in sw.get(bot, ()) and len(other(top_)) == 1 \
+                and len(other(bot)) == 1:
+            branches.append((other(bot)[0], other(top_)[0], a, (top_, bot)))  # (source, summing node)
+        else:
+            rest.append((top_, bot, a))
+    summing = {b[1] for b in branches}
+    integ = [(t, b, a) for t, b, a in rest if t in summing and b not in sw.get(t, ())]
+    int_out: dict[str, set] = {}                                    # summing node -> OTA outputs
+    for t, b, _ in integ:
+        int_out.setdefault(t, set()).add(b)
+    s1 = {s for s, outs in int_out.items() if outs & {"outp", "outn"}}
+    v2 = {o for s, outs in int_out.items() if s not in s1 for o in outs}
+    roles = [("c_a" if t in s1 else "c_b", t, a, (t, b)) for t, b, a in integ]
+    for src, s, a, key in branches:
+        role = ("c_12" if s not in s1 else "c_in" if src in ("inp", "inn") else
+                "c_q" if src in ("outp", "outn") else "c_21" if src in v2 else "unknown")
+        roles.append((role, s, a, key))
+    area: dict[tuple, float] = {}
+    out: dict = {"lines": {}}
+    for role, s, a, key in roles:
+        area[(role, s)] = area.get((role, s), 0.0) + a
+        out["lines"].setdefault(role, set()).update(lines_of[key])
+    for (role, s), a in sorted(area.items()):
+        out.setdefault(role, []).append(a)
+    out["unclassified"] = [c for c in rest if c not in integ]
+    out["summing_nodes"] = {"int1": sorted(s1), "int2": sorted(summing - s1)}
+    return out
+
+
+def units_from_layout(spice: Path) -> dict:
+    """Capacitor ratios for welkin.analysis.biquad.h_bp: each role's area over one unit's (the
+    smallest branch cap's area per MiM); halves averaged. Same-size units: C ratio = area ratio
+    (area and perimeter terms scale together)."""
+    bc = branch_caps(spice)
+    roles = ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")
+    missing = [r for r in roles if len(bc.get(r, [])) != 2]
+    if missing or "unknown" in bc:
+        raise ValueError(f"{spice}: roles not found as two halves: {missing} {bc.get('unknown')}")
+    unit = min(bc["c_in"] + bc["c_q"])
+    return {r: sum(bc[r]) / 2 / unit for r in roles}
+
+
+def plant_extra_unit(src: Path, dst: Path, role: str = "c_q") -> Path:
+    """A copy of an extracted netlist with one more MiM unit in each half of `role` (a layout
+    fault: the array with a unit too many), for the planted-fault tests."""
+    bc = branch_caps(src)
+    lines = _lines(Path(src).read_text())
+    seen, out = set(), []
+    for l in lines:
+        out.append(l)
+        if " ".join(l.split()) in bc["lines"][role]:
+            key = tuple(l.split()[1:3])
+            if key not in seen:            # one extra unit per half (per net pair)
+                seen.add(key)
+                f = l.split()
+                out.append(" ".join([f[0] + "_planted"] + f[1:]))
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
