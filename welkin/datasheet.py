@@ -37,15 +37,16 @@ def _plots(summary: dict, img: Path) -> list[str]:
 
     out = []
     corners = summary.get("corners", {})
-    if any("transfer_f_hz" in r for r in corners.values()):
+    if any("biquad_transfer_f_hz" in r for r in corners.values()):
         fig, ax = plt.subplots(figsize=(6, 3.5))
         for tag, r in sorted(corners.items()):
-            if "transfer_f_hz" in r:
-                ax.plot([f / 1e3 for f in r["transfer_f_hz"]], r["transfer_db"], "o-", ms=3, label=tag)
+            if "biquad_transfer_f_hz" in r:
+                ax.plot([f / 1e3 for f in r["biquad_transfer_f_hz"]], r["biquad_transfer_db"], "o-", ms=3, label=tag)
         ax.set_xlabel("f (kHz)")
         ax.set_ylabel("gain (dB)")
         ax.grid(True)
-        ax.legend(fontsize=6)
+        if len(corners) <= 8:
+            ax.legend(fontsize=6)
         fig.tight_layout()
         fig.savefig(img / "ds_transfer_corners.png", dpi=90)
         plt.close(fig)
