@@ -98,7 +98,12 @@ does not need it.
   transistor-level block transients of ~120 s each (3 corners × transfer and THD, 8 MC samples,
   2 tuning ends, the alias tone) plus noise, OTA and clock benches, run one per core. It scales as
   (block transients) × 120 s / cores.
-- `make` (full): FULL_RUN_TIME
+- `make` (full): the block transients over all 45 conditions and 20 MC samples (65 jobs, 110
+  transients) took 43 min on 8 cores with 6 parallel runs on a machine shared with other work; OTA
+  and clock benches over the 45 conditions another 7 min. It scales as (transients × ~120 s) / cores:
+  about 2 h on 2 cores. The full-form noise runs (8 × 16,000 periods per named corner) were stopped in
+  this session because their inner pools oversubscribed the cores; the committed datasheet is
+  summarised with `python -m welkin.runner --cached-only` and says which figures are partial.
 - Set-up benchmark (`make speedbench`, block transient at tt, 80 clock periods; error = largest
   difference of the per-period output samples from a reltol 1e-4, 1 ns reference):
 
