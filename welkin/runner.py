@@ -110,6 +110,7 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     # One ngspice thread per run and one run per core: a second thread gained ~10 % on the block
     # transient (measured), a second run in parallel ~100 %.
     os.environ.setdefault("WELKIN_THREADS", "1")
+    os.environ["WELKIN_IN_POOL"] = "1"
     n_jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}

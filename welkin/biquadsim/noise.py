@@ -182,7 +182,8 @@ def measure(corner: dict, short: bool = True, seed=None, lib_suffix: str = "", t
     p["tstop"] = f"{(N_SETTLE + n_win + 2) * tc:.6g}"
     p["tmax"] = f"{min(10e-9, float(p['tn_ota_nt'])):.6g}"
     base = _folder_tag(corner, tag)
-    workers = max(1, min(n_runs, len(os.sched_getaffinity(0))))
+    # Inside the runner's pool every core is already busy: run the repeats one after another.
+    workers = 1 if os.environ.get("WELKIN_IN_POOL") else max(1, min(n_runs, len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(workers) as ex:
         runs = list(ex.map(lambda k: _biquad_run(corner, p, seed + k, f"{base}_s{seed + k}"),
                            range(n_runs)))
