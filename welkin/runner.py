@@ -64,6 +64,10 @@ def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
     return out + [dict(c) for c in named.values()]
 
 
+def _init_worker():
+    os.environ["WELKIN_IN_POOL"] = "1"
+
+
 def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
     folder = CHAR / measure / tag
     res_file = folder / "result.json"
@@ -110,12 +114,11 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     # One ngspice thread per run and one run per core: a second thread gained ~10 % on the block
     # transient (measured), a second run in parallel ~100 %.
     os.environ.setdefault("WELKIN_THREADS", "1")
-    os.environ["WELKIN_IN_POOL"] = "1"
     n_jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}
     t_start = time.time()
-    with ProcessPoolExecutor(max_workers=n_jobs) as ex:
+    with ProcessPoolExecutor(max_workers=n_jobs, initializer=_init_worker) as ex:
         futs = [ex.submit(_job, *j, rerun) for j in todo]
         for k, f in enumerate(as_completed(futs), 1):
             measure, tag, data, dt, cached = f.result()
