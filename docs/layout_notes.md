@@ -89,3 +89,13 @@ Planted fault (every column gap cut by 0.3 um, build/layout/fault_spacing/): Mag
   Extracted C of these is not yet checked against the settling/gain budget.
 - Stretch area (24 000 um2) not reached: the 24 buses and the 1.56 um column gaps are most of the
   rest; putting some nets' buses below the array would need joins and was not tried.
+
+## Coupling fix after extraction (supersedes the bus order and routing-status lines above)
+Extraction found 34 fF between c_q_p's top-plate switch node and c_12_n's bottom-plate switch node
+(the buses were sorted by name, so `c_q_p_top` sat beside `c_12_n_bot`; the top channel packed nets
+in no order). Now: top-plate buses (quiet) come first and bottom-plate buses (driven) after them,
+touching only at c_a_n's own two plates; c_in and c_q runs carry an avss shield track between their
+top- and bottom-plate tracks; the top channel packs its trunks in bands (shielded summing nodes,
+quiet nets, avss, avdd, driven nets). The coupling is now 0.2 fF. The whole block is laid out by
+`welkin/layout/top.py` (346.28 × 164.23 µm). The extracted view still measures f0 +1.27 % at tt,
+from the fringe and routing capacitance on the branch caps (see issue #6).
