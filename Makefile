@@ -62,9 +62,11 @@ lef: check-env
 	$(PY) -m welkin.layout.lef
 lvs: layout
 	$(PY) -m welkin.layout.verify lvs
-# C-only and R+C extraction of the whole block; each view passes LVS with its parasitics stripped.
-pex: check-env
+# C-only and R+C extraction of the whole block; each view passes LVS with its parasitics stripped;
+# then the benches on the C-only view (tt and the extreme corners) against the spec file.
+pex: netlist
 	$(PY) -m welkin.layout.pex
+	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,) --only pex_biquad,pex_ota,pex_noise
 
 # Transient set-up benchmark against a naive ngspice set-up (not a test): build/speedbench/report.md
 speedbench: netlist

@@ -3,6 +3,7 @@
 # devices and writes plan_file: one line per rectangle in paint order
 #   R <layer> x1 y1 x2 y2   paint     (um)
 #   P <net> <layer> x1 y1 x2 y2   port label
+#   N <net> <layer> x1 y1 x2 y2   net label (internal net, no port)
 #   E <layer> x1 y1 x2 y2   erase (used only to plant faults in copies under build/)
 # Set before sourcing: plan_file, cell, write_gds. Run from the output folder.
 units microns
@@ -15,6 +16,11 @@ proc P {net layer x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2
     label $net c $layer
     port make [incr nport]
+}
+# internal net name (no port)
+proc N {net layer x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2
+    label $net c $layer
 }
 load $cell -silent
 drc off

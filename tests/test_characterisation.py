@@ -1,6 +1,8 @@
 """The short characterisation (CI form of `make`): every bench over the spec's short corners and a
 short fixed-seed Monte Carlo, held against the spec file. Results are cached under build/char/, so
 `make sim SHORT=1` and this test share one set of runs."""
+import math
+
 import pytest
 
 from welkin import runner, speccheck
@@ -76,3 +78,64 @@ def test_verilog_a_model_matches_transistor_transfer(short_run):
     db_model = np.interp(f, m.f, 20 * np.log10(np.abs(m.h)))
     err = np.array(r["biquad_transfer_db"]) - db_model
     assert np.max(np.abs(err)) < 0.3, list(zip(f, err))
+
+
+# ---- the extracted layout view (C-only), at the spec's short corners ---------------------------
+# Extracted view against H(z) of its extracted capacitors: the schematic sits 0.08 % / 0.2 % /
+# 0.11 dB from H(z) of the design counts at tt (finite OTA gain, charge injection); the tolerances
+# allow that and the couplings effective_units leaves out, and stay below what one unit in c_21
+# moves (f0 +6 %).
+F0_TOL, Q_TOL, GAIN_TOL_DB = 0.003, 0.03, 0.25
+
+@pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "supply_current", "thd",
+                                 "ota_gbw", "noise_out"])
+def test_extracted_view_spec_row_passing(short_run, row):
+    spec, corners, _, _ = short_run
+    rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners))}
+    assert rows[row]["status"] == "pass", rows[row]
+    assert rows[row]["n_corners"] == (1 if row == "noise_out" else len(spec.short_corners)), rows[row]
+
+
+def test_extracted_ota_checks_pass(short_run):
+    """GB, DC gain, loop phase margin, 0.1 % settling in the half period, CM, swing, noise density
+    and current of the OTA as laid out, at every short corner."""
+    spec, corners, _, _ = short_run
+    for c in spec.short_corners:
+        rows = corners[c["name"]]["pex_ota_check"]
+        assert {r[0] for r in rows} >= {"gbw_MHz", "settle_err", "noise_white_nV"}, rows
+        assert all(r[3] for r in rows), (c["name"], [r for r in rows if not r[3]])
+
+
+def test_planted_extracted_fault_is_caught(short_run):
+    """The extracted figures against a spec whose Q window excludes them must fail."""
+    spec, corners, _, _ = short_run
+    pex = runner.extracted(corners)
+    q_typ = pex["tt"]["q"]
+    text = specmod.SPEC_FILE.read_text().replace(
+        "minimum: {value: 7.2, fail: true}", f"minimum: {{value: {q_typ + 0.01:.3f}, fail: true}}", 1)
+    assert "q" in speccheck.failed(speccheck.summarise(specmod.parse(text), pex))
+
+
+def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
+    """f0, Q and centre gain of the extracted block at tt against H(z) evaluated with the capacitor
+    values read from the extraction (welkin.layout.pex.effective_units: MiM plus own-plate fringe,
+    less the integrating caps' cross coupling), not from the design file. A planted extra unit in
+    c_21 of the extraction moves the prediction out of the same tolerance."""
+    from welkin.analysis import biquad
+    from welkin.biquadsim import common
+    from welkin.layout import pex as lpex
+    _, corners, _, _ = short_run
+    m = corners["tt"]
+    view = lpex.OUT_DIR / lpex.VIEWS["cx"]
+    f_clk = common.design()["f_clk_hz"]
+
+    def err(spice):
+        f0, q, g = biquad.f0_q_gain(lpex.effective_units(spice)[0], f_clk)
+        return (abs(m["pex_f0"] * 1e3 / f0 - 1), abs(m["pex_q"] / q - 1),
+                abs(m["pex_gain_center"] - 20 * math.log10(g)))
+
+    tol = (F0_TOL, Q_TOL, GAIN_TOL_DB)
+    e = err(view)
+    assert all(x < t for x, t in zip(e, tol)), (e, tol)
+    planted = lpex.plant_extra_unit(view, lpex.OUT_DIR / "welkin_biquad.fault_c21.cx.spice", role="c_21")
+    assert not all(x < t for x, t in zip(err(planted), tol))

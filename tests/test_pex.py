@@ -2,9 +2,8 @@
 stripped, a planted extra MiM unit fails LVS, pins and subcircuit are as the bench expects, and the
 capacitor ratios counted in the extraction are equal between halves.
 
-The extracted view's simulation (welkin.biquadsim.pex.measure) is not in this suite: at tt it
-measured f0 101.27 kHz (+1.27 %, over the 1 % limit), Q 8.45, gain -0.18 dB - the layout's fringe
-and routing capacitance on the branch caps (+5-6 % each, unequally) moves f0. Issue #6 stays open.
+The benches on the extracted view (block at tt and the extreme corners, OTA cell, noise) run in the
+short characterisation (tests/test_characterisation.py), which holds them against the spec file.
 """
 import pytest
 
@@ -45,3 +44,23 @@ def test_layout_ratios_match_halves(views):
     bc = lpex.branch_caps(views["cx"])
     for r in ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b"):
         assert len(bc[r]) == 2 and bc[r][0] == pytest.approx(bc[r][1], rel=1e-9), (r, bc[r])
+
+
+def test_fringe_even_across_capacitors(views):
+    """The capacitors that set f0 (c_21, c_a, c_12, c_b) carry about the same fringe per unit
+    (shielded routed runs), so their ratios hold after extraction: within 0.6 fF per unit (0.45 %,
+    about 0.2 % of f0) of each other. Unshielded, c_12 carried 1.6 fF per unit more than c_b."""
+    _, info = lpex.effective_units(views["cx"])
+    fr = {k: v for k, v in info["fringe_ff_per_unit"].items() if k in ("c_21", "c_a", "c_12", "c_b")}
+    assert max(fr.values()) - min(fr.values()) < 0.6, fr
+
+
+def test_ota_cell_view_for_benches(views):
+    """The extracted OTA cell has the schematic's port order and the internal nets the OTA benches
+    probe (labelled in the layout)."""
+    from welkin.layout.caparray import ROOT
+    p = spex.ota_netlist(extract=True)
+    assert lpex.ports(p, "welkin_ota") == lpex.ports(ROOT / "netlist" / "welkin_ota.spice", "welkin_ota")
+    text = p.read_text()
+    for net in ("cmfb", "tail", "foldp", "srcp"):
+        assert f" {net} " in text, net

@@ -12,7 +12,7 @@ from pathlib import Path
 import yaml
 
 from welkin import spec as specmod
-from welkin import speccheck
+from welkin import runner, speccheck
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCS = ROOT / "docs"
@@ -131,6 +131,19 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str) ->
         L += [f"_Partial run: {n_c} conditions and {n_mc} MC samples had finished when it was "
               "summarised; a figure is held over the conditions it was measured at._", ""]
     L += [speccheck.table(rows), ""]
+    pex = runner.extracted((summary or {}).get("corners", {}))
+    if pex:
+        rows_pex = [r for r in speccheck.summarise(spec, pex) if r["passed"] is not None]
+        L += ["### Extracted layout view", "",
+              "The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at "
+              + ", ".join(f"`{c}`" for c in pex) + ": f0, Q, gain, current and THD of the block, "
+              "GB of the OTA cell as laid out, noise with the extracted OTA (tt).", "",
+              speccheck.table(rows_pex), ""]
+        bad = [f"{t}: {r[0]} = {r[1]:.4g} (limit {r[2]})" for t, f in (summary or {})["corners"].items()
+               for r in f.get("pex_ota_check", []) if not r[3]]
+        L += ["OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, "
+              "current): " + ("all pass." if not bad else "FAIL: " + "; ".join(bad)), ""]
+        rows = rows + [dict(r, name="extracted " + r["name"]) for r in rows_pex]
     revs = [(n, lim.revision) for n, lim in spec.limits.items() if lim.revision]
     if revs:
         L += ["Revised limits (hand-analysis milestone):", ""]

@@ -75,3 +75,30 @@ def area(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = 
     from welkin.layout import top
     info = top.build(top.OUT_DIR / "char")
     return {"area": info["area_mm2"], "layout_leaf_area_um2": info["leaf_area_um2"]}
+
+
+# ---- the extracted layout view (C-only; welkin.biquadsim.pex): same spec names, prefixed pex_ ----
+
+def pex_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """f0, Q, centre gain, supply current and THD of the extracted block on the block's bench."""
+    from welkin.biquadsim import pex
+    return pex.measure(corner, short=short, tag=tag)
+
+
+def pex_ota(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """GB, settling, noise density and current of the OTA cell as laid out, with the OTA check rows."""
+    from welkin.biquadsim import pex
+    from welkin.ota import benches
+    res = pex.measure_ota(corner, tag=tag)
+    out = {f"pex_ota_{k}": v for k, v in res.items()}
+    out["pex_ota_gbw"] = res.get("gbw_hz", float("nan")) / 1e6
+    out["pex_ota_check"] = [list(r) for r in benches.check(res)]
+    return out
+
+
+def pex_noise(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """In-band output noise with the extracted OTA's densities and noise bandwidth."""
+    from welkin.biquadsim import pex
+    r = pex.measure_noise(corner, short=short, tag=tag)
+    return {"pex_noise_out": r["noise_out"], "pex_noise_sigma_uv": r["noise_sigma_uv"],
+            "pex_noise_pred_uv": r["noise_pred_uv"], "pex_noise_n_runs": r["n_runs"]}

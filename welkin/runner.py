@@ -29,6 +29,7 @@ CHAR = ROOT / "build" / "char"
 # spec are kept for the datasheet and reports.
 # Longest first, so the pool stays full to the end.
 MEASURES: dict[str, str] = {
+    "pex_biquad": "welkin.measures:pex_biquad",
     "biquad": "welkin.measures:biquad",
     "tuning": "welkin.measures:tuning",
     "alias": "welkin.measures:alias",
@@ -36,15 +37,21 @@ MEASURES: dict[str, str] = {
     "area": "welkin.measures:area",
     "ota": "welkin.measures:ota",
     "clock": "welkin.measures:clock",
+    "pex_noise": "welkin.measures:pex_noise",
+    "pex_ota": "welkin.measures:pex_ota",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
 MC_MEASURES: set[str] = {"biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
-TT_ONLY_SHORT: set[str] = {"tuning", "alias"}
+TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise"}
 # Condition-independent (layout): once, labelled with the typical corner.
 TT_ONLY: set[str] = {"area"}
+# The extracted view (3.5x slower than the schematic): the spec's short corners (tt and the
+# extremes), in the full run too; its noise at tt only in the short run.
+PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
+PREFIX = "pex_"
 
 
 def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
@@ -87,12 +94,13 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     n_mc = mc["samples_short"] if short else mc["samples_full"]
     tt = dict(spec.corner("tt"))
     names = {c["name"] for c in spec.corners}
+    short_names = {c["name"] for c in spec.short_corners}
     jobs = []
     for m in MEASURES:
-        if only and m != only:
+        if only and m not in only.split(","):
             continue
         for c in conditions(spec, short):
-            if (m in NAMED_ONLY and c["name"] not in names) or \
+            if (m in NAMED_ONLY and c["name"] not in names) or (m in PEX and c["name"] not in short_names) or \
                     ((m in TT_ONLY or (short and m in TT_ONLY_SHORT)) and c["name"] != tt["name"]):
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
@@ -118,6 +126,12 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}
     t_start = time.time()
+    if any(j[0] in PEX and (rerun or not (CHAR / j[0] / j[5] / "result.json").exists()) for j in todo):
+        # build and extract the layout once, before the parallel jobs read it
+        from welkin.biquadsim import pex
+        pex.prepare()
+        if not quiet:
+            print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
     with ProcessPoolExecutor(max_workers=n_jobs, initializer=_init_worker) as ex:
         futs = [ex.submit(_job, *j, rerun) for j in todo]
         for k, f in enumerate(as_completed(futs), 1):
@@ -131,6 +145,17 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
 
 
+def extracted(corner_results: dict[str, dict]) -> dict[str, dict]:
+    """The extracted view's figures under the spec's names ({tag: {param: value}}), for the spec
+    check: pex_f0 -> f0, pex_ota_gbw -> ota_gbw, pex_noise_out -> noise_out."""
+    out = {}
+    for tag, f in corner_results.items():
+        d = {k[len(PREFIX):]: v for k, v in f.items() if k.startswith(PREFIX)}
+        if d:
+            out[tag] = d
+    return out
+
+
 def _n_cached(spec, short: bool) -> int:
     return sum((CHAR / j[0] / j[5] / "result.json").exists() for j in plan(spec, short))
 
@@ -138,7 +163,7 @@ def _n_cached(spec, short: bool) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--short", action="store_true", default=os.environ.get("SHORT") == "1")
-    ap.add_argument("--only")
+    ap.add_argument("--only", help="measurement names, comma separated")
     ap.add_argument("--condition")
     ap.add_argument("--rerun", action="store_true")
     ap.add_argument("--jobs", type=int)
@@ -147,18 +172,30 @@ def main(argv=None) -> int:
     try:
         spec, corners, mc = characterise(a.short, a.only, a.condition, a.rerun, a.jobs,
                                          cached_only=a.cached_only)
+        if a.only or a.condition:
+            # a part was run: summarise it with every other finished run (marked partial if any is missing)
+            a.cached_only, a.only, a.condition = True, None, None
+            spec, corners, mc = characterise(a.short, cached_only=True, quiet=True)
     except SetupError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     rows = speccheck.summarise(spec, corners, mc)
+    pex_corners = extracted(corners)
+    rows_pex = speccheck.summarise(spec, pex_corners) if pex_corners else []
+    ota_bad = [f"{tag}: {r[0]}" for tag, f in corners.items() for r in f.get("pex_ota_check", []) if not r[3]]
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     n_planned = len(plan(spec, a.short, a.only, a.condition))
-    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows, "planned_runs": n_planned,
+    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex,
+                               "pex_ota_failed": ota_bad, "planned_runs": n_planned,
                                "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
                               indent=1, default=str))
     print(speccheck.table(rows))
     bad = speccheck.failed(rows)
+    if rows_pex:
+        print("\nExtracted layout view (C-only):")
+        print(speccheck.table([r for r in rows_pex if r["passed"] is not None]))
+        bad += [f"extracted {n}" for n in speccheck.failed(rows_pex)] + [f"extracted OTA {n}" for n in ota_bad]
     if bad:
         print(f"FAIL: {', '.join(bad)}")
         return 1

@@ -47,10 +47,12 @@ def _folder_tag(corner, tag):
     return f"{corner['name']}{('_' + tag) if tag else ''}"
 
 
-def static_noise(corner: dict, lib_suffix: str = "", seed=None, tag: str = "") -> dict:
-    """The .noise figures of bench/noise_static at one corner (see module doc, step 1)."""
+def static_noise(corner: dict, lib_suffix: str = "", seed=None, tag: str = "",
+                 cells: list[str] = STATIC_CELLS) -> dict:
+    """The .noise figures of bench/noise_static at one corner (see module doc, step 1). cells: the
+    cell netlists (the extracted OTA in place of welkin_ota.spice for the layout check)."""
     netlist.write()
-    r = bench.run("noise_static", corner, tag=_folder_tag(corner, tag) + "_noise", cells=STATIC_CELLS,
+    r = bench.run("noise_static", corner, tag=_folder_tag(corner, tag) + "_noise", cells=cells,
                   lib_suffix=lib_suffix, seed=seed)
     f_txt = r.folder / "noise_ota.txt"
     if not f_txt.exists() or "kt_vrms_c_12" not in r.results:

@@ -35,6 +35,45 @@ def dut_netlist(view: str = VIEW, extract: bool | None = None) -> Path:
     return lpex.sim_netlist(src, lpex.OUT_DIR / f"welkin_biquad.{view}.sim.spice", PINS)
 
 
+def prepare(view: str = VIEW) -> dict:
+    """Build, extract and write every bench-ready extracted netlist once (before parallel runs):
+    {"block": the block's view, "ota": the OTA cell's C-only view}."""
+    return {"block": dut_netlist(view, extract=True), "ota": ota_netlist(extract=True)}
+
+
+def ota_netlist(extract: bool | None = None) -> Path:
+    """The OTA cell as laid out in the block, C-only extraction, ports in the schematic's order
+    (build/layout/pex/welkin_ota.pex.spice), for the OTA benches and the noise bench."""
+    from welkin.layout import pex as lpex
+    from welkin.ota.benches import ROOT
+    dst = lpex.OUT_DIR / "welkin_ota.pex.spice"
+    if not (extract if extract is not None else not dst.exists()):
+        return dst
+    if not (lpex.OUT_DIR / "welkin_ota.mag").exists():
+        lpex.extract(rc=False)
+    src = lpex.extract_cell("welkin_ota")
+    pins = lpex.ports(ROOT / "netlist" / "welkin_ota.spice", "welkin_ota")
+    return lpex.with_port_order(src, dst, "welkin_ota", pins)
+
+
+def measure_ota(corner: dict, tag: str = "") -> dict:
+    """The OTA benches on the extracted OTA: {ota figure: value} as welkin.ota.benches.run_corner,
+    plus the rows of its check()."""
+    from welkin.ota import benches
+    res = benches.run_corner(corner, tag=f"pex_{tag or corner['name']}",
+                             cells=[str(ota_netlist()), "welkin_bias.spice"])
+    return res
+
+
+def measure_noise(corner: dict, short: bool = True, tag: str = "") -> dict:
+    """In-band output noise with the extracted OTA's noise densities and noise bandwidth."""
+    from welkin.biquadsim import noise
+    cells = [c if c != "welkin_ota.spice" else str(ota_netlist()) for c in noise.STATIC_CELLS]
+    t = f"pex_{tag or corner['name']}"
+    st = noise.static_noise(corner, tag=t, cells=cells)
+    return noise.measure(corner, short=short, tag=t, st=st)
+
+
 def _run(corner, params, tag, dut: Path, seed, lib_suffix):
     netlist.write()
     deck = bench.render("biquad_tran", corner, params=params, cells=[str(dut)], seed=seed,

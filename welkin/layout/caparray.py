@@ -47,9 +47,11 @@ UNIT = "welkin_capunit"
 # One array for both integrators (one shared dummy ring).
 ARRAYS = {"all": ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")}
 DUMMY = "dummy"
-# One-unit capacitors: a few fF of coupling is a percent of them. Their routed runs get an avss
-# (ring) shield track between the top-plate and bottom-plate tracks.
-SHIELDED = ("c_in", "c_q")
+NTR = 3   # tracks of a routed run: top plate, shield, bottom plate
+# Every routed run gets an avss (ring) shield track between its top-plate and bottom-plate tracks.
+# Unshielded, a run's own two tracks added ~1.3 fF per unit to c_12 and ~0.5 fF to c_21 (which
+# have the most routed runs) but less to c_a/c_b: extracted f0 +1.27 %. Shielded, every capacitor
+# carries 6.2-6.6 fF of fringe per unit, so the ratios hold (welkin.layout.pex.effective_units).
 # Bus order: all top-plate buses (switched between vcm and a summing node: quiet), then all
 # bottom-plate buses (driven). The one top/bottom neighbour pair is this half's own plates, where
 # 0.6 um of bus coupling only adds ~0.5 % to a 51-unit integrating capacitor.
@@ -201,8 +203,6 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
 
     # which side (channel) each routed run uses: a dynamic programme along the channels, then single
     # flips while the drawn width shrinks (channel k is drawn as wide as its mirror C-k)
-    def ntr(c, i):  # tracks of a routed run: top, [shield,] bottom
-        return 3 if runs[c][i][0].rsplit("_", 1)[0] in SHIELDED else 2
     routed = []
     for c, rs in enumerate(runs):
         routed.append([i for i, (n, _, _) in enumerate(rs[:-1]) if n != DUMMY])
@@ -214,7 +214,7 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     for c in range(C):
         nxt = {}
         for y, (cost, hist) in dp.items():
-            tr = [ntr(c, i) for i in routed[c]]
+            tr = [NTR] * len(routed[c])
             for x in range(len(routed[c]) + 1):   # the x highest runs go right
                 v = cost + _chan_gap(y + sum(tr[:len(tr) - x]))
                 k = sum(tr[len(tr) - x:])
@@ -231,7 +231,7 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     def loads():
         t = [0] * (C + 1)   # tracks in channel k (between column k-1 and k)
         for (c, i), s in side.items():
-            t[c if s == "L" else c + 1] += ntr(c, i)
+            t[c if s == "L" else c + 1] += NTR
         return t
 
     def width():
@@ -334,18 +334,17 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
                 to_bus(bx, yt + 0.25, f"{n}_bot")
                 continue
             s = side[(c, i)]
-            k0 = sum(ntr(c, j) for j in side_runs[s][:side_runs[s].index(i)])
+            k0 = NTR * side_runs[s].index(i)
             sign = 1 if s == "R" else -1
             edge = cr if s == "R" else cl
 
             def trk_x(idx):   # left edge of track idx on this side
                 e = edge + sign * (T0 + idx * TP)
                 return e if s == "R" else e - TW
-            t1, t2 = trk_x(k0), trk_x(k0 + ntr(c, i) - 1)
-            if ntr(c, i) == 3:   # shield: from above the bottom stub up to the ring's top met3
-                ts = trk_x(k0 + 1)
-                rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
-                vias.append((ts + TW / 2, pt + 0.45))
+            t1, t2 = trk_x(k0), trk_x(k0 + NTR - 1)
+            ts = trk_x(k0 + 1)     # shield: from above the bottom stub up to the ring's top met3
+            rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
+            vias.append((ts + TW / 2, pt + 0.45))
             ys = ypos[(c, r1)] + l / 2                    # top plate stub at the top unit
             far1 = t1 + TW if s == "R" else t1
             rect("metal4", edge - sign * 0.5, ys - 0.2, far1, ys + 0.2)

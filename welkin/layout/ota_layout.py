@@ -159,6 +159,7 @@ class Lay:
     def __init__(self):
         self.rects: list[tuple] = []
         self.ports: list[tuple] = []
+        self.labels: list[tuple] = []   # internal nets: named in the extraction (benches probe them)
 
     def r(self, layer, x1, y1, x2, y2):
         self.rects.append((layer, sn(min(x1, x2)), sn(min(y1, y2)), sn(max(x1, x2)), sn(max(y1, y2))))
@@ -174,6 +175,7 @@ class Lay:
         rs = sorted(self.rects, key=lambda r: self.ORDER.index(r[0]))
         lines = [f"R {l} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" for l, x1, y1, x2, y2 in rs]
         lines += [f"P {n} {l} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" for n, l, x1, y1, x2, y2 in self.ports]
+        lines += [f"N {n} {l} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}" for n, l, x1, y1, x2, y2 in self.labels]
         return "\n".join(lines) + "\n"
 
 
@@ -301,12 +303,16 @@ def draw_cell(cell: str, rows: list[dict], devs: dict, pins: list[str],
     trunk_x = {n: sn(xt0 + i * TRUNK_P) for i, n in enumerate(trunk_order)}
     ylo = min(b[1] for b in row_boxes)
     yhi = max(b[3] for b in row_boxes)
+    labelled: set[str] = set()
     for kind, y0, nets, drops, yref in chan:
         for t, n in enumerate(nets):
             ty = sn(y0 + t * TRK_P) if kind == "s" else sn(y0 + (len(nets) - 1 - t) * TRK_P)
             xs = drops[n]
             xe = trunk_x.get(n, max(xs))
             L.r("m2", min(xs) - 0.25, ty - TRK_W / 2, max(xe, max(xs)) + 0.25, ty + TRK_W / 2)
+            if n not in pins and n not in labelled and re.fullmatch(r"[a-z][a-z0-9_]*", n):
+                labelled.add(n)
+                L.labels.append((n, "m2", min(xs) - 0.25, ty - TRK_W / 2, min(xs) + 0.25, ty + TRK_W / 2))
             for cx in xs:
                 if kind == "s":
                     L.r("m1", cx - M1C / 2, yref, cx + M1C / 2, ty + V1 / 2 + 0.06)

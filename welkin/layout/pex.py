@@ -51,6 +51,36 @@ def extract(out: Path = OUT_DIR, build: bool = True, rc: bool = True) -> dict[st
     return res
 
 
+def extract_cell(cell: str, out: Path = OUT_DIR) -> Path:
+    """Flat C-only extraction of one leaf cell of the built block (e.g. welkin_ota) on its own:
+    out/<cell>.mag.cx.spice. The top must have been built into out (extract() does that)."""
+    out = Path(out).resolve()
+    dst = out / f"{cell}.mag.cx.spice"
+    dst.unlink(missing_ok=True)
+    run_magic("\n".join([f"load {cell}", "select top cell", "extract path ext", "extract do capacitance",
+                         "extract do coupling", "extract all", "ext2spice format ngspice",
+                         "ext2spice hierarchy off", "ext2spice subcircuit top on", "ext2spice cthresh 0",
+                         f"ext2spice -p ext -o {dst.name}"]), out, timeout=600)
+    if not dst.exists():
+        raise RuntimeError(f"extraction wrote no {dst}")
+    return dst
+
+
+def with_port_order(src: Path, dst: Path, cell: str, pins: list[str]) -> Path:
+    """src with its .subckt line in the schematic's port order, so a bench instantiates the
+    extracted cell in place of the schematic one (internal nets keep their labels: xota.cmfb)."""
+    text = "\n".join(_lines(Path(src).read_text()))
+    have = ports(src, cell)
+    if sorted(have) != sorted(pins):
+        raise ValueError(f"{src}: ports {have} != {pins}")
+    text = re.sub(rf"^\.subckt {cell}\s+.*$", f".subckt {cell} {' '.join(pins)}", text, count=1,
+                  flags=re.M | re.I)
+    tmp = Path(f"{dst}.{os.getpid()}.tmp")
+    tmp.write_text(text + "\n")
+    os.replace(tmp, dst)
+    return Path(dst)
+
+
 def _lines(text: str) -> list[str]:
     return text.replace("\n+", " ").splitlines()
 
@@ -236,6 +266,53 @@ def units_from_layout(spice: Path) -> dict:
         raise ValueError(f"{spice}: roles not found as two halves: {missing} {bc.get('unknown')}")
     unit = min(bc["c_in"] + bc["c_q"])
     return {r: sum(bc[r]) / 2 / unit for r in roles}
+
+
+def parasitic_caps(spice: Path) -> dict[frozenset, float]:
+    """Extracted parasitic C (F) per unordered net pair of a flat C-only netlist."""
+    out: dict[frozenset, float] = {}
+    for l in _lines(Path(spice).read_text()):
+        f = l.split()
+        if f and f[0][:1] in "Cc":
+            k = frozenset(f[1:3])
+            out[k] = out.get(k, 0.0) + _value(f[3])
+    return out
+
+
+def effective_units(spice: Path) -> dict:
+    """Capacitor values in units for welkin.analysis.biquad.h_bp, all read from the extraction:
+    each role's MiM capacitance (kit model, extracted W and L) plus the parasitic C between its own
+    two plates; an integrating capacitor also loses the C from its summing node to the other
+    output (that output moves the opposite way: a negative integrating capacitance). The unit is
+    the mean of the c_in and c_q halves' MiM alone, so a common fringe per unit keeps the ratios
+    and shows as a ratio above the counts. Couplings between a summing node and a top-plate node
+    (both at vcm at the sampling instants) or a bottom-plate node (back at vcm when the output is
+    sampled) are left out: they carry no net charge per period.
+    Returns {role: units}, {"unit_f": ..., "fringe_ff_per_unit": {role: ...}}."""
+    from welkin.analysis.kitdata import mim_cap
+    par = parasitic_caps(spice)
+    bc = branch_caps(spice)
+    mim, pairs = {}, {}
+    for role, ls in bc["lines"].items():
+        for l in ls:
+            f = l.split()
+            kv = {k.lower(): float(v) for k, v in (t.split("=", 1) for t in f if "=" in t)}
+            m = kv.get("m", 1) * kv.get("mult", 1)
+            mim[role] = mim.get(role, 0.0) + m * mim_cap(kv["w"], kv["l"])
+            pairs.setdefault(role, set()).add(tuple(f[1:3]))
+    roles = ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")
+    unit = (mim["c_in"] + mim["c_q"]) / 4            # two halves each
+    eff, fringe = {}, {}
+    for role in roles:
+        own = sum(par.get(frozenset(p), 0.0) for p in pairs[role])
+        cross = 0.0
+        for top_, bot in pairs[role] if role in ("c_a", "c_b") else ():
+            # the other output of the same OTA: the bottom plate of the other half's integrating cap
+            other = [b for t, b in pairs[role] if b != bot]
+            cross += sum(par.get(frozenset((top_, o)), 0.0) for o in other)
+        eff[role] = (mim[role] + own - cross) / 2 / unit
+        fringe[role] = own / 2 / (mim[role] / 2 / unit) * 1e15
+    return eff, {"unit_f": unit, "fringe_ff_per_unit": fringe}
 
 
 def plant_extra_unit(src: Path, dst: Path, role: str = "c_q") -> Path:

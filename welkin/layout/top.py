@@ -74,10 +74,11 @@ def snap(v: float) -> float:
 
 
 def read_cell(path: Path) -> dict:
-    """Top-level paint {layer: [rect]} and labels [(name, layer, rect)] of a .mag, in um."""
+    """Top-level paint {layer: [rect]} and port labels [(name, layer, rect)] of a .mag, in um
+    (net-name labels that are not ports only name internal nets: nothing routes to them)."""
     rects: dict[str, list] = {}
     labels = []
-    layer = None
+    layer, last = None, None
     for line in Path(path).read_text().splitlines():
         h = re.match(r"<< (\S+) >>", line)
         if h:
@@ -86,7 +87,11 @@ def read_cell(path: Path) -> dict:
             rects.setdefault(layer, []).append(tuple(int(v) * U for v in line.split()[1:5]))
         elif line.startswith("rlabel "):
             f = line.split()
-            labels.append((f[-1], f[1], tuple(int(v) * U for v in f[2:6])))
+            last = (f[-1], f[1], tuple(int(v) * U for v in f[2:6]))
+            continue
+        elif line.startswith("port ") and last:
+            labels.append(last)
+        last = None
     return {"rects": rects, "labels": labels}
 
 

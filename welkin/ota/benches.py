@@ -28,11 +28,13 @@ def design() -> dict:
     return yaml.safe_load(DESIGN.read_text())
 
 
-def run_corner(corner: dict, benches=BENCHES, params: dict | None = None, tag: str | None = None) -> dict:
-    """All RESULT values of `benches` at one corner, merged into one dict."""
+def run_corner(corner: dict, benches=BENCHES, params: dict | None = None, tag: str | None = None,
+               cells: list[str] = CELLS) -> dict:
+    """All RESULT values of `benches` at one corner, merged into one dict. cells: the OTA's
+    netlist files (the extracted view in place of welkin_ota.spice for the layout check)."""
     out: dict[str, float] = {}
     for b in benches:
-        r = bench.run(b, corner, tag=tag or corner["name"], params=params, cells=CELLS)
+        r = bench.run(b, corner, tag=tag or corner["name"], params=params, cells=cells)
         out.update(r.results)
     return out
 
