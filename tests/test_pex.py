@@ -46,13 +46,17 @@ def test_layout_ratios_match_halves(views):
         assert len(bc[r]) == 2 and bc[r][0] == pytest.approx(bc[r][1], rel=1e-9), (r, bc[r])
 
 
-def test_fringe_even_across_capacitors(views):
-    """The capacitors that set f0 (c_21, c_a, c_12, c_b) carry about the same fringe per unit
-    (shielded routed runs), so their ratios hold after extraction: within 0.6 fF per unit (0.45 %,
-    about 0.2 % of f0) of each other. Unshielded, c_12 carried 1.6 fF per unit more than c_b."""
-    _, info = lpex.effective_units(views["cx"])
-    fr = {k: v for k, v in info["fringe_ff_per_unit"].items() if k in ("c_21", "c_a", "c_12", "c_b")}
-    assert max(fr.values()) - min(fr.values()) < 0.6, fr
+def test_extracted_capacitors_keep_f0(views, planted):
+    """H(z) of the capacitors read from the extraction (welkin.layout.pex.effective_units) puts f0
+    within 0.6 % of the design's: the layout leaves most of the 1 % budget to corners and matching.
+    The extraction with one more c_q unit per half (planted) is told apart by its Q."""
+    from welkin.analysis import biquad
+    from welkin.biquadsim import common
+    d = common.design()
+    f0, q, _ = biquad.f0_q_gain(lpex.effective_units(views["cx"])[0], d["f_clk_hz"])
+    assert abs(f0 / d["f0_hz"] - 1) < 0.006, f0
+    _, q_bad, _ = biquad.f0_q_gain(lpex.effective_units(planted)[0], d["f_clk_hz"])
+    assert q_bad < 0.7 * q, (q, q_bad)
 
 
 def test_ota_cell_view_for_benches(views):

@@ -47,11 +47,14 @@ UNIT = "welkin_capunit"
 # One array for both integrators (one shared dummy ring).
 ARRAYS = {"all": ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")}
 DUMMY = "dummy"
-NTR = 3   # tracks of a routed run: top plate, shield, bottom plate
-# Every routed run gets an avss (ring) shield track between its top-plate and bottom-plate tracks.
-# Unshielded, a run's own two tracks added ~1.3 fF per unit to c_12 and ~0.5 fF to c_21 (which
-# have the most routed runs) but less to c_a/c_b: extracted f0 +1.27 %. Shielded, every capacitor
-# carries 6.2-6.6 fF of fringe per unit, so the ratios hold (welkin.layout.pex.effective_units).
+# Routed runs of these capacitors get an avss (ring) shield track between their top-plate and
+# bottom-plate tracks. A run's own two tracks side by side add a few fF between its plates: ~1.3 fF
+# per unit on c_12 and ~0.5 fF on c_21 (the outer columns, most routed runs), which moved the
+# extracted f0 by +1.27 %. Shielded, c_21/c_12 carry 6.2-6.3 fF of fringe per unit and c_a/c_b
+# (unshielded, bigger, fewer routed runs per unit) 7.0 fF; with the integrating caps' cross
+# coupling that leaves f0 within 0.3 % of the design (welkin.layout.pex.effective_units). Shielding
+# c_a/c_b too cost 13.6 um of array width.
+SHIELDED = ("c_in", "c_q", "c_21", "c_12")
 # Bus order: all top-plate buses (switched between vcm and a summing node: quiet), then all
 # bottom-plate buses (driven). The one top/bottom neighbour pair is this half's own plates, where
 # 0.6 um of bus coupling only adds ~0.5 % to a 51-unit integrating capacitor.
@@ -201,6 +204,9 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     hmax = max(height)
     ybot = [_snap((hmax - h) / 2) for h in height]
 
+    def ntr(c, i):  # tracks of a routed run: top, [shield,] bottom
+        return 3 if runs[c][i][0].rsplit("_", 1)[0] in SHIELDED else 2
+
     # which side (channel) each routed run uses: a dynamic programme along the channels, then single
     # flips while the drawn width shrinks (channel k is drawn as wide as its mirror C-k)
     routed = []
@@ -214,7 +220,7 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     for c in range(C):
         nxt = {}
         for y, (cost, hist) in dp.items():
-            tr = [NTR] * len(routed[c])
+            tr = [ntr(c, i) for i in routed[c]]
             for x in range(len(routed[c]) + 1):   # the x highest runs go right
                 v = cost + _chan_gap(y + sum(tr[:len(tr) - x]))
                 k = sum(tr[len(tr) - x:])
@@ -231,7 +237,7 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     def loads():
         t = [0] * (C + 1)   # tracks in channel k (between column k-1 and k)
         for (c, i), s in side.items():
-            t[c if s == "L" else c + 1] += NTR
+            t[c if s == "L" else c + 1] += ntr(c, i)
         return t
 
     def width():
@@ -334,17 +340,18 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
                 to_bus(bx, yt + 0.25, f"{n}_bot")
                 continue
             s = side[(c, i)]
-            k0 = NTR * side_runs[s].index(i)
+            k0 = sum(ntr(c, j) for j in side_runs[s][:side_runs[s].index(i)])
             sign = 1 if s == "R" else -1
             edge = cr if s == "R" else cl
 
             def trk_x(idx):   # left edge of track idx on this side
                 e = edge + sign * (T0 + idx * TP)
                 return e if s == "R" else e - TW
-            t1, t2 = trk_x(k0), trk_x(k0 + NTR - 1)
-            ts = trk_x(k0 + 1)     # shield: from above the bottom stub up to the ring's top met3
-            rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
-            vias.append((ts + TW / 2, pt + 0.45))
+            t1, t2 = trk_x(k0), trk_x(k0 + ntr(c, i) - 1)
+            if ntr(c, i) == 3:   # shield: from above the bottom stub up to the ring's top met3
+                ts = trk_x(k0 + 1)
+                rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
+                vias.append((ts + TW / 2, pt + 0.45))
             ys = ypos[(c, r1)] + l / 2                    # top plate stub at the top unit
             far1 = t1 + TW if s == "R" else t1
             rect("metal4", edge - sign * 0.5, ys - 0.2, far1, ys + 0.2)

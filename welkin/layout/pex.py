@@ -244,7 +244,9 @@ def branch_caps(spice: Path) -> dict:
                 "c_q" if src in ("outp", "outn") else "c_21" if src in v2 else "unknown")
         roles.append((role, s, a, key))
     area: dict[tuple, float] = {}
-    out: dict = {"lines": {}}
+    out: dict = {"lines": {}, "branches": {}}
+    for src, s, _, (top_, bot) in branches:
+        out["branches"][(top_, bot)] = (src, s)
     for role, s, a, key in roles:
         area[(role, s)] = area.get((role, s), 0.0) + a
         out["lines"].setdefault(role, set()).update(lines_of[key])
@@ -279,16 +281,21 @@ def parasitic_caps(spice: Path) -> dict[frozenset, float]:
     return out
 
 
-def effective_units(spice: Path) -> dict:
-    """Capacitor values in units for welkin.analysis.biquad.h_bp, all read from the extraction:
-    each role's MiM capacitance (kit model, extracted W and L) plus the parasitic C between its own
-    two plates; an integrating capacitor also loses the C from its summing node to the other
-    output (that output moves the opposite way: a negative integrating capacitance). The unit is
-    the mean of the c_in and c_q halves' MiM alone, so a common fringe per unit keeps the ratios
-    and shows as a ratio above the counts. Couplings between a summing node and a top-plate node
-    (both at vcm at the sampling instants) or a bottom-plate node (back at vcm when the output is
-    sampled) are left out: they carry no net charge per period.
-    Returns {role: units}, {"unit_f": ..., "fringe_ff_per_unit": {role: ...}}."""
+def effective_units(spice: Path) -> tuple[dict, dict]:
+    """Capacitor values in units for welkin.analysis.biquad.h_bp, all read from the extraction.
+    Each branch is a charge path from a source (inp/inn, outp/outn, v2p/v2n) into a summing node:
+    - its MiM (kit model, extracted W and L) plus the parasitic C between its own two plates;
+    - C from its top plate (at vcm while it samples, on the summing node while it dumps) to the
+      bottom plate of another branch, which holds that branch's source while it samples and vcm
+      while it dumps: the same charge path from that source (same phases; negative sign from a
+      branch of the other phase, c_12 for integrator 1's branches);
+    an integrating capacitor: its MiM plus the C between its own plates, less the C from its summing
+    node to the opposite output (a negative integrating capacitance). Couplings to quiet nodes, and
+    from summing nodes to bottom plates (back at vcm when the outputs are sampled), carry no net
+    charge per period and are left out. Differential values: (C from the same-polarity source minus
+    C from the opposite one), halves averaged; the unit is the c_in/c_q halves' MiM alone, so a
+    common fringe per unit shows as every value above its count.
+    Returns ({role: units}, {"unit_f": ..., "fringe_ff_per_unit": {role: ...}, "coupled_ff": ...})."""
     from welkin.analysis.kitdata import mim_cap
     par = parasitic_caps(spice)
     bc = branch_caps(spice)
@@ -298,21 +305,43 @@ def effective_units(spice: Path) -> dict:
             f = l.split()
             kv = {k.lower(): float(v) for k, v in (t.split("=", 1) for t in f if "=" in t)}
             m = kv.get("m", 1) * kv.get("mult", 1)
-            mim[role] = mim.get(role, 0.0) + m * mim_cap(kv["w"], kv["l"])
-            pairs.setdefault(role, set()).add(tuple(f[1:3]))
+            key = tuple(f[1:3])
+            mim[key] = mim.get(key, 0.0) + m * mim_cap(kv["w"], kv["l"])
+            pairs.setdefault(role, set()).add(key)
+    C = lambda a, b: par.get(frozenset((a, b)), 0.0)  # noqa: E731
+    br = bc["branches"]                      # (top, bot) -> (source, summing node)
+    int1 = set(bc["summing_nodes"]["int1"])
+    phase = {k: (s in int1) for k, (_, s) in br.items()}   # integrator 1's branches share phases
+    # charge path (source, summing node) -> capacitance
+    path: dict[tuple, float] = {}
+    coupled = 0.0
+    for (t, b), (src, s) in br.items():
+        path[(src, s)] = path.get((src, s), 0.0) + mim[(t, b)] + C(t, b)
+        for (t2, b2), (src2, _) in br.items():
+            if (t2, b2) != (t, b) and C(t, b2):
+                sign = 1.0 if phase[(t2, b2)] == phase[(t, b)] else -1.0
+                path[(src2, s)] = path.get((src2, s), 0.0) + sign * C(t, b2)
+                coupled += C(t, b2)
     roles = ("c_in", "c_q", "c_21", "c_a", "c_12", "c_b")
-    unit = (mim["c_in"] + mim["c_q"]) / 4            # two halves each
+    unit = sum(mim[k] for r in ("c_in", "c_q") for k in pairs[r]) / 4
     eff, fringe = {}, {}
+    for role in ("c_in", "c_q", "c_21", "c_12"):
+        tot = 0.0
+        for t, b in pairs[role]:
+            src, s = br[(t, b)]
+            other = next(x for (t2, b2), (x, s2) in br.items() if (t2, b2) in pairs[role] and x != src)
+            tot += path.get((src, s), 0.0) - path.get((other, s), 0.0)
+        eff[role] = tot / 2 / unit
+    for role in ("c_a", "c_b"):
+        tot = 0.0
+        for t, b in pairs[role]:
+            other = next(b2 for t2, b2 in pairs[role] if b2 != b)
+            tot += mim[(t, b)] + C(t, b) - C(t, other)
+        eff[role] = tot / 2 / unit
     for role in roles:
-        own = sum(par.get(frozenset(p), 0.0) for p in pairs[role])
-        cross = 0.0
-        for top_, bot in pairs[role] if role in ("c_a", "c_b") else ():
-            # the other output of the same OTA: the bottom plate of the other half's integrating cap
-            other = [b for t, b in pairs[role] if b != bot]
-            cross += sum(par.get(frozenset((top_, o)), 0.0) for o in other)
-        eff[role] = (mim[role] + own - cross) / 2 / unit
-        fringe[role] = own / 2 / (mim[role] / 2 / unit) * 1e15
-    return eff, {"unit_f": unit, "fringe_ff_per_unit": fringe}
+        m = sum(mim[k] for k in pairs[role])
+        fringe[role] = sum(C(*k) for k in pairs[role]) / (m / unit) * 1e15
+    return eff, {"unit_f": unit, "fringe_ff_per_unit": fringe, "coupled_ff": coupled * 1e15}
 
 
 def plant_extra_unit(src: Path, dst: Path, role: str = "c_q") -> Path:

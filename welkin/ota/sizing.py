@@ -28,8 +28,9 @@ CHOICES = dict(
     gb_margin=1.4,        # GB design margin for ss/85 C (gm/Id falls with temperature) and parasitics
     i_unit=5e-6,          # unit current of every mirror (A)
     # output-branch current (A): a falling output slews on its sink alone; 10 uA failed 0.1 % at the
-    # 0.2 V settling step, 15 uA settles with the pair at 40 uA inside the current budget
-    i_casc=15e-6,
+    # 0.2 V settling step. 15 uA settled in the schematic but not as laid out (extracted OTA at
+    # ss_hot_low: 0.14 % left at 78.8 ns); 20 uA, inside the current budget.
+    i_casc=20e-6,
     # Noise: the sky130 nfet's flicker noise dominates the input-referred density even at 1 MHz, so
     # the input pair is long (L = 1, W*L ~ 135 um2 against 30 at L = 0.5) in moderate/weak inversion.
     # Cgg ~ 0.6 pF per side lowers beta by ~7 %, inside the GB margin.

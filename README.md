@@ -41,6 +41,7 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make sim` | every bench over all corners × temperatures × supplies and the full Monte Carlo (`SHORT=1`: CI form); resumable, one folder per run under `build/char/`; `python -m welkin.runner --only biquad --condition tt --rerun` reruns one |
 | `make ota`, `make clk` | cell reports over the five corners |
 | `make layout` / `drc` / `lvs` | Magic generators; full-deck DRC; netgen LVS |
+| `make pex` | C-only and R+C extraction of the whole block, LVS of each view with its parasitics stripped, then the extracted-view benches (block at tt and the extreme corners, OTA cell as laid out, noise) against the spec file (`SHORT=1`: CI form) |
 | `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
 | `make symbol` | pin agreement of symbol, spec, netlist |
 | `make speedbench` | ngspice set-up benchmark (below) |
@@ -64,7 +65,7 @@ tt and the two extremes, 8 MC samples, f0 tuning at tt only.
 | LEF | `lef/welkin_biquad.lef` | `make lef` (Magic `lef write -hide`), checked current and sized as the layout |
 | behavioural model | `model/welkin_biquad.va` | `make model` |
 
-The block is 346.28 × 164.23 µm. Its pins are met4 squares inside the block (the LEF obstructs
+The block is 359.22 × 164.23 µm (0.0590 mm²). Its pins are met4 squares inside the block (the LEF obstructs
 li1–met4 elsewhere): reach them from met5 through via4.
 
 ## Verilog-A behavioural model

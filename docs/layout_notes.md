@@ -97,5 +97,34 @@ in no order). Now: top-plate buses (quiet) come first and bottom-plate buses (dr
 touching only at c_a_n's own two plates; c_in and c_q runs carry an avss shield track between their
 top- and bottom-plate tracks; the top channel packs its trunks in bands (shielded summing nodes,
 quiet nets, avss, avdd, driven nets). The coupling is now 0.2 fF. The whole block is laid out by
-`welkin/layout/top.py` (346.28 × 164.23 µm). The extracted view still measures f0 +1.27 % at tt,
-from the fringe and routing capacitance on the branch caps (see issue #6).
+`welkin/layout/top.py` (now 359.22 × 164.23 µm, see below).
+
+## Extraction and the extracted view (issue #6)
+`make pex`: `welkin.layout.pex` builds the block into `build/layout/pex/`, extracts it (LVS view,
+flat C-only `welkin_biquad.mag.cx.spice`, flat R+C `.rcx.spice`), and LVS-checks every view (the
+parasitic views with their C and R stripped). The runner then runs, on the C-only view, the block's
+own bench (`bench/biquad_tran.spice`, same tones, windows and fit) at tt and the two extreme corners,
+the OTA benches on the OTA cell extracted alone (`welkin_ota.pex.spice`: schematic port order;
+internal nets labelled in the layout so the benches can probe `xota.cmfb`), and the noise bench with
+the extracted OTA's noise (tt). The figures are held against the spec file like the schematic's and
+printed in the datasheet as "Extracted layout view".
+
+What the extraction changed, and what was done about it:
+- **f0 +1.27 %** (first extraction). `welkin.layout.pex.effective_units` reads each capacitor from
+  the extraction: MiM (kit model, extracted W/L) plus the parasitic C between its own two plates,
+  minus, for the integrating caps, the C from the summing node to the opposite output. Every unit
+  carried ~6.2-7 fF of fringe (5 %), which cancels in the ratios, but c_12 carried ~1.3 fF per unit
+  more and c_21 ~0.5 fF more: a routed run's top-plate and bottom-plate tracks ran side by side in
+  the channel. Cross coupling took ~0.3 % off c_a/c_b. Fix: c_21 and c_12 routed runs get an avss
+  shield track between their two tracks, as c_in/c_q already had (shielding c_a/c_b as well was
+  tried: it cost 13.6 µm of width, 0.0606 mm² with the OTA change below).
+- **OTA settling at ss_hot_low**: the OTA cell as laid out left 0.14 % of a 0.2 V step at 78.8 ns
+  (limit 0.1 %, half period at 6 MHz); the schematic 0.029 %. The output branch current went from
+  15 to 20 µA (`welkin/ota/sizing.py`): extracted 0.012 % at ss_hot_low, OTA current 111 µA
+  (design limit 116.6 µA).
+- Labels on the OTA's internal nets are not ports: `top.read_cell` reads port labels only (in a first
+  try the top router took them for pins: the block grew 4.2 µm and its simulated current fell by
+  ~35 µA, so those runs were discarded).
+
+Not done: simulation of the R+C view (it passes LVS; its transient is >13× slower than the
+schematic's); the extracted view in Monte Carlo.

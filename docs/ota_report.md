@@ -4,75 +4,75 @@ welkin_ota + welkin_bias, benches bench/ota_*.spice, sizes design/welkin_ota_siz
 
 | figure | tt (tt, 27 C, 1.8 V) | ss_hot_low (ss, 85 C, 1.71 V) | ff_cold_high (ff, -40 C, 1.89 V) | snfp (fs, 27 C, 1.8 V) | fnsp (sf, 27 C, 1.8 V) |
 |---|---|---|---|---|---|
-| GB (MHz) | 50.27 | 43.78 | 57.75 | 50.02 | 50.4 |
-| A0 (dB) | 74.13 | 73.78 | 73.16 | 74.53 | 73.68 |
-| open-loop PM (deg) | 77.53 | 77.96 | 77.27 | 77.41 | 77.64 |
-| loop UGF (MHz) | 31.39 | 27.57 | 35.68 | 31.25 | 31.47 |
-| loop PM (deg) | 82.42 | 82.61 | 82.34 | 82.34 | 82.49 |
-| DC loop gain (dB) | 70.63 | 70.25 | 69.81 | 70.98 | 70.24 |
-| settling error at window | 0.0001075 | 0.000286 | 5.45e-05 | 7.6e-05 | 0.0001745 |
-| settle to 0.1 % (ns) | 69.7 | 72.55 | 68.2 | 68.42 | 70.97 |
-| output CM error (mV) | 0.8902 | 3.744 | -0.4959 | 2.103 | 0.1272 |
+| GB (MHz) | 51 | 44.3 | 58.71 | 50.7 | 51.17 |
+| A0 (dB) | 73.21 | 72.9 | 72.18 | 73.61 | 72.76 |
+| open-loop PM (deg) | 78.23 | 78.7 | 77.89 | 78.16 | 78.28 |
+| loop UGF (MHz) | 32.05 | 28.02 | 36.67 | 31.86 | 32.37 |
+| loop PM (deg) | 82.75 | 82.99 | 82.6 | 82.71 | 82.76 |
+| DC loop gain (dB) | 69.82 | 69.46 | 68.96 | 70.17 | 69.46 |
+| settling error at window | 2.3e-05 | 3.101e-05 | 8.502e-06 | 2.35e-05 | 2.101e-05 |
+| settle to 0.1 % (ns) | 57.49 | 60.84 | 55.18 | 56.62 | 58.32 |
+| output CM error (mV) | 0.7263 | 3.296 | -0.4839 | 1.831 | 0.04904 |
 | CMFB settle (us) | 5 | 5.25 | 4.75 | 5 | 5 |
-| swing + (V, s.e.) | 0.5225 | 0.4292 | 0.6216 | 0.5206 | 0.5246 |
-| swing - (V, s.e.) | 0.5225 | 0.4292 | 0.6216 | 0.5206 | 0.5246 |
-| input noise at f0 (nV/rtHz) | 21.96 | 24.14 | 20.16 | 22.08 | 21.85 |
-| input noise at 1 MHz (nV/rtHz) | 12.51 | 14.52 | 10.57 | 12.57 | 12.45 |
-| I(OTA) (uA) | 103.2 | 102 | 103 | 102.6 | 103.5 |
+| swing + (V, s.e.) | 0.5186 | 0.4241 | 0.6186 | 0.5168 | 0.5209 |
+| swing - (V, s.e.) | 0.5186 | 0.4241 | 0.6186 | 0.5168 | 0.5209 |
+| input noise at f0 (nV/rtHz) | 22.8 | 25.12 | 20.87 | 22.95 | 22.67 |
+| input noise at 1 MHz (nV/rtHz) | 12.94 | 15.04 | 10.93 | 13.02 | 12.87 |
+| I(OTA) (uA) | 112.6 | 111.5 | 112.3 | 112.1 | 112.9 |
 | I(bias incl. 10 uA ref) (uA) | 29.48 | 29.35 | 29.52 | 29.52 | 29.43 |
-| predicted in-band output noise (uVrms, spec noise_out <= 200.0) | 177.7 | 184.2 | 170.7 | 177.9 | 177.4 |
+| predicted in-band output noise (uVrms, spec noise_out <= 200.0) | 180.9 | 187.9 | 173.5 | 181.2 | 180.6 |
 
 ## Checks
 
 | corner | figure | value | limit | result |
 |---|---|---|---|---|
-| tt | gbw_MHz | 50.27 | >= 40.0 (spec ota_gbw) | pass |
-| tt | dc_gain_dB | 74.13 | >= 65.0 (design) | pass |
-| tt | loop_pm_deg | 82.42 | >= 60.0 (brief) | pass |
-| tt | settle_err | 0.0001075 | <= 0.001 at 78.83 ns (design) | pass |
-| tt | cm_error_V | 0.0008902 | |.| <= 0.05 (local) | pass |
+| tt | gbw_MHz | 51 | >= 40.0 (spec ota_gbw) | pass |
+| tt | dc_gain_dB | 73.21 | >= 65.0 (design) | pass |
+| tt | loop_pm_deg | 82.75 | >= 60.0 (brief) | pass |
+| tt | settle_err | 2.3e-05 | <= 0.001 at 78.83 ns (design) | pass |
+| tt | cm_error_V | 0.0007263 | |.| <= 0.05 (local) | pass |
 | tt | cmfb_settle_us | 5 | <= 10.0 (local) | pass |
-| tt | swing_se_V | 0.5225 | >= 0.25 (brief) | pass |
-| tt | noise_white_nV | 12.51 | <= 16.1 (design) | pass |
-| tt | i_ota_uA | 103.2 | <= 116.6 (design) | pass |
+| tt | swing_se_V | 0.5186 | >= 0.25 (brief) | pass |
+| tt | noise_white_nV | 12.94 | <= 16.1 (design) | pass |
+| tt | i_ota_uA | 112.6 | <= 116.6 (design) | pass |
 | tt | i_bias_uA | 29.48 | <= 30 (brief) | pass |
-| ss_hot_low | gbw_MHz | 43.78 | >= 40.0 (spec ota_gbw) | pass |
-| ss_hot_low | dc_gain_dB | 73.78 | >= 65.0 (design) | pass |
-| ss_hot_low | loop_pm_deg | 82.61 | >= 60.0 (brief) | pass |
-| ss_hot_low | settle_err | 0.000286 | <= 0.001 at 78.83 ns (design) | pass |
-| ss_hot_low | cm_error_V | 0.003744 | |.| <= 0.05 (local) | pass |
+| ss_hot_low | gbw_MHz | 44.3 | >= 40.0 (spec ota_gbw) | pass |
+| ss_hot_low | dc_gain_dB | 72.9 | >= 65.0 (design) | pass |
+| ss_hot_low | loop_pm_deg | 82.99 | >= 60.0 (brief) | pass |
+| ss_hot_low | settle_err | 3.101e-05 | <= 0.001 at 78.83 ns (design) | pass |
+| ss_hot_low | cm_error_V | 0.003296 | |.| <= 0.05 (local) | pass |
 | ss_hot_low | cmfb_settle_us | 5.25 | <= 10.0 (local) | pass |
-| ss_hot_low | swing_se_V | 0.4292 | >= 0.25 (brief) | pass |
-| ss_hot_low | noise_white_nV | 14.52 | <= 16.1 (design) | pass |
-| ss_hot_low | i_ota_uA | 102 | <= 116.6 (design) | pass |
+| ss_hot_low | swing_se_V | 0.4241 | >= 0.25 (brief) | pass |
+| ss_hot_low | noise_white_nV | 15.04 | <= 16.1 (design) | pass |
+| ss_hot_low | i_ota_uA | 111.5 | <= 116.6 (design) | pass |
 | ss_hot_low | i_bias_uA | 29.35 | <= 30 (brief) | pass |
-| ff_cold_high | gbw_MHz | 57.75 | >= 40.0 (spec ota_gbw) | pass |
-| ff_cold_high | dc_gain_dB | 73.16 | >= 65.0 (design) | pass |
-| ff_cold_high | loop_pm_deg | 82.34 | >= 60.0 (brief) | pass |
-| ff_cold_high | settle_err | 5.45e-05 | <= 0.001 at 78.83 ns (design) | pass |
-| ff_cold_high | cm_error_V | -0.0004959 | |.| <= 0.05 (local) | pass |
+| ff_cold_high | gbw_MHz | 58.71 | >= 40.0 (spec ota_gbw) | pass |
+| ff_cold_high | dc_gain_dB | 72.18 | >= 65.0 (design) | pass |
+| ff_cold_high | loop_pm_deg | 82.6 | >= 60.0 (brief) | pass |
+| ff_cold_high | settle_err | 8.502e-06 | <= 0.001 at 78.83 ns (design) | pass |
+| ff_cold_high | cm_error_V | -0.0004839 | |.| <= 0.05 (local) | pass |
 | ff_cold_high | cmfb_settle_us | 4.75 | <= 10.0 (local) | pass |
-| ff_cold_high | swing_se_V | 0.6216 | >= 0.25 (brief) | pass |
-| ff_cold_high | noise_white_nV | 10.57 | <= 16.1 (design) | pass |
-| ff_cold_high | i_ota_uA | 103 | <= 116.6 (design) | pass |
+| ff_cold_high | swing_se_V | 0.6186 | >= 0.25 (brief) | pass |
+| ff_cold_high | noise_white_nV | 10.93 | <= 16.1 (design) | pass |
+| ff_cold_high | i_ota_uA | 112.3 | <= 116.6 (design) | pass |
 | ff_cold_high | i_bias_uA | 29.52 | <= 30 (brief) | pass |
-| snfp | gbw_MHz | 50.02 | >= 40.0 (spec ota_gbw) | pass |
-| snfp | dc_gain_dB | 74.53 | >= 65.0 (design) | pass |
-| snfp | loop_pm_deg | 82.34 | >= 60.0 (brief) | pass |
-| snfp | settle_err | 7.6e-05 | <= 0.001 at 78.83 ns (design) | pass |
-| snfp | cm_error_V | 0.002103 | |.| <= 0.05 (local) | pass |
+| snfp | gbw_MHz | 50.7 | >= 40.0 (spec ota_gbw) | pass |
+| snfp | dc_gain_dB | 73.61 | >= 65.0 (design) | pass |
+| snfp | loop_pm_deg | 82.71 | >= 60.0 (brief) | pass |
+| snfp | settle_err | 2.35e-05 | <= 0.001 at 78.83 ns (design) | pass |
+| snfp | cm_error_V | 0.001831 | |.| <= 0.05 (local) | pass |
 | snfp | cmfb_settle_us | 5 | <= 10.0 (local) | pass |
-| snfp | swing_se_V | 0.5206 | >= 0.25 (brief) | pass |
-| snfp | noise_white_nV | 12.57 | <= 16.1 (design) | pass |
-| snfp | i_ota_uA | 102.6 | <= 116.6 (design) | pass |
+| snfp | swing_se_V | 0.5168 | >= 0.25 (brief) | pass |
+| snfp | noise_white_nV | 13.02 | <= 16.1 (design) | pass |
+| snfp | i_ota_uA | 112.1 | <= 116.6 (design) | pass |
 | snfp | i_bias_uA | 29.52 | <= 30 (brief) | pass |
-| fnsp | gbw_MHz | 50.4 | >= 40.0 (spec ota_gbw) | pass |
-| fnsp | dc_gain_dB | 73.68 | >= 65.0 (design) | pass |
-| fnsp | loop_pm_deg | 82.49 | >= 60.0 (brief) | pass |
-| fnsp | settle_err | 0.0001745 | <= 0.001 at 78.83 ns (design) | pass |
-| fnsp | cm_error_V | 0.0001272 | |.| <= 0.05 (local) | pass |
+| fnsp | gbw_MHz | 51.17 | >= 40.0 (spec ota_gbw) | pass |
+| fnsp | dc_gain_dB | 72.76 | >= 65.0 (design) | pass |
+| fnsp | loop_pm_deg | 82.76 | >= 60.0 (brief) | pass |
+| fnsp | settle_err | 2.101e-05 | <= 0.001 at 78.83 ns (design) | pass |
+| fnsp | cm_error_V | 4.904e-05 | |.| <= 0.05 (local) | pass |
 | fnsp | cmfb_settle_us | 5 | <= 10.0 (local) | pass |
-| fnsp | swing_se_V | 0.5246 | >= 0.25 (brief) | pass |
-| fnsp | noise_white_nV | 12.45 | <= 16.1 (design) | pass |
-| fnsp | i_ota_uA | 103.5 | <= 116.6 (design) | pass |
+| fnsp | swing_se_V | 0.5209 | >= 0.25 (brief) | pass |
+| fnsp | noise_white_nV | 12.87 | <= 16.1 (design) | pass |
+| fnsp | i_ota_uA | 112.9 | <= 116.6 (design) | pass |
 | fnsp | i_bias_uA | 29.43 | <= 30 (brief) | pass |
