@@ -82,7 +82,7 @@ def test_verilog_a_model_matches_transistor_transfer(short_run):
 
 # ---- the extracted layout view (C-only), at the spec's short corners ---------------------------
 # Extracted view against H(z) of its extracted capacitors (welkin.layout.pex.effective_units). Seen
-# at the short corners (seed-free): f0 0.4-0.6 % above, Q within 0.5 %, centre gain 0.5-0.6 dB
+# at the short corners (seed-free): f0 0.4-0.6 % above, Q within 0.3 %, centre gain 0.45-0.62 dB
 # below. The gain gap falls from 0.9 dB at 60 kHz to 0.35 dB at 140 kHz: a path the charge model
 # leaves out (couplings to continuously moving nets); the schematic is 0.13 dB from H(z). The
 # tolerances hold that agreement and stay far below what one unit in c_21 moves (f0 +6 %).

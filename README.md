@@ -93,6 +93,14 @@ numpy, scipy, sympy, matplotlib, pytest, spicelib, PyYAML (pinned in `requiremen
 PyPI). spicelib is installed as the brief asks; the benches write their own data lines, so the code
 does not need it.
 
+## Extracted view
+`make pex` extracts the laid-out block (Magic, C-only and R+C), checks each view by LVS and runs the
+same benches on the C-only view: the block at tt and the two extreme corners, the OTA cell as laid
+out, and the in-band noise with the extracted OTA (tt). The datasheet prints these figures as a
+second table held against the same spec file. `docs/layout_notes.md` says what the extraction
+changed in the design (shielded c_21/c_12 routing; 20 µA OTA output branches) and what is not
+done yet (R+C view simulation, extracted Monte Carlo).
+
 ## Run times
 - `make test` (CI): 28 min 55 s wall on a fresh clone pinned to 2 cores (`taskset -c 0,1`, other
   cores busy), venv set-up included; 202 tests. The short characterisation is most of it: 17

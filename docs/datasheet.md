@@ -39,23 +39,38 @@ Corners (labelled by measured device behaviour):
 
 Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 20 samples full, 8 short.
 
-## Specification and measured figures (full run)
-
-_Partial run: 45 conditions and 20 MC samples had finished when it was summarised; a figure is held over the conditions it was measured at._
+## Specification and measured figures (short run)
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100.1 | 100.1 | 100.2 | 100.1 | 0.0335 | 0.789 | pass |
-| f0_error | % | <= 1 | <= 1 % | 0.06416 | 0.1155 | 0.2108 | 0.1174 | 0.0335 | 0.789 | pass |
-| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.903 | 7.922 | 7.939 | 7.922 | 0.008076 | 0.703 | pass |
-| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.1161 | -0.0813 | -0.07546 | -0.08737 | 0.01061 | 0.384 | pass |
-| ota_gbw | MHz | >= 40 | >= 40 MHz | 43.78 | 50.27 | 57.75 | - | - | 3.78 | pass |
-| supply_current | uA | <= 300 | <= 300 uA | 225.1 | 242.2 | 259.3 | 239.1 | 8.926 | 40.7 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 145.7 | 160.5 | 163.7 | - | - | 36.3 | pass |
-| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -68.89 | -68.33 | -66.06 | - | - | 16.1 | pass |
-| area | mm2 | <= 0.06 | <= 0.06 mm2 | 0.05687 | 0.05687 | 0.05687 | - | - | 0.00313 | pass |
-| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.77 | 24.78 | 24.78 | - | - | 0.221 | pass |
-| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.6 | 151.7 | 151.7 | - | - | 1.64 | pass |
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100.1 | 100.1 | 100.2 | 100.1 | 0.0366 | 0.814 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.0839 | 0.1126 | 0.1856 | 0.123 | 0.0366 | 0.814 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.909 | 7.918 | 7.935 | 7.921 | 0.008561 | 0.709 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.1014 | -0.08488 | -0.08228 | -0.09079 | 0.00753 | 0.399 | pass |
+| ota_gbw | MHz | >= 40 | >= 40 MHz | 44.3 | 51 | 58.71 | - | - | 4.3 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 249.1 | 261.1 | 269.3 | 258.8 | 8.231 | 30.7 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 142.2 | 170.6 | 170.6 | - | - | 29.4 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -68.68 | -68.27 | -67.89 | - | - | 17.9 | pass |
+| area | mm2 | <= 0.06 | <= 0.06 mm2 | 0.05899 | 0.05899 | 0.05899 | - | - | 0.001 | pass |
+| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.78 | 24.78 | 24.78 | - | - | 0.222 | pass |
+| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.7 | 151.7 | 151.7 | - | - | 1.68 | pass |
+
+### Extracted layout view
+
+The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at `ss_hot_low`, `tt`, `ff_cold_high`: f0, Q, gain, current and THD of the block, GB of the OTA cell as laid out, noise with the extracted OTA (tt).
+
+| parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 99.97 | 100 | 100.2 | - | - | 0.848 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.02337 | 0.02337 | 0.1515 | - | - | 0.848 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 8.15 | 8.15 | 8.172 | - | - | 0.628 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.3391 | -0.2046 | -0.1741 | - | - | 0.161 | pass |
+| ota_gbw | MHz | >= 40 | >= 40 MHz | 42.37 | 48.76 | 56.2 | - | - | 2.37 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 266.9 | 270.7 | 271.2 | - | - | 28.8 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 162.6 | 162.6 | 162.6 | - | - | 37.4 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -58.65 | -58.65 | -58.65 | - | - | 8.65 | pass |
+
+OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, current): all pass.
 
 Context only, not limits: Commercial SC filters (Yager and Laber, "Switched-Capacitor Filters Beat Active Filters at Their Own Game", cited in shared/references 000_c17a69c5ef1262f9.txt lines 289-298) reach about +/-0.3 % centre-frequency accuracy and Q up to 20. Printed as context only: these are not limits of this block.
 
@@ -67,16 +82,16 @@ Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in
 
 | figure | unit | min | typ (tt) | max | conditions |
 |---|---|---|---|---|---|
-| OTA loop phase margin (probe, SC loop) | deg | 82.26 | 82.42 | 82.7 | 45 |
-| OTA open-loop DC gain | dB | 71.77 | 74.13 | 75.19 | 45 |
-| OTA settling error at half period (0.2 V step) |  | 3.9e-05 | 0.0001075 | 0.0003826 | 45 |
-| OTA input noise at 1 MHz | V/rtHz | 1.057e-08 | 1.251e-08 | 1.453e-08 | 45 |
-| Clock non-overlap, smallest gap over f_CLK 1-6 MHz | ns | 2.07 | 2.8 | 3.64 | 45 |
-| Differential output offset | mV | -0.01312 | None | -0.01164 | 42 |
-| Tone at f_CLK - f0 folded onto f0: gain | dB | -0.08194 | -0.0716 | -0.0716 | 4 |
-| Output noise, hand analysis with measured OTA noise | uVrms | 134.1 | 155.4 | 172 | 3 |
-| f0/f_CLK error at the low tuning end | % | 0.0864 | 0.1142 | 0.1174 | 5 |
-| f0/f_CLK error at the high tuning end | % | 0.09019 | 0.1186 | 0.1544 | 5 |
+| OTA loop phase margin (probe, SC loop) | deg | 82.6 | 82.75 | 82.99 | 3 |
+| OTA open-loop DC gain | dB | 72.18 | 73.21 | 73.21 | 3 |
+| OTA settling error at half period (0.2 V step) |  | 8.502e-06 | 2.3e-05 | 3.101e-05 | 3 |
+| OTA input noise at 1 MHz | V/rtHz | 1.093e-08 | 1.294e-08 | 1.504e-08 | 3 |
+| Clock non-overlap, smallest gap over f_CLK 1-6 MHz | ns | 2.07 | 2.8 | 3.64 | 3 |
+| Differential output offset | mV | -0.0125 | -0.01235 | -0.01235 | 3 |
+| Tone at f_CLK - f0 folded onto f0: gain | dB | -0.06948 | -0.06948 | -0.06948 | 1 |
+| Output noise, hand analysis with measured OTA noise | uVrms | 136.2 | 157.9 | 175 | 3 |
+| f0/f_CLK error at the low tuning end | % | 0.1132 | 0.1132 | 0.1132 | 1 |
+| f0/f_CLK error at the high tuning end | % | 0.1162 | 0.1162 | 0.1162 | 1 |
 
 ## Plots
 

@@ -126,5 +126,18 @@ What the extraction changed, and what was done about it:
   try the top router took them for pins: the block grew 4.2 µm and its simulated current fell by
   ~35 µA, so those runs were discarded).
 
+Measured on the C-only view (short run; tt / ss_hot_low / ff_cold_high; schematic in brackets):
+f0 100.02 / 100.15 / 99.97 kHz (100.11 / 100.15 / 100.08); Q 8.15 / 8.17 / 8.16 (7.92 / 7.91 /
+7.94); centre gain -0.20 / -0.34 / -0.17 dB (-0.08 / -0.10 / -0.10); supply current 270.7 / 266.9 /
+271.2 µA (261.1 / 258.1 / 260.9); THD at 200 mVpp -58.7 dB at tt (-68.3); OTA cell GB 48.8 / 42.4 /
+56.2 MHz (51.0 / 44.3 / 58.7); noise 162.6 µVrms at tt with the extracted OTA. All pass the spec.
+
+The charge-path model of the extracted capacitors explains the Q rise: c_21_n's top-plate track
+runs beside c_12_p's bottom-plate track (9.3 fF), a path from outp into s1n of the other phase that
+cancels 3.5 % of c_q (damping). It predicts Q 8.17 (measured 8.15-8.17); it leaves f0 0.4-0.6 %
+and the centre gain 0.45-0.62 dB (more at low frequency) unexplained. THD is ~10 dB worse than
+the schematic's, still 8.7 dB inside the limit; not yet traced. Next layout step: keep top-plate
+tracks of one capacitor off the bottom-plate tracks of another (order or shield the channel runs).
+
 Not done: simulation of the R+C view (it passes LVS; its transient is >13× slower than the
 schematic's); the extracted view in Monte Carlo.
