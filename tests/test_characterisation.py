@@ -94,7 +94,8 @@ def test_extracted_view_spec_row_passing(short_run, row):
     spec, corners, _, _ = short_run
     rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners))}
     assert rows[row]["status"] == "pass", rows[row]
-    assert rows[row]["n_corners"] == (1 if row in ("noise_out", "thd") else len(spec.short_corners)), rows[row]
+    # the short run holds the extracted block at tt, the extracted OTA cell at every short corner
+    assert rows[row]["n_corners"] == (len(spec.short_corners) if row == "ota_gbw" else 1), rows[row]
 
 
 def test_extracted_ota_checks_pass(short_run):
@@ -118,7 +119,7 @@ def test_planted_extracted_fault_is_caught(short_run):
 
 
 def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
-    """f0, Q and centre gain of the extracted block at each short corner against H(z) evaluated
+    """f0, Q and centre gain of the extracted block at each corner it ran at against H(z) evaluated
     with the capacitor values read from the extraction (welkin.layout.pex.effective_units: MiM,
     own-plate fringe, top-plate couplings to other branches' bottom plates, integrating caps' cross
     coupling), not from the design file. A planted extra unit in c_21 of the extraction moves the
@@ -137,8 +138,10 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
 
     tol = (F0_TOL, Q_TOL, GAIN_TOL_DB)
     planted = lpex.plant_extra_unit(view, lpex.OUT_DIR / "welkin_biquad.fault_c21.cx.spice", role="c_21")
-    for c in spec.short_corners:
-        m = corners[c["name"]]
+    measured = [n for n, m in corners.items() if "pex_f0" in m]
+    assert "tt" in measured
+    for name in measured:
+        m = corners[name]
         e = err(view, m)
-        assert all(x < t for x, t in zip(e, tol)), (c["name"], e, tol)
+        assert all(x < t for x, t in zip(e, tol)), (name, e, tol)
         assert not all(x < t for x, t in zip(err(planted, m), tol))

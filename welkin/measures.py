@@ -80,11 +80,9 @@ def area(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = 
 # ---- the extracted layout view (C-only; welkin.biquadsim.pex): same spec names, prefixed pex_ ----
 
 def pex_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
-    """f0, Q, centre gain, supply current and THD of the extracted block on the block's bench. THD
-    (a second 10-minute transient) at tt only in the short run: distortion is set by the OTA's
-    swing, which the schematic run checks at every corner."""
+    """f0, Q, centre gain, supply current and THD of the extracted block on the block's bench."""
     from welkin.biquadsim import pex
-    return pex.measure(corner, short=short, tag=tag, thd=not short or corner["name"] == "tt")
+    return pex.measure(corner, short=short, tag=tag)
 
 
 def pex_ota(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:

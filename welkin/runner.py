@@ -45,11 +45,12 @@ MC_MEASURES: set[str] = {"biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
-TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise"}
+TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "pex_biquad"}
 # Condition-independent (layout): once, labelled with the typical corner.
 TT_ONLY: set[str] = {"area"}
-# The extracted view (3.5x slower than the schematic): the spec's short corners (tt and the
-# extremes), in the full run too; its noise at tt only in the short run.
+# The extracted view: the spec's short corners (tt and the extremes) in the full run and `make pex`.
+# Its block transients take ~14 min each on a CI core (6x the schematic's), so the short run (CI)
+# holds the block at tt only; the extracted OTA cell runs at all three.
 PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
 PREFIX = "pex_"
 

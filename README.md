@@ -95,15 +95,18 @@ does not need it.
 
 ## Extracted view
 `make pex` extracts the laid-out block (Magic, C-only and R+C), checks each view by LVS and runs the
-same benches on the C-only view: the block at tt and the two extreme corners, the OTA cell as laid
-out, and the in-band noise with the extracted OTA (tt). The datasheet prints these figures as a
+same benches on the C-only view: the block at tt and the two extreme corners (tt only in the CI
+form), the OTA cell as laid out at the same corners, and the in-band noise with the extracted OTA (tt). The datasheet prints these figures as a
 second table held against the same spec file. `docs/layout_notes.md` says what the extraction
 changed in the design (shielded c_21/c_12 routing; 20 µA OTA output branches) and what is not
 done yet (R+C view simulation, extracted Monte Carlo).
 
 ## Run times
 - `make test` (CI): 28 min 55 s wall on a fresh clone pinned to 2 cores (`taskset -c 0,1`, other
-  cores busy), venv set-up included; 202 tests. The short characterisation is most of it: 17
+  cores busy), venv set-up included, before the extracted-view benches; now 221 tests. The
+  extracted block transient took 842 s on one of 2 pinned cores (6× the schematic's), so the CI
+  form runs the extracted block at tt only (transfer and THD, ~28 min on one core beside the
+  rest); the extremes run in `make pex` and the full `make`. The short characterisation is most of it: 17
   transistor-level block transients of ~120 s each (3 corners × transfer and THD, 8 MC samples,
   2 tuning ends, the alias tone) plus noise, OTA and clock benches, run one per core. It scales as
   (block transients) × 120 s / cores.
