@@ -45,7 +45,7 @@ def ota_netlist(extract: bool | None = None) -> Path:
     """The OTA cell as laid out in the block, C-only extraction, ports in the schematic's order
     (build/layout/pex/welkin_ota.pex.spice), for the OTA benches and the noise bench."""
     from welkin.layout import pex as lpex
-    from welkin.ota.benches import ROOT
+    from welkin.layout.caparray import ROOT
     dst = lpex.OUT_DIR / "welkin_ota.pex.spice"
     if not (extract if extract is not None else not dst.exists()):
         return dst
@@ -57,12 +57,10 @@ def ota_netlist(extract: bool | None = None) -> Path:
 
 
 def measure_ota(corner: dict, tag: str = "") -> dict:
-    """The OTA benches on the extracted OTA: {ota figure: value} as welkin.ota.benches.run_corner,
-    plus the rows of its check()."""
+    """The OTA benches on the extracted OTA: {ota figure: value} as welkin.ota.benches.run_corner."""
     from welkin.ota import benches
-    res = benches.run_corner(corner, tag=f"pex_{tag or corner['name']}",
-                             cells=[str(ota_netlist()), "welkin_bias.spice"])
-    return res
+    return benches.run_corner(corner, tag=f"pex_{tag or corner['name']}",
+                              cells=[str(ota_netlist()), "welkin_bias.spice"])
 
 
 def measure_noise(corner: dict, short: bool = True, tag: str = "") -> dict:
@@ -122,9 +120,3 @@ def measure(corner: dict, short: bool = True, seed=None, lib_suffix: str = "", t
         out["pex_thd"] = spectrum.thd(y, f_clk, f0)
     return out
 
-
-def measure_extremes(thd: bool = False) -> dict:
-    """The spec's short corners other than tt (for the runner or a longer CI job):
-    {corner name: figures}."""
-    from welkin import spec
-    return {c["name"]: measure(dict(c), thd=thd) for c in spec.load().short_corners if c["name"] != "tt"}
