@@ -10,7 +10,8 @@ SHORT ?= 0
 export SHORT
 
 .PHONY: all setup check-env analysis netlist sim sim-short datasheet test clean \
-	ota clk layout drc lvs pex model symbol bench speedbench lef parasitic schematic
+	ota clk layout drc lvs pex model symbol bench speedbench lef parasitic schematic \
+	reference release open-figures
 .DEFAULT_GOAL := all
 
 # Main job: characterise the block over the spec's conditions and write its datasheet.
@@ -68,9 +69,21 @@ pex: netlist
 	$(PY) -m welkin.layout.pex
 	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,) --only pex_biquad,pex_ota,pex_noise
 
-# Transient set-up benchmark against a naive ngspice set-up (not a test): build/speedbench/report.md
+# Benchmark of the block measurement's forms (not a test): build/speedbench/<view>/report.md
+VIEW ?= sch
 speedbench: netlist
-	$(PY) -m welkin.speedbench
+	$(PY) -m welkin.speedbench --view $(VIEW)
+
+# Long reference runs the short form is held against: tests/cases/block_reference.yaml
+reference: netlist
+	$(PY) -m welkin.biquadsim.reference
+
+open-figures: check-env
+	@$(PY) -m welkin.open_figures
+
+# Refuses, naming the rows, while spec/open_figures.yaml holds one.
+release: check-env
+	$(PY) -m welkin.open_figures --empty
 
 # The parasitic test (sensitive vs stray-insensitive integrators and biquads, ideal parts).
 parasitic: netlist

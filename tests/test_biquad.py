@@ -102,8 +102,7 @@ from welkin.biquadsim import block  # noqa: E402
 @pytest.fixture(scope="module")
 def cells():
     missing = block.missing_cells()
-    if missing:
-        pytest.skip(f"cells missing: {', '.join(missing)}")
+    assert not missing, f"cells missing: {', '.join(missing)}"
     return block.CELLS
 
 
@@ -117,6 +116,6 @@ def test_block_fault_c21(cells):
 
 
 def test_block_fault_swap_int2(cells):
-    m = block.measure(TT, netlist=block.swapped_int2_netlist(), tag="fault_swap", thd=False,
+    m = block.measure(TT, dut=block.with_block(block.swapped_int2_netlist(), "fault_swap"), tag="fault_swap", thd=False,
                       allow_fit_error=True)
     assert not SPEC["q"].check(m["q"]), m

@@ -106,8 +106,7 @@ def test_drc_clean_full_deck(plans):
 
 
 def test_klayout_drc_second_opinion(plans):
-    if not shutil.which("klayout"):
-        pytest.skip("klayout not on PATH")
+    assert shutil.which("klayout"), "klayout not on PATH"
     deck = kit.kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
     for cell in _cells(plans):
         rep = BUILD / f"{cell}.lyrdb"

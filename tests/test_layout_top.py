@@ -62,3 +62,16 @@ def test_planted_fault_fails_lvs(built, fault):
     r = top.lvs(d)
     assert not r["pass"], f"{fault}: LVS did not catch it ({r['report']})"
     assert r["mismatch"], r
+
+
+def test_lvs_parser_fails_subcell_property_error():
+    """A narrowed switch inside a subcell: netgen ends in "Circuits match uniquely." but lists the
+    cell under property errors (tests/cases/netgen/); the same report without that part passes."""
+    from welkin.layout import lvs
+    from welkin.paths import ROOT
+    text = (ROOT / "tests" / "cases" / "netgen" / "subcell_property_error.txt").read_text()
+    assert not lvs.parse_report(text)["pass"]
+    clean = text.replace("Netlists match uniquely with property errors.", "Netlists match uniquely.")
+    clean = "\n".join(ln for ln in clean.splitlines()
+                      if "property errors" not in ln and "W circuit1" not in ln and "welkin_tgate" != ln.strip())
+    assert lvs.parse_report(clean)["pass"], clean

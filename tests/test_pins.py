@@ -14,7 +14,7 @@ SYM = ROOT / "xschem" / "welkin_biquad.sym"
 CASE = ROOT / "tests" / "cases" / "xschem_sym" / "sym_load.sch"
 TOP = ROOT / "netlist" / "welkin_biquad.spice"
 OUT = ROOT / "build" / "tests" / "pins"
-# Where the layout flow is expected to put its views (none exists yet; see the skip reasons).
+# Where the layout flow puts its views.
 LEF = [ROOT / "lef" / "welkin_biquad.lef"]
 MAG = [ROOT / "build" / "layout" / "top" / "welkin_biquad.mag"]
 

@@ -20,7 +20,7 @@ def test_model_matches_hz(nominal):
 
 def test_model_figures_match_analysis(nominal):
     """Against the hand analysis's own f0/Q/gain routine (independent of welkin.model.figures)."""
-    biquad = pytest.importorskip("welkin.analysis.biquad")
+    from welkin.analysis import biquad
     m, c = nominal
     d = model.design()
     f0, q, g = biquad.f0_q_gain(d["caps"], d["f_clk_hz"])
@@ -32,7 +32,7 @@ def test_model_figures_match_analysis(nominal):
 
 def test_local_hz_is_h_bp():
     """The model's coefficients (same as welkin.model.h_z) are the hand analysis's H(z)."""
-    biquad = pytest.importorskip("welkin.analysis.biquad")
+    from welkin.analysis import biquad
     d = model.design()
     f = np.linspace(0.2, 3, 200) * d["f0_hz"]
     a = model.h_z(f, d["f_clk_hz"], d["caps"])

@@ -14,7 +14,7 @@ from pathlib import Path
 from welkin import netlist
 from welkin.ngspice import Run, corner_header, run_deck
 
-ROOT = Path(__file__).resolve().parents[1]
+from welkin.paths import ROOT
 BENCH_DIR = ROOT / "bench"
 CELL_DIR = ROOT / "netlist"
 

@@ -14,7 +14,7 @@ import yaml
 from welkin import spec as specmod
 from welkin import runner, speccheck
 
-ROOT = Path(__file__).resolve().parents[1]
+from welkin.paths import ROOT
 DOCS = ROOT / "docs"
 CHAR = ROOT / "build" / "char"
 DESIGN = ROOT / "design" / "welkin_biquad_design.yaml"

@@ -20,7 +20,10 @@ def clock(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str =
             "clk_failures": float(sum(len(r["fail"]) for r in runs))}
 
 
-def _spec_figures(m: dict, f0_nom_khz: float) -> dict:
+def spec_figures(m: dict) -> dict:
+    """welkin.biquadsim.block.measure's figures under the spec's names, the rest kept as biquad_*."""
+    from welkin.biquadsim import common
+    f0_nom_khz = common.design()["f0_hz"] / 1e3
     out = {"f0": m["f0_khz"], "f0_error": 100 * abs(m["f0_khz"] / f0_nom_khz - 1), "q": m["q"],
            "gain_center": m["gain_db"], "supply_current": m["i_avdd_ua"]}
     if "thd_db" in m:
@@ -32,10 +35,10 @@ def _spec_figures(m: dict, f0_nom_khz: float) -> dict:
 def biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
     """Transfer fit (f0, Q, centre gain), supply current, and THD at 200 mVpp (not per MC sample:
     distortion does not depend on matching)."""
-    from welkin.biquadsim import block, common
+    from welkin.biquadsim import block
     m = block.measure(corner, tag=f"char_{tag}", thd=seed is None, allow_fit_error=True, seed=seed,
                       lib_suffix=lib_suffix)
-    return _spec_figures(m, common.design()["f0_hz"] / 1e3)
+    return spec_figures(m)
 
 
 def tuning(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:

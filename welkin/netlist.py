@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parents[1]
+from welkin.paths import ROOT
 DESIGN_DIR = ROOT / "design"
 OUT_DIR = ROOT / "build" / "netlist"
 

@@ -17,8 +17,7 @@ from pathlib import Path
 
 from welkin.kit import model_lib, tool
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
+from welkin.paths import BUILD
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck

@@ -14,20 +14,18 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
-from pathlib import Path
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 
 from welkin import spec as specmod
 from welkin import speccheck
 from welkin.kit import SetupError
 
-ROOT = Path(__file__).resolve().parents[1]
+from welkin.paths import ROOT
 CHAR = ROOT / "build" / "char"
 
 # name -> "module:function". Each function takes (corner: dict, short: bool, seed: int | None,
 # lib_suffix: str, tag: str) and returns {spec_parameter_or_figure: value}. Figures not named in the
 # spec are kept for the datasheet and reports.
-# Longest first, so the pool stays full to the end.
 MEASURES: dict[str, str] = {
     "pex_biquad": "welkin.measures:pex_biquad",
     "biquad": "welkin.measures:biquad",
@@ -45,12 +43,16 @@ MC_MEASURES: set[str] = {"biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
-TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "pex_biquad"}
+TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise"}
 # Condition-independent (layout): once, labelled with the typical corner.
 TT_ONLY: set[str] = {"area"}
-# The extracted view: the spec's short corners (tt and the extremes) in the full run and `make pex`.
-# Its block transients take ~14 min each on a CI core (6x the schematic's), so the short run (CI)
-# holds the block at tt only; the extracted OTA cell runs at all three.
+# CPU seconds of one job on one core (measured on this project's runs; docs/speed.md): the
+# runner starts the longest first so the run's critical path is one job, not a tail, and
+# estimates the time left from them.
+COST_S: dict[str, float] = {"pex_biquad": 240, "biquad": 60, "tuning": 90, "alias": 30, "noise": 60,
+                            "area": 60, "ota": 40, "clock": 20, "pex_noise": 60, "pex_ota": 40}
+MC_COST_FACTOR = 0.7             # an MC sample runs the transfer only (no THD)
+# The extracted view: at the spec's named corners (full), at its short corners (short run).
 PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
 PREFIX = "pex_"
 
@@ -76,11 +78,25 @@ def _init_worker():
     os.environ["WELKIN_IN_POOL"] = "1"
 
 
+HEARTBEAT_S = 60
+
+
+def _eta(elapsed: float, done: float, left: float, n_jobs: int) -> float:
+    """Time left: the pace measured so far applied to the estimated work left (before any job
+    ends, the estimate spread over the workers)."""
+    return elapsed / done * left if done else left / n_jobs
+
+
+def cost(job) -> float:
+    return COST_S[job[0]] * (MC_COST_FACTOR if job[3] is not None else 1.0)
+
+
 def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
     folder = CHAR / measure / tag
     res_file = folder / "result.json"
     if res_file.exists() and not rerun:
         return measure, tag, json.loads(res_file.read_text()), 0.0, True
+    print(f"start {measure} {tag}", flush=True)
     t0 = time.time()
     mod, fn = MEASURES[measure].split(":")
     res = getattr(importlib.import_module(mod), fn)(corner, short=short, seed=seed,
@@ -95,13 +111,12 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     n_mc = mc["samples_short"] if short else mc["samples_full"]
     tt = dict(spec.corner("tt"))
     names = {c["name"] for c in spec.corners}
-    short_names = {c["name"] for c in spec.short_corners}
     jobs = []
     for m in MEASURES:
         if only and m not in only.split(","):
             continue
         for c in conditions(spec, short):
-            if (m in NAMED_ONLY and c["name"] not in names) or (m in PEX and c["name"] not in short_names) or \
+            if (m in NAMED_ONLY and c["name"] not in names) or (m in PEX and c["name"] not in names) or \
                     ((m in TT_ONLY or (short and m in TT_ONLY_SHORT)) and c["name"] != tt["name"]):
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
@@ -110,7 +125,7 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
                 jobs.append((m, tt, short, mc["seed"] + i, mc["lib_suffix"], f"mc{i:03d}"))
     if condition:
         jobs = [j for j in jobs if j[5] == condition]
-    return jobs
+    return sorted(jobs, key=lambda j: -cost(j))
 
 
 def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None, quiet=False,
@@ -133,16 +148,29 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
         pex.prepare()
         if not quiet:
             print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
+    left = sum(cost(j) for j in todo)
+    done = 0.0
     with ProcessPoolExecutor(max_workers=n_jobs, initializer=_init_worker) as ex:
-        futs = [ex.submit(_job, *j, rerun) for j in todo]
-        for k, f in enumerate(as_completed(futs), 1):
-            measure, tag, data, dt, cached = f.result()
-            target = mc_results if tag.startswith("mc") else corner_results
-            target.setdefault(tag, {}).update(data["figures"])
-            if not quiet:
-                print(f"[{k}/{len(todo)}] {measure} {tag} "
-                      f"{'(cached)' if cached else f'{dt:.0f} s'} (elapsed {time.time() - t_start:.0f} s)",
-                      flush=True)
+        futs = {ex.submit(_job, *j, rerun): j for j in todo}
+        pending, k = set(futs), 0
+        while pending:
+            # a line at least every HEARTBEAT_S while jobs run, so a long run never goes quiet
+            finished, pending = wait(pending, timeout=HEARTBEAT_S, return_when=FIRST_COMPLETED)
+            el = time.time() - t_start
+            if not finished and not quiet:
+                print(f"running: {len(pending)} jobs not finished (elapsed {el:.0f} s, about "
+                      f"{_eta(el, done, left, n_jobs):.0f} s left)", flush=True)
+            for f in finished:
+                k += 1
+                measure, tag, data, dt, cached = f.result()
+                target = mc_results if tag.startswith("mc") else corner_results
+                target.setdefault(tag, {}).update(data["figures"])
+                left -= cost(futs[f])
+                done += 0 if cached else cost(futs[f])
+                if not quiet:
+                    print(f"[{k}/{len(todo)}] done {measure} {tag} "
+                          f"{'(cached)' if cached else f'{dt:.0f} s'} (elapsed {el:.0f} s, about "
+                          f"{_eta(el, done, left, n_jobs):.0f} s left)", flush=True)
     return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
 
 

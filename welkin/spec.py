@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parents[1]
+from welkin.paths import ROOT
 SPEC_FILE = ROOT / "spec" / "welkin_biquad.yaml"
 
 # Units a limit may carry; anything else is a typo until someone adds it here on purpose.

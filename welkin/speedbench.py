@@ -1,91 +1,93 @@
-"""Benchmark (not a test): the project's ngspice set-up for the block transient against a naive one,
-at equal accuracy. `make speedbench` -> build/speedbench/report.md.
+"""Benchmark (not a test): the block measurement's forms against each other, in one run.
+`make speedbench [VIEW=sch|cx|rcx]` -> build/speedbench/<view>/report.md.
 
-Each set-up runs the same transistor-level deck (bench/biquad_tran.spice at tt, one tone at f0) for
-the same simulated time; accuracy is the largest difference of the once-per-period sampled output
-from a tight reference (reltol 1e-4, 1 ns max step).
+Each form (welkin.biquadsim.block.FORMS) measures f0, Q, centre gain and THD of the block at tt on
+the same view: "short" (identified from a short record, kicked THD tone; what the runner uses),
+"windowed" (the bench before it: window after 4 tau), "naive" (windowed, ngspice's default solver
+and a 1 ns step) and "reference" (reltol 1e-4, 1 ns, window after 10 tau). Cost is the CPU time of
+the ngspice runs; errors are against the reference of the same run. The forms run side by side, one
+single-threaded ngspice each, one per core.
 """
 from __future__ import annotations
 
+import argparse
 import json
+import os
 import time
+from concurrent.futures import ProcessPoolExecutor
 
-import numpy as np
-
-from welkin import bench, netlist
 from welkin import spec as specmod
-from welkin.biquadsim import block, common
-from welkin.biquadsim.transfer import read_wave, tone_params
-from welkin.kit import kit_file
-from welkin.ngspice import BUILD, run_deck
-from welkin.post import spectrum
+from welkin.paths import BUILD
 
-N_PERIODS = 80  # 20 us at 4 MHz: start-up and the first cycles of the tone, enough to compare
-
-# name: (model library, solver/step options line, max step, threads)
-SETUPS = {
-    "reference": ("combined", ".options sparse reltol=1e-4", "1n", 2),
-    # ngspice's default solver (KLU) and a 1 ns step. (The kit's libs.tech/ngspice library, the other
-    # naive choice, has no model bin for the 134.66 um single-finger input device: it cannot run.)
-    "naive": ("combined", "", "1n", 1),
-    "naive_klu_10n": ("combined", ".options klu", "10n", 2),
-    "project": ("combined", ".options sparse", "10n", 2),
-    "project_reltol2e-3": ("combined", ".options sparse reltol=2e-3", "10n", 2),
-}
+FORMS = ("short", "windowed", "naive", "reference")
+FIGS = (("f0_khz", "f0 (kHz)"), ("q", "Q"), ("gain_db", "gain (dB)"), ("thd_db", "THD (dB)"))
+# the accuracy the short form must keep against the reference (issue: faster at equal accuracy)
+TOL = {"f0_khz": ("rel", 2e-4), "q": ("rel", 3e-3), "gain_db": ("abs", 0.02), "thd_db": ("abs", 1.0)}
 
 
-def _deck(corner, lib: str, opts: str, tmax: str) -> str:
-    d = common.design()
-    f_clk = d["f_clk_hz"]
-    f0 = spectrum.coherent_tone(f_clk, d["f0_hz"], N_PERIODS)
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_PERIODS + 2) / f_clk:.6g}", "t_win0": "1u",
-         "tmax": tmax, **tone_params([f0], [0.05])}
-    deck = bench.render("biquad_tran", corner, params=p, cells=block.CELLS)
-    deck = deck.replace(".options sparse\n", opts + "\n")
-    if lib == "ngspice":
-        comb = str(kit_file("libs.tech/combined/sky130.lib.spice"))
-        deck = deck.replace(comb, str(kit_file("libs.tech/ngspice/sky130.lib.spice")))
-    return deck
+def error(fig: str, value: float, ref: float) -> float:
+    kind, _ = TOL[fig]
+    return value / ref - 1 if kind == "rel" else value - ref
 
 
-def run(setups=SETUPS) -> dict:
+def within(fig: str, value: float, ref: float) -> bool:
+    return abs(error(fig, value, ref)) <= TOL[fig][1]
+
+
+def _one(form: str, view: str) -> tuple[str, dict, float]:
+    os.environ["WELKIN_THREADS"] = "1"
+    from welkin.biquadsim import block, reference
+    t0 = time.time()
+    print(f"start {form} ({view})", flush=True)
+    m = block.measure(specmod.load().corner("tt"), dut=reference.dut_for(view), tag="speedbench",
+                      form=form)
+    print(f"done {form} ({view}) in {time.time() - t0:.0f} s", flush=True)
+    return form, m, time.time() - t0
+
+
+def run(view: str) -> dict:
+    from welkin import netlist
     netlist.write()
-    corner = specmod.load().corner("tt")
-    f_clk = common.design()["f_clk_hz"]
-    tc = 1 / f_clk
-    out, ref = {}, None
-    for name, (lib, opts, tmax, threads) in setups.items():
-        t0 = time.time()
-        r = run_deck(_deck(corner, lib, opts, tmax), BUILD / "speedbench" / name, name="biquad_tran",
-                     threads=threads, timeout=7200)
-        dt = time.time() - t0
-        t, vo, _ = read_wave(r.folder)
-        y = spectrum.sample_hold(t, vo, tc, tc + tc / 4, 0.0, N_PERIODS)
-        if not (r.folder / "wave.txt").exists():
-            out[name] = {"seconds": round(dt, 1), "max_sampled_error_v": float("nan")}
-            print(f"{name}: failed, see {r.folder}", flush=True)
-            continue
-        if ref is None:
-            ref = y
-        err = float(np.max(np.abs(y - ref)))
-        out[name] = {"seconds": round(dt, 1), "max_sampled_error_v": err}
-        print(f"{name}: {dt:.1f} s, max sampled error {err:.2e} V", flush=True)
-    return out
+    if view != "sch":
+        from welkin.biquadsim import pex
+        pex.prepare(view)
+    with ProcessPoolExecutor(max_workers=len(FORMS)) as ex:
+        res = {f: (m, wall) for f, m, wall in ex.map(_one, FORMS, [view] * len(FORMS))}
+    return {f: {**{k: float(m[k]) for k, _ in FIGS}, "cpu_s": float(m["run_s"]), "wall_s": w}
+            for f, (m, w) in res.items()}
 
 
-def main() -> int:
-    res = run()
-    base = res["naive"]["seconds"]
-    lines = ["# Transient set-up benchmark", "",
-             f"Block transient, tt 27 C 1.8 V, {N_PERIODS} clock periods at 4 MHz, one tone at f0.", "",
-             "| set-up | wall time (s) | speed-up vs naive | max sampled-output error vs reference (V) |",
-             "|---|---|---|---|"]
-    for k, v in res.items():
-        lines.append(f"| {k} | {v['seconds']} | {base / v['seconds']:.1f}x | {v['max_sampled_error_v']:.2e} |")
-    (BUILD / "speedbench").mkdir(parents=True, exist_ok=True)
-    (BUILD / "speedbench" / "report.md").write_text("\n".join(lines) + "\n")
-    (BUILD / "speedbench" / "result.json").write_text(json.dumps(res, indent=1))
-    print("\n".join(lines))
+def report(res: dict, view: str) -> str:
+    ref, naive, old = res["reference"], res["naive"], res["windowed"]
+    lines = ["# Block measurement benchmark", "",
+             f"Block at tt (27 C, 1.8 V), view `{view}`; CPU time of the ngspice runs, one thread each.",
+             "Errors against the reference of this run; tolerances f0 0.02 %, Q 0.3 %, gain 0.02 dB, "
+             "THD 1 dB.", "",
+             "| form | CPU (s) | vs naive | vs windowed | " + " | ".join(n for _, n in FIGS) +
+             " | f0 err | Q err | gain err (dB) | THD err (dB) |",
+             "|---|---|---|---|" + "---|" * (2 * len(FIGS))]
+    for f, r in res.items():
+        errs = [error(k, r[k], ref[k]) for k, _ in FIGS]
+        fmt = [f"{100 * errs[0]:+.3f} %", f"{100 * errs[1]:+.2f} %", f"{errs[2]:+.3f}", f"{errs[3]:+.2f}"]
+        lines.append(f"| {f} | {r['cpu_s']:.0f} | {naive['cpu_s'] / r['cpu_s']:.1f}x | "
+                     f"{old['cpu_s'] / r['cpu_s']:.1f}x | " +
+                     " | ".join(f"{r[k]:.5g}" for k, _ in FIGS) + " | " + " | ".join(fmt) + " |")
+    ok = all(within(k, res["short"][k], ref[k]) for k, _ in FIGS)
+    lines += ["", f"short form within the tolerances: {'yes' if ok else 'NO'}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--view", default=os.environ.get("VIEW", "sch"), choices=("sch", "cx", "rcx"))
+    a = ap.parse_args(argv)
+    res = run(a.view)
+    out = BUILD / "speedbench" / a.view
+    out.mkdir(parents=True, exist_ok=True)
+    text = report(res, a.view)
+    (out / "report.md").write_text(text)
+    (out / "result.json").write_text(json.dumps(res, indent=1))
+    print(text)
     return 0
 
 

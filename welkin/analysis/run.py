@@ -11,7 +11,7 @@ import yaml
 
 from welkin.kit import main_guard
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 DESIGN_FILE = ROOT / "design" / "welkin_biquad_design.yaml"
 REPORT = ROOT / "docs" / "hand_analysis.md"
 IMG = ROOT / "docs" / "img"

@@ -1,32 +1,93 @@
-"""The transistor-level block (netlist/welkin_biquad.spice) on bench/biquad_tran.spice.
+"""The block bench driver: bench/biquad_tran.spice on any view of welkin_biquad (the schematic cells,
+the C-only or the R+C extraction), one code path for all.
 
-measure(corner) -> f0, Q, centre gain (fit over several coherent tones), THD at 200 mVpp output at
-f0, supply current. Short form by default (few tones, short windows); WELKIN_FULL=1 for the full form.
+measure(corner, dut=...) -> f0, Q, centre gain, supply current, output offset, THD at 200 mVpp
+output at f0. Two forms:
+- "short" (every run of the runner): H(z) identified from a short multi-tone record, start-up
+  transient included (welkin.post.ident.arx_fit), evaluated at the tones and fitted as the windowed
+  bench fits them; THD from one tone started with two kick signals that put the output on its
+  steady state at once (welkin.post.ident.kicks), so its window opens a few periods after the tone.
+- "reference" (make reference; tests/cases/block_reference.yaml): the long windowed bench the
+  short form is held against: reltol 1e-4, 1 ns step, the window after REF_SETTLE_TAU time
+  constants, coherent tones, no identification, no kick.
 Faults: parameter overrides, or swapped_int2_netlist(): a copy under build/ with phi1<->phi2 (and
 phi1d<->phi2d) exchanged on the integrator-2 instance only.
 """
 from __future__ import annotations
 
+import math
 import os
+import resource
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from welkin import bench, netlist
 from welkin.biquadsim import common
-from welkin.biquadsim.transfer import measure as measure_transfer, read_wave, tone_params, tones_for, sampled
+from welkin.biquadsim.transfer import read_wave, sampled, tone_params, tones_for
 from welkin.ngspice import BUILD, run_deck
-from welkin.post import spectrum
-from welkin.post.fit import FitError
+from welkin.post import ident, spectrum
+from welkin.post.fit import FitError, fit_bandpass
 
 CELLS = ["welkin_tgate.spice", "welkin_clkgen.spice", "welkin_bias.spice", "welkin_ota.spice",
          "welkin_biquad.spice"]
-FULL = os.environ.get("WELKIN_FULL") == "1"
-# short: 100 us settling + 50 us window (tones 20 kHz apart); full: 200 us + 200 us (5 kHz)
-N_SETTLE, N_WINDOW = (800, 800) if FULL else (400, 200)
-F_TARGETS = (60e3, 80e3, 100e3, 120e3, 140e3) if not FULL else \
-    (70e3, 85e3, 90e3, 95e3, 100e3, 105e3, 110e3, 130e3)
-TIMEOUT = float(os.environ.get("WELKIN_BLOCK_TIMEOUT", "1500"))
+# Tones of the transfer (identification record, and the windowed reference): a coherent set over a
+# 200-period window so the reference measures each tone on its own DFT bin.
+F_TARGETS = (60e3, 80e3, 100e3, 120e3, 140e3)
+N_TONE_WINDOW = 200
+TONE_AMP = 0.02                 # differential peak per tone (V): 0.1 V peak together
+# Short form, in clock periods (choices measured in docs/speed.md):
+N_START = 6                     # power-up before the record (the output answers from period 2)
+N_ID = 120                      # identification record
+N_KICK = 20                     # kick length: a 5x tone for a quarter of tau builds the envelope
+N_KICK_SETTLE = 4               # periods after the kick before the THD window
+N_THD = 40                      # THD window: one cycle of f0 = f_CLK/40, harmonics on bins 2..5
+REF_SETTLE_TAU = 10             # reference window after 10 tau = Q/(pi f0): e^-10 of the start left
+
+
+@dataclass(frozen=True)
+class Form:
+    """How a measurement is run: identified from a short record, or windowed after n_settle clock
+    periods (None: REF_SETTLE_TAU time constants); the solver options line and the max step."""
+    name: str
+    identify: bool
+    n_settle: int | None
+    options: str
+    tmax: str
+
+
+FORMS = {f.name: f for f in (
+    Form("short", True, N_START, ".options sparse", "10n"),
+    # the bench up to this change: window after 4 tau (400 periods), same solver set-up
+    Form("windowed", False, 400, ".options sparse", "10n"),
+    # ngspice's defaults (KLU from .spiceinit, no options) with a 1 ns step, windowed as before
+    Form("naive", False, 400, "", "1n"),
+    Form("reference", False, None, ".options sparse reltol=1e-4", "1n"),
+)}
+THD_VOUT_PK = 0.1               # 200 mVpp differential output
+TIMEOUT = float(os.environ.get("WELKIN_BLOCK_TIMEOUT", "7200"))
+
+
+@dataclass(frozen=True)
+class Dut:
+    """A view of the block: the cell netlists its deck includes (names in netlist/, or absolute
+    paths to files under build/) and a label for run folders."""
+    view: str
+    cells: tuple[str, ...]
+
+
+SCHEMATIC = Dut("sch", tuple(CELLS))
+
+
+def extracted(path: Path, view: str) -> Dut:
+    """A flat extracted netlist (all leaf cells inside) as the DUT."""
+    return Dut(view, (str(path),))
+
+
+def with_block(net: Path, view: str = "fault") -> Dut:
+    """The schematic cells with another top-cell netlist (a planted fault)."""
+    return Dut(view, tuple(CELLS[:-1]) + (str(net),))
 
 
 def missing_cells() -> list[str]:
@@ -52,70 +113,136 @@ def swapped_int2_netlist() -> Path:
     return p
 
 
-def _run(corner, params, tag, net: Path | None, seed=None, lib_suffix=""):
-    cells = CELLS[:-1] + [str(net) if net else CELLS[-1]]
+def n_settle(form: Form, f_clk: float) -> int:
+    if form.n_settle is not None:
+        return form.n_settle
+    d = common.design()
+    return int(math.ceil(REF_SETTLE_TAU * d["q"] / (math.pi * d["f0_hz"]) * f_clk))
+
+
+def _run(corner, params, tag, dut: Dut, seed, lib_suffix, form: Form):
+    """One deck; returns the run and its ngspice CPU time (s)."""
     netlist.write()
-    deck = bench.render("biquad_tran", corner, params=params, cells=cells, seed=seed,
-                        lib_suffix=lib_suffix)
+    deck = bench.render("biquad_tran", corner, params={**params, "tmax": form.tmax},
+                        cells=list(dut.cells), seed=seed, lib_suffix=lib_suffix)
+    deck = deck.replace(".options sparse\n", form.options + "\n")
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     r = run_deck(deck, Path("bench") / "biquad_tran" / tag, name="biquad_tran", timeout=TIMEOUT)
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not (r.folder / "wave.txt").exists():
         raise RuntimeError(f"biquad_tran wrote no wave.txt; see {r.folder}/biquad_tran.log")
-    return r
+    return r, (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
 
 
-def measure(corner: dict, params: dict | None = None, netlist: Path | None = None,
-            tag: str | None = None, thd: bool = True, allow_fit_error: bool = False,
-            seed: int | None = None, lib_suffix: str = "", f_clk: float | None = None) -> dict:
-    """f_clk: run at another clock (f0 tracking); the tones scale with it."""
-    d = common.design()
-    f_clk = f_clk or d["f_clk_hz"]
-    tag = f"{corner['name']}_{tag or 'nominal'}"
-    tc = 1 / f_clk
-    freqs = tones_for(f_clk, N_WINDOW, [f * f_clk / d["f_clk_hz"] for f in F_TARGETS])
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_SETTLE + N_WINDOW + 2) * tc:.6g}",
-         "t_win0": f"{N_SETTLE * tc:.6g}", **tone_params(freqs, [0.02] * len(freqs)), **(params or {})}
-    r = _run(corner, p, tag + "_tf", netlist, seed, lib_suffix)
-    t, vo, vi = read_wave(r.folder)
-    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan)}
-    # Differential output offset (charge injection, OTA offset): the tones are coherent, so they
-    # average to zero over the window and the mean of the samples is the offset.
-    y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
-    out["offset_mv"] = float(np.mean(y) * 1e3)
+def _fit(freqs, h, out, allow_fit_error):
     try:
-        tr = measure_transfer(t, vo, vi, f_clk, freqs, N_SETTLE, N_WINDOW)
-        out.update(f0_khz=tr.fit.f0 / 1e3, q=tr.fit.q, gain_db=tr.fit.gain_db,
-                   transfer_f_hz=[float(f) for f in tr.f],
-                   transfer_db=[float(20 * np.log10(abs(h))) for h in tr.h])
+        fit = fit_bandpass(freqs, h)
+        out.update(f0_khz=fit.f0 / 1e3, q=fit.q, gain_db=fit.gain_db)
     except FitError as e:
         if not allow_fit_error:
             raise
         out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
-    if thd:
-        # 200 mVpp differential output at f0: 0.1 V peak over the measured gain
-        f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_WINDOW)
-        gain = 10 ** (out["gain_db"] / 20)
-        p2 = dict(p, **tone_params([f0], [0.1 / gain]))
-        r2 = _run(corner, p2, tag + "_thd", netlist, seed, lib_suffix)
-        t, vo, vi = read_wave(r2.folder)
-        y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
-        out["thd_db"] = spectrum.thd(y, f_clk, f0)
-        out["vout_pp"] = 2 * abs(spectrum.tone(y, f_clk, f0))
+    out.update(transfer_f_hz=[float(f) for f in freqs],
+               transfer_db=[float(20 * np.log10(abs(x))) for x in h])
+
+
+def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag: str | None = None,
+            thd: bool = True, allow_fit_error: bool = False, seed: int | None = None,
+            lib_suffix: str = "", f_clk: float | None = None, form: str = "short") -> dict:
+    """f_clk: run at another clock (f0 tracking); the tones scale with it. form: a FORMS name.
+    run_s in the result is the CPU time of the ngspice runs."""
+    fm = FORMS[form]
+    ref = not fm.identify
+    d = common.design()
+    f_clk = f_clk or d["f_clk_hz"]
+    tc = 1 / f_clk
+    tag0 = tag
+    tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_{form}"
+    freqs = tones_for(f_clk, N_TONE_WINDOW, [f * f_clk / d["f_clk_hz"] for f in F_TARGETS])
+    n0, n = (n_settle(fm, f_clk), N_TONE_WINDOW) if ref else (N_START, N_ID)
+    p = {"fclk": f"{f_clk:.12g}", "t_win0": f"{n0 * tc:.6g}", "tstop": f"{(n0 + n + 2) * tc:.6g}",
+         **tone_params(freqs, [TONE_AMP] * len(freqs)), **(params or {})}
+    r, dt = _run(corner, p, tag + "_tf", dut, seed, lib_suffix, fm)
+    t, vo, vi = read_wave(r.folder)
+    y, x = sampled(t, vo, vi, f_clk, n0, n)
+    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view,
+           "form": form}
+    model = None
+    if ref:
+        # coherent tones: they average to zero over the window, the mean is the offset
+        out["offset_mv"] = float(np.mean(y) * 1e3)
+        h = np.array([spectrum.tone(y, f_clk, f) / spectrum.tone(x, f_clk, f) for f in freqs])
+    else:
+        try:
+            model = ident.arx_fit(y, x)
+        except ident.IdentError as e:
+            if not allow_fit_error:
+                raise FitError(str(e)) from e
+            out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
+            return out
+        out["offset_mv"] = model.offset * 1e3
+        out["ident_rel_rms"] = model.rms / model.y_rms
+        h = model.h(freqs, f_clk)
+    _fit(freqs, h, out, allow_fit_error)
+    if thd and np.isfinite(out["gain_db"]):
+        out.update(thd(corner, out["gain_db"], dut, tag0, seed, lib_suffix, f_clk, model, params,
+                       form))
+        out["run_s"] += out.pop("thd_run_s")
     return out
 
 
-def alias(corner: dict, amplitude: float = 0.1, tag: str = "alias") -> dict:
-    """A tone at f_CLK - f0 (what an anti-alias pre-filter must remove): where it lands in the
-    sampled output and how much of it passes, against the gain of a tone at f0 itself."""
+def thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = None, seed=None,
+        lib_suffix: str = "", f_clk: float | None = None, model: "ident.Arx | None" = None,
+        params: dict | None = None, form: str = "short") -> dict:
+    """THD of the differential output at 200 mVpp (tone at f0 scaled by the measured gain). With
+    the block's identified model (short form) two kicks start the output on its steady state;
+    the windowed forms wait their settling time."""
+    fm = FORMS[form]
+    d = common.design()
+    f_clk = f_clk or d["f_clk_hz"]
+    tc = 1 / f_clk
+    f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_THD)
+    amp = THD_VOUT_PK / 10 ** (gain_db / 20)
+    p2 = {"fclk": f"{f_clk:.12g}", **tone_params([f0], [amp]), **(params or {})}
+    if not fm.identify:
+        n0, n = n_settle(fm, f_clk), N_TONE_WINDOW
+    else:
+        if model is None:
+            raise ValueError("the short form's THD needs the identified model")
+        # The tone starts in phi2 a quarter period before period N_START (away from the input's
+        # sampling instant at the end of phi1); its k-th input sample is k + 3/4 periods in.
+        td = (N_START - 0.25) * tc
+        w = 2 * np.pi * f0 / f_clk
+        k = np.arange(N_KICK)
+        basis = [np.cos(w * (k + 0.75)), np.sin(w * (k + 0.75))]
+        c = ident.kicks(model, w, amp, 0.75 * w - np.pi / 2, basis, N_KICK + N_KICK_SETTLE)
+        n0, n = N_START + N_KICK + N_KICK_SETTLE, N_THD
+        p2.update(tone_td=f"{td:.9g}", kick_c=f"{c[0]:.9g}", kick_s=f"{c[1]:.9g}",
+                  kick_t1=f"{td + N_KICK * tc:.9g}")
+    p2.update(tstop=f"{(n0 + n + 2) * tc:.6g}", t_win0=f"{n0 * tc:.6g}")
+    tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_{form}"
+    r, dt = _run(corner, p2, tag + "_thd", dut, seed, lib_suffix, fm)
+    t, vo, vi = read_wave(r.folder)
+    y, _ = sampled(t, vo, vi, f_clk, n0, n)
+    return {"thd_db": spectrum.thd(y, f_clk, f0), "vout_pp": 2 * abs(spectrum.tone(y, f_clk, f0)),
+            "thd_run_s": dt}
+
+
+def alias(corner: dict, tag: str = "alias") -> dict:
+    """Tones at f_CLK - f (what an anti-alias pre-filter must remove) for the transfer tones f:
+    sampled once per period by the input branch, they reach the block at f. Their transfer is
+    identified as the in-band one is (from the ideal samples of the input) and read where the
+    tone at f_CLK - f0 lands, against that tone's own amplitude."""
     d = common.design()
     f_clk = d["f_clk_hz"]
     tc = 1 / f_clk
-    f0c = spectrum.coherent_tone(f_clk, d["f0_hz"], N_WINDOW)
-    f_in = f_clk - f0c
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_SETTLE + N_WINDOW + 2) * tc:.6g}",
-         "t_win0": f"{N_SETTLE * tc:.6g}", **tone_params([f_in], [amplitude])}
-    r = _run(corner, p, f"{corner['name']}_{tag}", None)
-    t, vo, vi = read_wave(r.folder)
-    y, _ = sampled(t, vo, vi, f_clk, N_SETTLE, N_WINDOW)
+    tones = [f_clk - f for f in tones_for(f_clk, N_TONE_WINDOW, F_TARGETS)]
+    f_in = f_clk - spectrum.coherent_tone(f_clk, d["f0_hz"], N_TONE_WINDOW)
     lands = spectrum.alias_bin(f_in, f_clk)
-    g = abs(spectrum.tone(y, f_clk, lands)) / amplitude
+    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_START + N_ID + 2) * tc:.6g}",
+         "t_win0": f"{N_START * tc:.6g}", **tone_params(tones, [TONE_AMP] * len(tones))}
+    r, _ = _run(corner, p, f"{corner['name']}_{tag}_sch", SCHEMATIC, None, "", FORMS["short"])
+    t, vo, vi = read_wave(r.folder)
+    y, x = sampled(t, vo, vi, f_clk, N_START, N_ID)
+    g = abs(ident.arx_fit(y, x).h([lands], f_clk)[0])
     return {"alias_in_hz": f_in, "alias_out_hz": lands, "alias_gain_db": float(20 * np.log10(g))}

@@ -1,11 +1,10 @@
 """Design numbers the biquad benches share, read from the design file (never retyped)."""
 from __future__ import annotations
 
-from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 DESIGN = ROOT / "design" / "welkin_biquad_design.yaml"
 
 

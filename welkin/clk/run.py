@@ -14,7 +14,7 @@ import numpy as np
 from welkin import bench, netlist, spec
 from welkin.clk import post
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 FAULT_DIR = ROOT / "build" / "faults" / "clk"
 CLK_CELLS = ["welkin_clkgen.spice", "welkin_tgate.spice"]
 SW_CELLS = ["welkin_tgate.spice"]

@@ -37,7 +37,7 @@ import yaml
 
 from welkin import kit
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 DESIGN_FILE = ROOT / "design" / "welkin_biquad_design.yaml"
 OUT_DIR = ROOT / "build" / "layout"
 GENERATOR = ROOT / "layout" / "welkin_caparray.tcl"

@@ -124,11 +124,13 @@ def write_lvs_netlist(cell: str, out_dir: Path = NET_OUT, flat: dict | None = No
 def parse_report(text: str) -> dict:
     final = re.findall(r"Final result:\s*(.*)", text)
     # Pins matter to the user of the block: a pin-matching failure fails LVS even under "match".
-    ok = ("Circuits match uniquely." in text and "Property errors were found" not in text
+    # A size error inside a subcell shows only as "... had property errors" while the last line
+    # still reads "Circuits match uniquely.": any property error anywhere fails.
+    prop = re.search(r"property error", text, re.I) is not None
+    ok = ("Circuits match uniquely." in text and not prop
           and "do not match" not in text and "failed pin matching" not in text)
     return {"pass": ok, "final": final[-1].strip() if final else "no final result",
-            "property_errors": "Property errors were found" in text,
-            "mismatch": "do not match" in text}
+            "property_errors": prop, "mismatch": "do not match" in text}
 
 
 def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, report: Path) -> dict:
@@ -141,6 +143,7 @@ def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, report: Pat
                        cwd=report.parent, capture_output=True, text=True, timeout=300)
     if not report.exists():
         raise RuntimeError(f"netgen wrote no report:\n{(p.stdout + p.stderr)[-2000:]}")
-    res = parse_report(report.read_text())
+    # netgen prints some verdicts (cells with property errors) to stdout only
+    res = parse_report(report.read_text() + "\n" + p.stdout)
     res["report"] = str(report)
     return res

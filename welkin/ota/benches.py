@@ -13,7 +13,7 @@ import yaml
 
 from welkin import bench, spec as spec_mod
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 DESIGN = ROOT / "design" / "welkin_biquad_design.yaml"
 CELLS = ["welkin_ota.spice", "welkin_bias.spice"]
 BENCHES = ["ota_open", "ota_loop", "ota_settle", "ota_cmfb", "ota_swing", "ota_noise", "ota_supply"]

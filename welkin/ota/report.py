@@ -10,7 +10,7 @@ from pathlib import Path
 from welkin import spec as spec_mod
 from welkin.ota import benches
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 OUT = ROOT / "docs" / "ota_report.md"
 FIGS = [("gbw_hz", "GB (MHz)", 1e-6), ("dc_gain_db", "A0 (dB)", 1), ("ol_pm_deg", "open-loop PM (deg)", 1),
         ("loop_ugf_hz", "loop UGF (MHz)", 1e-6), ("loop_pm_deg", "loop PM (deg)", 1),

@@ -20,7 +20,7 @@ import yaml
 
 from welkin.ota import gmid
 
-ROOT = Path(__file__).resolve().parents[2]
+from welkin.paths import ROOT
 DESIGN = ROOT / "design" / "welkin_biquad_design.yaml"
 OUT = ROOT / "design" / "welkin_ota_sizes.yaml"
 

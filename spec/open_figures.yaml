@@ -1,0 +1,82 @@
+# Every figure, view or check of the blocks not yet met or not yet run. CI prints this list at the
+# end of every run (python -m welkin.open_figures); `make release` refuses while it holds a row.
+# A row is closed by deleting it in the change that meets or runs what it names.
+# Fields: id, block, what, view, condition, why, closes.
+rows:
+  - id: rcx_block_transfer
+    block: welkin_biquad
+    what: block transfer (f0, Q, gain) and THD on the R+C extracted view
+    view: rcx
+    condition: tt and both extremes (full run), tt (CI)
+    why: one R+C clock period costs ~18x the schematic's; not run in the runner yet
+    closes: a reduced R+C view (extresist tolerance, merged sub-fF couplings) checked against the full one, in the runner
+  - id: rcx_reference
+    block: welkin_biquad
+    what: long reference run (reltol 1e-4, 1 ns, 10 tau) on the R+C view, so the short form is shown accurate there too
+    view: rcx
+    condition: tt
+    why: about 4 h of CPU per run at the present R+C cost
+    closes: make reference --views rcx after the R+C view is reduced; its row in tests/cases/block_reference.yaml
+  - id: pex_monte_carlo
+    block: welkin_biquad
+    what: Monte Carlo on the extracted view (20 samples full, at least 4 in CI)
+    view: cx
+    condition: tt_mm
+    why: not wired in the runner
+    closes: pex_biquad in the runner's MC measures
+  - id: pex_vs_schematic_gap
+    block: welkin_biquad
+    what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB; charge-path model within 0.3 %, 3 %, 0.25 dB
+    view: cx
+    condition: every extracted condition
+    why: f0 +0.4..0.6 %, gain -0.45..-0.62 dB, THD ~10 dB worse not yet explained (docs/layout_notes.md); model tolerances now 0.8 %, 2 %, 0.8 dB
+    closes: the mechanisms found by bisection and fixed; tolerances in tests/test_characterisation.py back to 0.3 %, 3 %, 0.25 dB
+  - id: mim_array_mismatch
+    block: welkin_biquad
+    what: MiM mismatch of the capacitor arrays as laid out (the netlist passes m=, the kit scales mismatch by mult), f0/Q spread against the hand analysis
+    view: sch
+    condition: Monte Carlo
+    why: a 51-unit capacitor draws the spread of one unit
+    closes: arrays modelled with the kit's parameters; MC spread held against the hand analysis
+  - id: mc_offset_row
+    block: welkin_biquad
+    what: differential output offset over Monte Carlo (mean, sigma, worst) as a datasheet row; mean +- 3 sigma beside min/max for every MC row
+    view: sch
+    condition: Monte Carlo, full sample count
+    why: the datasheet prints the nominal offset only
+    closes: datasheet rows from the full run
+  - id: dynamic_range
+    block: welkin_biquad
+    what: largest differential output at THD = -50 dB (amplitude sweep at f0) and the dynamic range over the in-band noise
+    view: sch, cx
+    condition: tt and both extremes
+    why: not measured
+    closes: an amplitude-sweep bench and datasheet rows
+  - id: lvs_reference_from_design
+    block: welkin_biquad
+    what: top-level LVS reference with the dummy capacitors from the design file and schematic, not from the layout's own extraction
+    view: layout
+    condition: '-'
+    why: dummy count and size are never checked today
+    closes: reference netlist from the design file only
+  - id: layout_single_build
+    block: welkin_biquad
+    what: make layout builds the whole block once into build/layout/; drc, lvs, lef, pex and area read that build; the narrowed-switch fault planted in the top layout and caught by LVS
+    view: layout
+    condition: '-'
+    why: make layout/drc/lvs do not build or check the top cell; the subcell property-error fault is caught on a report case only (tests/cases/netgen/)
+    closes: one layout build target and the planted layout fault in CI
+  - id: full_run_datasheet
+    block: welkin_biquad
+    what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
+    view: sch, cx
+    condition: full
+    why: the committed datasheet is summarised from a partial run
+    closes: make on the release commit
+  - id: cace_flow
+    block: welkin_biquad
+    what: the spec file run by CACE itself for f0, Q, gain, GB, current, THD
+    view: sch
+    condition: tt and both extremes
+    why: CACE 2.13 refuses the file (no tool per parameter); benches are not xschem testbenches
+    closes: issue on xschem schematics and CACE
