@@ -94,8 +94,8 @@ def test_extracted_view_spec_row_passing(short_run, row):
     spec, corners, _, _ = short_run
     rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners))}
     assert rows[row]["status"] == "pass", rows[row]
-    # the short run holds the extracted block at tt, the extracted OTA cell at every short corner
-    assert rows[row]["n_corners"] == (len(spec.short_corners) if row == "ota_gbw" else 1), rows[row]
+    # the short run holds the extracted block and OTA cell at every short corner, its noise at tt
+    assert rows[row]["n_corners"] == (1 if row == "noise_out" else len(spec.short_corners)), rows[row]
 
 
 def test_extracted_ota_checks_pass(short_run):
@@ -145,3 +145,48 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
         e = err(view, m)
         assert all(x < t for x, t in zip(e, tol)), (name, e, tol)
         assert not all(x < t for x, t in zip(err(planted, m), tol))
+
+
+# ---- the short form against the long reference runs (tests/cases/block_reference.yaml) ----------
+def _short_figures(corners: dict, view: str, name: str) -> dict:
+    pre = "biquad_" if view == "sch" else "pex_biquad_"
+    r = corners.get(name, {})
+    return {k: r[pre + k] for k in ("f0_khz", "q", "gain_db", "thd_db") if pre + k in r}
+
+
+def test_short_form_matches_long_reference(short_run):
+    """f0, Q, gain and THD of the runner's short form (identified H(z), kicked THD tone) against
+    the stored long reference runs (reltol 1e-4, 1 ns, window after 10 tau) of the same view and
+    corner, within welkin.biquadsim.block.ACCURACY; every stored schematic and C-only corner."""
+    from welkin.biquadsim import block, reference
+    _, corners, _, _ = short_run
+    ref = reference.load()["views"]
+    checked = []
+    for view in ("sch", "cx"):
+        for name, figs in ref.get(view, {}).items():
+            short = _short_figures(corners, view, name)
+            assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
+            assert not block.off_reference(short, figs), (view, name, block.off_reference(short, figs))
+            checked.append((view, name))
+    assert ("sch", "tt") in checked and ("cx", "tt") in checked, checked
+
+
+def test_planted_short_record_breaks_reference_agreement(short_run):
+    """Planted: the tt schematic record of this run identified from its first 40 periods only (a
+    record cut too short): the same comparison must fail."""
+    from welkin.biquadsim import block, common, reference
+    from welkin.biquadsim.transfer import read_wave, sampled, tones_for
+    from welkin.paths import BUILD
+    from welkin.post import ident
+    from welkin.post.fit import fit_bandpass
+    f_clk = common.design()["f_clk_hz"]
+    folder = BUILD / "bench" / "biquad_tran" / "tt_char_tt_sch_short_tf"
+    t, vo, vi = read_wave(folder)
+    y, x = sampled(t, vo, vi, f_clk, block.N_START, 40)
+    freqs = tones_for(f_clk, block.N_TONE_WINDOW, block.F_TARGETS)
+    try:
+        fit = fit_bandpass(freqs, ident.oe_fit(y, x).h(freqs, f_clk))
+        figs = {"f0_khz": fit.f0 / 1e3, "q": fit.q, "gain_db": fit.gain_db}
+    except (ident.IdentError, ValueError):
+        return  # refused outright: caught as well
+    assert block.off_reference(figs, reference.load()["views"]["sch"]["tt"])

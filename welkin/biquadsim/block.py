@@ -4,7 +4,7 @@ the C-only or the R+C extraction), one code path for all.
 measure(corner, dut=...) -> f0, Q, centre gain, supply current, output offset, THD at 200 mVpp
 output at f0. Two forms:
 - "short" (every run of the runner): H(z) identified from a short multi-tone record, start-up
-  transient included (welkin.post.ident.arx_fit), evaluated at the tones and fitted as the windowed
+  transient included (welkin.post.ident.oe_fit), evaluated at the tones and fitted as the windowed
   bench fits them; THD from one tone started with two kick signals that put the output on its
   steady state at once (welkin.post.ident.kicks), so its window opens a few periods after the tone.
 - "reference" (make reference; tests/cases/block_reference.yaml): the long windowed bench the
@@ -37,12 +37,18 @@ CELLS = ["welkin_tgate.spice", "welkin_clkgen.spice", "welkin_bias.spice", "welk
 F_TARGETS = (60e3, 80e3, 100e3, 120e3, 140e3)
 N_TONE_WINDOW = 200
 TONE_AMP = 0.02                 # differential peak per tone (V): 0.1 V peak together
-# Short form, in clock periods (choices measured in docs/speed.md):
-N_START = 6                     # power-up before the record (the output answers from period 2)
-N_ID = 120                      # identification record
+# Short form, in clock periods (choices measured in docs/speed.md). Both runs power up with no
+# input for N_START periods, then the tones start (a quarter period before period N_START, in
+# phi2, away from the input's sampling instant); the record starts at N_REC0, after the first
+# strongly nonlinear periods of the power-up, so it also holds the block's free start-up response.
+N_REC0 = 6
+N_START = 20
+N_ID = 100                      # identification record with the tones on
 N_KICK = 20                     # kick length: a 5x tone for a quarter of tau builds the envelope
 N_KICK_SETTLE = 4               # periods after the kick before the THD window
 N_THD = 40                      # THD window: one cycle of f0 = f_CLK/40, harmonics on bins 2..5
+# How close the short form must stay to the reference form on every view (kind, tolerance).
+ACCURACY = {"f0_khz": ("rel", 2e-4), "q": ("rel", 3e-3), "gain_db": ("abs", 0.02), "thd_db": ("abs", 1.0)}
 REF_SETTLE_TAU = 10             # reference window after 10 tau = Q/(pi f0): e^-10 of the start left
 
 
@@ -58,7 +64,7 @@ class Form:
 
 
 FORMS = {f.name: f for f in (
-    Form("short", True, N_START, ".options sparse", "10n"),
+    Form("short", True, N_REC0, ".options sparse", "10n"),
     # the bench up to this change: window after 4 tau (400 periods), same solver set-up
     Form("windowed", False, 400, ".options sparse", "10n"),
     # ngspice's defaults (KLU from .spiceinit, no options) with a 1 ns step, windowed as before
@@ -113,6 +119,17 @@ def swapped_int2_netlist() -> Path:
     return p
 
 
+def accuracy_error(fig: str, value: float, ref: float) -> float:
+    """Error of a figure against its reference, in ACCURACY's kind (relative or absolute)."""
+    return value / ref - 1 if ACCURACY[fig][0] == "rel" else value - ref
+
+
+def off_reference(figs: dict, ref: dict) -> list[str]:
+    """The figures of figs outside ACCURACY of ref (those both hold), each with its error."""
+    return [f"{k} {figs[k]:.6g} vs {ref[k]:.6g}" for k in ACCURACY
+            if k in figs and k in ref and not abs(accuracy_error(k, figs[k], ref[k])) <= ACCURACY[k][1]]
+
+
 def n_settle(form: Form, f_clk: float) -> int:
     if form.n_settle is not None:
         return form.n_settle
@@ -159,9 +176,15 @@ def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag:
     tag0 = tag
     tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_{form}"
     freqs = tones_for(f_clk, N_TONE_WINDOW, [f * f_clk / d["f_clk_hz"] for f in F_TARGETS])
-    n0, n = (n_settle(fm, f_clk), N_TONE_WINDOW) if ref else (N_START, N_ID)
-    p = {"fclk": f"{f_clk:.12g}", "t_win0": f"{n0 * tc:.6g}", "tstop": f"{(n0 + n + 2) * tc:.6g}",
-         **tone_params(freqs, [TONE_AMP] * len(freqs)), **(params or {})}
+    if ref:
+        n0, n = n_settle(fm, f_clk), N_TONE_WINDOW
+        start = {"t_win0": f"{n0 * tc:.6g}"}
+    else:
+        # the supply current is averaged once the tones run (the power-up draws more)
+        n0, n = N_REC0, N_START + N_ID - N_REC0
+        start = {"tone_td": f"{(N_START - 0.25) * tc:.9g}", "t_win0": f"{N_START * tc:.6g}"}
+    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(n0 + n + 2) * tc:.6g}",
+         **start, **tone_params(freqs, [TONE_AMP] * len(freqs)), **(params or {})}
     r, dt = _run(corner, p, tag + "_tf", dut, seed, lib_suffix, fm)
     t, vo, vi = read_wave(r.folder)
     y, x = sampled(t, vo, vi, f_clk, n0, n)
@@ -174,7 +197,7 @@ def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag:
         h = np.array([spectrum.tone(y, f_clk, f) / spectrum.tone(x, f_clk, f) for f in freqs])
     else:
         try:
-            model = ident.arx_fit(y, x)
+            model = ident.oe_fit(y, x)
         except ident.IdentError as e:
             if not allow_fit_error:
                 raise FitError(str(e)) from e
@@ -185,13 +208,13 @@ def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag:
         h = model.h(freqs, f_clk)
     _fit(freqs, h, out, allow_fit_error)
     if thd and np.isfinite(out["gain_db"]):
-        out.update(thd(corner, out["gain_db"], dut, tag0, seed, lib_suffix, f_clk, model, params,
+        out.update(measure_thd(corner, out["gain_db"], dut, tag0, seed, lib_suffix, f_clk, model, params,
                        form))
         out["run_s"] += out.pop("thd_run_s")
     return out
 
 
-def thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = None, seed=None,
+def measure_thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = None, seed=None,
         lib_suffix: str = "", f_clk: float | None = None, model: "ident.Arx | None" = None,
         params: dict | None = None, form: str = "short") -> dict:
     """THD of the differential output at 200 mVpp (tone at f0 scaled by the measured gain). With
@@ -209,13 +232,18 @@ def thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = No
     else:
         if model is None:
             raise ValueError("the short form's THD needs the identified model")
-        # The tone starts in phi2 a quarter period before period N_START (away from the input's
-        # sampling instant at the end of phi1); its k-th input sample is k + 3/4 periods in.
+        # The tone starts as in the transfer run; its k-th input sample is k + 3/4 periods in.
+        # The kicks also cancel the natural response the power-up left (the same as in the
+        # transfer run, whose model holds it from period N_REC0 on); the rest of the start-up
+        # (offset, decay) is taken off the window's samples.
         td = (N_START - 0.25) * tc
         w = 2 * np.pi * f0 / f_clk
         k = np.arange(N_KICK)
         basis = [np.cos(w * (k + 0.75)), np.sin(w * (k + 0.75))]
-        c = ident.kicks(model, w, amp, 0.75 * w - np.pi / 2, basis, N_KICK + N_KICK_SETTLE)
+        n_free = N_START + N_KICK + N_KICK_SETTLE + N_THD + 60
+        natural = model.natural(n_free - N_REC0)[N_START - N_REC0:]
+        c = ident.kicks(model, w, amp, 0.75 * w - np.pi / 2, basis, N_KICK + N_KICK_SETTLE,
+                        natural=natural)
         n0, n = N_START + N_KICK + N_KICK_SETTLE, N_THD
         p2.update(tone_td=f"{td:.9g}", kick_c=f"{c[0]:.9g}", kick_s=f"{c[1]:.9g}",
                   kick_t1=f"{td + N_KICK * tc:.9g}")
@@ -224,6 +252,8 @@ def thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = No
     r, dt = _run(corner, p2, tag + "_thd", dut, seed, lib_suffix, fm)
     t, vo, vi = read_wave(r.folder)
     y, _ = sampled(t, vo, vi, f_clk, n0, n)
+    if model is not None:
+        y = y - model.disturbance(n0 - N_REC0 + n)[n0 - N_REC0:]
     return {"thd_db": spectrum.thd(y, f_clk, f0), "vout_pp": 2 * abs(spectrum.tone(y, f_clk, f0)),
             "thd_run_s": dt}
 
@@ -239,10 +269,12 @@ def alias(corner: dict, tag: str = "alias") -> dict:
     tones = [f_clk - f for f in tones_for(f_clk, N_TONE_WINDOW, F_TARGETS)]
     f_in = f_clk - spectrum.coherent_tone(f_clk, d["f0_hz"], N_TONE_WINDOW)
     lands = spectrum.alias_bin(f_in, f_clk)
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_START + N_ID + 2) * tc:.6g}",
-         "t_win0": f"{N_START * tc:.6g}", **tone_params(tones, [TONE_AMP] * len(tones))}
+    n = N_START + N_ID - N_REC0
+    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_REC0 + n + 2) * tc:.6g}",
+         "t_win0": f"{N_REC0 * tc:.6g}", "tone_td": f"{(N_START - 0.25) * tc:.9g}",
+         **tone_params(tones, [TONE_AMP] * len(tones))}
     r, _ = _run(corner, p, f"{corner['name']}_{tag}_sch", SCHEMATIC, None, "", FORMS["short"])
     t, vo, vi = read_wave(r.folder)
-    y, x = sampled(t, vo, vi, f_clk, N_START, N_ID)
-    g = abs(ident.arx_fit(y, x).h([lands], f_clk)[0])
+    y, x = sampled(t, vo, vi, f_clk, N_REC0, n)
+    g = abs(ident.oe_fit(y, x).h([lands], f_clk)[0])
     return {"alias_in_hz": f_in, "alias_out_hz": lands, "alias_gain_db": float(20 * np.log10(g))}

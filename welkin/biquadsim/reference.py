@@ -10,6 +10,7 @@ starts and ends with elapsed time and an estimate of the time left.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -19,7 +20,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 import yaml
 
 from welkin import spec as specmod
-from welkin.paths import ROOT
+from welkin.paths import BUILD, ROOT
 
 CASES = ROOT / "tests" / "cases" / "block_reference.yaml"
 FIGURES = ("f0_khz", "q", "gain_db", "thd_db", "i_avdd_ua", "offset_mv")
@@ -36,9 +37,13 @@ def dut_for(view: str):
 
 
 def _job(view: str, corner: dict, part: str) -> tuple[str, str, dict, float]:
-    """part "tf": transfer, current, offset; "thd": THD at the gain the short form measures."""
+    """part "tf": transfer, current, offset; "thd": THD at the gain the short form measures.
+    The figures are also left in build/reference/ (a job's result survives a later failure)."""
     from welkin.biquadsim import block
     os.environ.setdefault("WELKIN_THREADS", "1")
+    done = BUILD / "reference" / f"{view}_{corner['name']}_{part}.json"
+    if done.exists():
+        return view, corner["name"], json.loads(done.read_text()), 0.0
     print(f"start {view} {corner['name']} {part}", flush=True)
     t0 = time.time()
     dut = dut_for(view)
@@ -46,8 +51,12 @@ def _job(view: str, corner: dict, part: str) -> tuple[str, str, dict, float]:
         m = block.measure(corner, dut=dut, tag="reference", form="reference", thd=False)
     else:
         g = block.measure(corner, dut=dut, tag="reference_gain", thd=False)["gain_db"]
-        m = block.thd(corner, g, dut, tag="reference", form="reference")
-    return view, corner["name"], {k: float(m[k]) for k in FIGURES if k in m}, time.time() - t0
+        m = block.measure_thd(corner, g, dut, tag="reference", form="reference")
+    fig = {k: float(m[k]) for k in FIGURES if k in m}
+    fig[f"cpu_s_{part}"] = float(m.get("run_s", m.get("thd_run_s", float("nan"))))
+    done.parent.mkdir(parents=True, exist_ok=True)
+    done.write_text(json.dumps(fig))
+    return view, corner["name"], fig, time.time() - t0
 
 
 def load() -> dict:
@@ -76,13 +85,19 @@ def main(argv=None) -> int:
     data.setdefault("views", {})
     from welkin.biquadsim import block
     t_start = time.time()
+    failed = False
     work_left = total = sum(COST[j[0]] for j in todo)
     with ProcessPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
         for j in todo:
             futs[ex.submit(_job, *j)] = j
         for f in as_completed(futs):
-            v, name, fig, dt = f.result()
+            try:
+                v, name, fig, dt = f.result()
+            except Exception as e:  # one failed job does not lose the others' figures
+                print(f"FAILED {' '.join(map(str, futs[f][::2]))} {futs[f][1]['name']}: {e}", flush=True)
+                failed = True
+                continue
             work_left -= COST[v]
             el = time.time() - t_start
             done = total - work_left
@@ -99,7 +114,7 @@ def main(argv=None) -> int:
             CASES.write_text("# Written by `make reference` (welkin.biquadsim.reference): long reference\n"
                              "# runs of the block bench; do not edit by hand.\n" +
                              yaml.safe_dump(data, sort_keys=True))
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

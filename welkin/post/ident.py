@@ -3,21 +3,30 @@
 An SC biquad is, per clock period, a low-order linear difference equation. With one output sample
 y[n] and one input sample x[n] per period (aligned as welkin.biquadsim.transfer.sampled aligns them),
 
-    y[n] + a1 y[n-1] + ... + a_na y[n-na] = b0 x[n] + ... + b_nb-1 x[n-nb+1] + c
+    y[n] + a1 y[n-1] + ... + a_na y[n-na] = b0 x[n] + ... + b_nb-1 x[n-nb+1]
 
-holds at every n, in the settling transient as well as in steady state, so a least-squares fit of
-(a, b, c) over a record that starts while the block is still settling gives H(z) = B(z^-1)/A(z^-1)
-without waiting for the transient to die. c carries the output offset (DC level c / A(1)).
+holds in the settling transient as well as in steady state. So the record need not wait for the
+transient to die: the output is fitted as
+
+    y[n] = (B/A) x [n]  +  free response of A from a fitted state at the record's start
+           +  offset  +  (d0 + d1 k) rho^k   (start-up of the bias and common-mode loops)
+
+(output error: the model's simulated output against the samples). The last term is not part of
+H(z): it is how the power-up of a block that is not quite symmetric (a layout, a Monte Carlo
+sample) leaks into the differential output for a few tens of periods. arx_fit (equation error)
+only gives the starting point: it weighs the solver's step-to-step errors in the output samples as
+if they drove the recursion, which scatters the poles.
 The record must excite the block at more frequencies than there are coefficients (a multi-tone).
 
-kicks() is the inverse use: two input pulses that cancel the natural response a tone would start,
-so a THD window can open a few periods after the tone starts instead of after many time constants.
+kicks() is the inverse use: input signals that cancel the natural response a tone would start
+(and the one the start-up left), so a THD window can open a few periods after the tone starts.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import least_squares
 from scipy.signal import lfilter
 
 
@@ -29,9 +38,11 @@ class IdentError(ValueError):
 class Arx:
     a: np.ndarray        # [1, a1, .., a_na]
     b: np.ndarray        # [b0, .., b_nb-1]
-    c: float             # constant term (offset)
-    rms: float           # rms equation residual over the fitted samples (V)
+    c: float             # constant term of the recursion (offset c / A(1))
+    rms: float           # rms residual over the fitted samples (V)
     y_rms: float         # rms of the fitted output samples (V), for scale
+    zi: np.ndarray = field(default_factory=lambda: np.zeros(0))   # state at the record's start
+    decay: tuple[float, float, float] = (0.0, 0.0, 0.0)           # d0, d1, rho
 
     def h(self, f, f_clk: float) -> np.ndarray:
         """Complex H at frequencies f (Hz)."""
@@ -47,34 +58,79 @@ class Arx:
         """Output from zero state (no offset) for input samples x."""
         return lfilter(self.b, self.a, np.asarray(x, float))
 
+    def natural(self, n: int) -> np.ndarray:
+        """Free response from the record's starting state, samples 0..n-1 of the record."""
+        if not len(self.zi):
+            return np.zeros(n)
+        return lfilter(self.b, self.a, np.zeros(n), zi=self.zi)[0]
+
+    def disturbance(self, n: int) -> np.ndarray:
+        """Offset and start-up decay, samples 0..n-1 of the record."""
+        d0, d1, rho = self.decay
+        k = np.arange(n)
+        return self.offset + (d0 + d1 * k) * rho ** k
+
+
+def _rows(y, x, na, nb):
+    k0 = max(na, nb - 1)
+    rows = np.arange(k0, len(y))
+    return rows, np.column_stack([-y[rows - i] for i in range(1, na + 1)] +
+                                 [x[rows - i] for i in range(nb)] + [np.ones(len(rows))])
+
 
 def arx_fit(y, x, na: int = 2, nb: int = 3, max_rel_rms: float = 1e-2) -> Arx:
-    """Least-squares ARX fit of per-period samples y (output) and x (input), equal length."""
+    """Least-squares equation-error fit of per-period samples y (output) and x (input)."""
     y = np.asarray(y, float)
     x = np.asarray(x, float)
     if len(y) != len(x):
         raise IdentError(f"{len(y)} output samples against {len(x)} input samples")
-    k0 = max(na, nb - 1)
-    n = len(y) - k0
-    if n < 3 * (na + nb + 1):
-        raise IdentError(f"{len(y)} samples: too few to fit {na + nb + 1} coefficients")
-    rows = np.arange(k0, len(y))
-    m = np.column_stack([-y[rows - i] for i in range(1, na + 1)] +
-                        [x[rows - i] for i in range(nb)] + [np.ones(n)])
-    # Columns differ in scale (output vs input, constant): scale them so the solve is well posed.
+    if len(y) < 4 * (na + nb + 4):
+        raise IdentError(f"{len(y)} samples: too few to fit {na + nb + 1} coefficients and a start")
+    rows, m = _rows(y, x, na, nb)
+    # columns differ in scale (output, input, constant): scale them so the solve is well posed
     s = np.linalg.norm(m, axis=0)
     s[s == 0] = 1.0
-    coef, *_ = np.linalg.lstsq(m / s, y[rows], rcond=None)
-    coef = coef / s
+    coef = np.linalg.lstsq(m / s, y[rows], rcond=None)[0] / s
     res = y[rows] - m @ coef
-    y_rms = float(np.sqrt(np.mean(y[rows] ** 2)))
     fit = Arx(np.r_[1.0, coef[:na]], coef[na:na + nb], float(coef[-1]),
-              float(np.sqrt(np.mean(res ** 2))), y_rms)
-    if not y_rms > 0 or fit.rms > max_rel_rms * y_rms:
+              float(np.sqrt(np.mean(res ** 2))), float(np.sqrt(np.mean(y[rows] ** 2))))
+    _check(fit, max_rel_rms, na)
+    return fit
+
+
+def _check(fit: Arx, max_rel_rms: float, na: int):
+    if not fit.y_rms > 0 or fit.rms > max_rel_rms * fit.y_rms:
         raise IdentError(f"order-{na} model does not describe the record: residual {fit.rms:.3g} V "
-                         f"against {y_rms:.3g} V rms")
+                         f"against {fit.y_rms:.3g} V rms")
     if np.any(np.abs(np.roots(fit.a)) >= 1):
         raise IdentError("identified model is unstable")
+
+
+def oe_fit(y, x, na: int = 2, nb: int = 3, max_rel_rms: float = 1e-3) -> Arx:
+    """Output-error fit (module doc) of per-period samples y (output) and x (input)."""
+    y = np.asarray(y, float)
+    x = np.asarray(x, float)
+    m0 = arx_fit(y, x, na, nb, max_rel_rms=np.inf)
+    nz = max(na, nb - 1)
+    k = np.arange(len(y))
+    i_zi, i_d = na + nb + 1, na + nb + 1 + nz
+
+    def parts(p):
+        a = np.r_[1.0, p[:na]]
+        lin = lfilter(p[na:na + nb], a, x, zi=p[i_zi:i_d])[0] + p[na + nb] / np.sum(a)
+        # rate as 1/(1 + e^-u): always a decay, between 0 and 1 per sample
+        rho = 1 / (1 + np.exp(-p[i_d + 2]))
+        return lin + (p[i_d] + p[i_d + 1] * k) * rho ** k, rho
+
+    p0 = np.r_[m0.a[1:], m0.b, m0.c, np.zeros(nz), 0.0, 0.0, 2.0]
+    free = [lfilter(m0.b, m0.a, np.zeros(len(y)), zi=np.eye(nz)[i])[0] for i in range(nz)]
+    p0[i_zi:i_d] = np.linalg.lstsq(np.column_stack(free), y - parts(p0)[0], rcond=None)[0]
+    res = least_squares(lambda p: parts(p)[0] - y, p0, method="lm", xtol=1e-12, ftol=1e-12)
+    p = res.x
+    fit = Arx(np.r_[1.0, p[:na]], p[na:na + nb], float(p[na + nb]),
+              float(np.sqrt(np.mean(res.fun ** 2))), float(np.sqrt(np.mean(y ** 2))),
+              zi=p[i_zi:i_d].copy(), decay=(float(p[i_d]), float(p[i_d + 1]), float(parts(p)[1])))
+    _check(fit, max_rel_rms, na)
     return fit
 
 
@@ -84,17 +140,19 @@ def steady_state(model: Arx, w: float, amp: float, phase: float, n: int) -> np.n
     return np.real(model.h(w / (2 * np.pi), 1.0) * amp * np.exp(1j * (w * k + phase)))
 
 
-def kicks(model: Arx, w: float, amp: float, phase: float, basis, n_from: int, n_fit: int = 60
-          ) -> np.ndarray:
+def kicks(model: Arx, w: float, amp: float, phase: float, basis, n_from: int, n_fit: int = 60,
+          natural=None) -> np.ndarray:
     """Weights of extra input signals (basis: rows of samples from the tone's start, zero after
-    their end) that, added to a tone amp*cos(w k + phase) started at k = 0 on a rested block,
-    leave the output on the tone's steady state from sample n_from on (least squares over n_fit
-    samples; a second-order block has two natural modes, so two basis signals cancel them)."""
+    their end) that, added to a tone amp*cos(w k + phase) started at k = 0, leave the output on
+    the tone's steady state from sample n_from on (least squares over n_fit samples). natural: the
+    block's own free response over the same samples (what its start-up left), cancelled as well; a
+    second-order block has two natural modes, so two basis signals cancel them."""
     n = n_from + n_fit
     basis = np.atleast_2d(np.asarray(basis, float))
     basis = np.pad(basis, ((0, 0), (0, max(0, n - basis.shape[1]))))[:, :n]
     k = np.arange(n)
     err = steady_state(model, w, amp, phase, n) - model.response(amp * np.cos(w * k + phase))
+    if natural is not None:
+        err = err - np.asarray(natural, float)[:n]
     g = np.column_stack([model.response(b) for b in basis])
-    c, *_ = np.linalg.lstsq(g[n_from:], err[n_from:], rcond=None)
-    return c
+    return np.linalg.lstsq(g[n_from:], err[n_from:], rcond=None)[0]

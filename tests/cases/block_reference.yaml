@@ -1,0 +1,50 @@
+# Written by `make reference` (welkin.biquadsim.reference): long reference
+# runs of the block bench; do not edit by hand.
+form:
+  options: .options sparse reltol=1e-4
+  settle_tau: 10
+  tmax: 1n
+  tones_hz_targets:
+  - 60000.0
+  - 80000.0
+  - 100000.0
+  - 120000.0
+  - 140000.0
+  window_periods: 200
+views:
+  sch:
+    ff_cold_high:
+      commit: 1cf9d898fc807e5596ffdce7faba07e23e119452
+      conditions:
+        lib: ff
+        temperature: -40
+        vdd: 1.89
+      f0_khz: 100.0246
+      gain_db: -0.010598
+      i_avdd_ua: 260.806
+      offset_mv: -4.1e-05
+      q: 7.890394
+    ss_hot_low:
+      commit: 1cf9d898fc807e5596ffdce7faba07e23e119452
+      conditions:
+        lib: ss
+        temperature: 85
+        vdd: 1.71
+      f0_khz: 100.027861
+      gain_db: -0.010163
+      i_avdd_ua: 258.041
+      offset_mv: 2.2e-05
+      q: 7.900094
+      thd_db: -115.710048
+    tt:
+      commit: 1cf9d898fc807e5596ffdce7faba07e23e119452
+      conditions:
+        lib: tt
+        temperature: 27
+        vdd: 1.8
+      f0_khz: 100.034096
+      gain_db: -0.009428
+      i_avdd_ua: 260.926
+      offset_mv: 6.0e-06
+      q: 7.896216
+      thd_db: -117.890881

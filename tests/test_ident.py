@@ -1,0 +1,79 @@
+"""welkin.post.ident on synthetic records: the design's H(z) driven by the bench's tones from a
+non-rested state, with and without sample noise like the solver's."""
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+from welkin.analysis.biquad import coeffs
+from welkin.biquadsim import block, common
+from welkin.biquadsim.transfer import tones_for
+from welkin.post import ident
+from welkin.post.fit import fit_bandpass
+
+F_CLK = common.design()["f_clk_hz"]
+C = coeffs(common.units())
+# H(z) = gin z (z - p2) / ((z - p1 + gq)(z - p2) + g21 g12 z), as difference-equation polynomials
+B = np.array([C["gin"], -C["gin"] * C["p2"], 0.0])
+A = np.array([1.0, -(C["p1"] - C["gq"] + C["p2"]) + C["g21"] * C["g12"], (C["p1"] - C["gq"]) * C["p2"]])
+FREQS = tones_for(F_CLK, block.N_TONE_WINDOW, block.F_TARGETS)
+
+
+def record(n=block.N_ID, noise=0.0, seed=1, offset=1e-3, b=B, a=A):
+    k = np.arange(n)
+    x = sum(block.TONE_AMP * np.sin(2 * np.pi * f / F_CLK * k + 0.7 * i) for i, f in enumerate(FREQS))
+    zi = np.r_[0.01, -0.004, np.zeros(len(a) - 3)]
+    # start-up disturbance as a laid-out block shows it (welkin.post.ident)
+    k = np.arange(n)
+    y = lfilter(b, a, x, zi=zi)[0] + offset + (0.02 - 1e-3 * k) * 0.9 ** k
+    return y + noise * np.random.default_rng(seed).standard_normal(n), x
+
+
+def figures(model):
+    fit = fit_bandpass(FREQS, model.h(FREQS, F_CLK))
+    return fit.f0, fit.q, fit.gain_db
+
+
+TRUE = figures(ident.Arx(A, B, 0.0, 0.0, 1.0))
+
+
+def test_exact_record_gives_h_z():
+    m = ident.oe_fit(*record())
+    assert np.allclose(m.a, A, atol=1e-9) and np.allclose(m.b, B, atol=1e-9)
+    assert m.offset == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_noisy_record_within_tolerances():
+    """Sample noise 4 uV rms (the solver's step-to-step error seen on the transistor bench) on a
+    20 mV record: the output-error fit keeps f0 0.02 %, Q 0.3 %, gain 0.02 dB over seeds, where
+    the equation-error fit alone scatters more."""
+    errs = []
+    for seed in range(10):
+        f0, q, g = figures(ident.oe_fit(*record(noise=4e-6, seed=seed)))
+        errs.append((abs(f0 / TRUE[0] - 1), abs(q / TRUE[1] - 1), abs(g - TRUE[2])))
+    e = np.max(errs, axis=0)
+    assert e[0] < 2e-4 and e[1] < 3e-3 and e[2] < 0.02, e
+
+
+def test_planted_short_record_is_refused():
+    with pytest.raises(ident.IdentError):
+        ident.oe_fit(*record(n=12))
+
+
+def test_planted_wrong_order_is_refused():
+    """A second resonance (poles 0.85 at +-45 degrees) that a second-order model cannot describe."""
+    y, x = record(a=np.convolve(A, [1, -1.2, 0.72]), b=0.5 * B, offset=0)
+    with pytest.raises(ident.IdentError):
+        ident.oe_fit(y, x)
+
+
+def test_kicks_start_on_steady_state():
+    m = ident.Arx(A, B, 0.0, 0.0, 1.0)
+    w = 2 * np.pi * 100e3 / F_CLK
+    k = np.arange(200)
+    basis = np.array([np.cos(w * k) * (k < 20), np.sin(w * k) * (k < 20)])
+    c = ident.kicks(m, w, 0.1, 0.3, basis, 24)
+    y = lfilter(B, A, 0.1 * np.cos(w * k + 0.3) + c @ basis)
+    ss = ident.steady_state(m, w, 0.1, 0.3, 200)
+    assert np.max(np.abs(y - ss)[24:]) < 1e-9 * np.max(np.abs(ss))
+    # without the kicks the start is far from it
+    assert np.max(np.abs(lfilter(B, A, 0.1 * np.cos(w * k + 0.3)) - ss)[24:]) > 0.1 * np.max(np.abs(ss))
