@@ -17,6 +17,13 @@ rows:
     condition: tt
     why: about 4 h of CPU per run at the present R+C cost
     closes: make reference --views rcx after the R+C view is reduced; its row in tests/cases/block_reference.yaml
+  - id: short_thd_resolution
+    block: welkin_biquad
+    what: THD of the short form within 1 dB of the long reference
+    view: sch, cx
+    condition: tt and both extremes
+    why: the reference reads -118 dB on the schematic; the short form resolves about -79 dB (the solver's reltol 1e-3 at 10 ns), so it reads high (a bound, 29 dB inside the -50 dB limit); reltol 1e-4 on the THD run gave -100.6 dB at 2.2x its cost
+    closes: a THD run that resolves -118 dB within the 5x budget, or a statement in the spec that THD is reported as a bound
   - id: pex_monte_carlo
     block: welkin_biquad
     what: Monte Carlo on the extracted view (20 samples full, at least 4 in CI)

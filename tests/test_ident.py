@@ -18,9 +18,11 @@ A = np.array([1.0, -(C["p1"] - C["gq"] + C["p2"]) + C["g21"] * C["g12"], (C["p1"
 FREQS = tones_for(F_CLK, block.N_TONE_WINDOW, block.F_TARGETS)
 
 
-def record(n=block.N_ID, noise=0.0, seed=1, offset=1e-3, b=B, a=A):
+def record(n=block.N_START + block.N_ID - block.N_REC0, noise=0.0, seed=1, offset=1e-3, b=B, a=A):
+    """As the bench records: quiet from N_REC0, tones from N_START on."""
     k = np.arange(n)
     x = sum(block.TONE_AMP * np.sin(2 * np.pi * f / F_CLK * k + 0.7 * i) for i, f in enumerate(FREQS))
+    x = x * (k >= block.N_START - block.N_REC0)
     zi = np.r_[0.01, -0.004, np.zeros(len(a) - 3)]
     # start-up disturbance as a laid-out block shows it (welkin.post.ident)
     k = np.arange(n)

@@ -62,7 +62,7 @@ def test_extracted_capacitors_keep_f0(views, planted):
 def test_ota_cell_view_for_benches(views):
     """The extracted OTA cell has the schematic's port order and the internal nets the OTA benches
     probe (labelled in the layout)."""
-    from welkin.layout.caparray import ROOT
+    from welkin.paths import ROOT
     p = spex.ota_netlist(extract=True)
     assert lpex.ports(p, "welkin_ota") == lpex.ports(ROOT / "netlist" / "welkin_ota.spice", "welkin_ota")
     text = p.read_text()

@@ -12,7 +12,8 @@ import json
 import re
 from pathlib import Path
 
-from welkin.layout.caparray import ROOT, run_magic
+from welkin.layout.caparray import run_magic
+from welkin.paths import ROOT
 from welkin.layout.lvs import flatten
 
 OUT_DIR = ROOT / "build" / "layout" / "cells"

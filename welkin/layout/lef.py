@@ -9,7 +9,8 @@ import shutil
 from pathlib import Path
 
 from welkin.layout import top
-from welkin.layout.caparray import ROOT, run_magic
+from welkin.layout.caparray import run_magic
+from welkin.paths import ROOT
 
 BUILD_LEF = ROOT / "build" / "lef" / f"{top.CELL}.lef"
 VIEW_LEF = ROOT / "lef" / f"{top.CELL}.lef"

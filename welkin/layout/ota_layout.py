@@ -25,7 +25,8 @@ import re
 from pathlib import Path
 
 from welkin import kit
-from welkin.layout.caparray import ROOT, run_magic
+from welkin.layout.caparray import run_magic
+from welkin.paths import ROOT
 from welkin.netlist import design_params
 
 OUT_DIR = ROOT / "build" / "layout" / "ota"

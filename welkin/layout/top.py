@@ -25,7 +25,8 @@ import shutil
 from pathlib import Path
 
 from welkin.layout import caparray, cells, ota_layout
-from welkin.layout.caparray import ROOT, run_magic
+from welkin.layout.caparray import run_magic
+from welkin.paths import ROOT
 
 OUT_DIR = ROOT / "build" / "layout" / "top"
 CELL = "welkin_biquad"

@@ -10,7 +10,8 @@ import re
 from collections import Counter
 from pathlib import Path
 
-from welkin.layout.caparray import ROOT, run_magic
+from welkin.layout.caparray import run_magic
+from welkin.paths import ROOT
 
 DRC_SCRIPT = ROOT / "verif" / "drc.tcl"
 

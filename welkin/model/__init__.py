@@ -21,7 +21,8 @@ import yaml
 
 from welkin import netlist
 from welkin.kit import main_guard, tool
-from welkin.ngspice import BUILD, ROOT, Run, run_deck
+from welkin.ngspice import Run, run_deck
+from welkin.paths import BUILD, ROOT
 
 VA = ROOT / "model" / "welkin_biquad.va"
 BENCH = ROOT / "bench" / "va_model_ac.spice"

@@ -30,6 +30,9 @@ from scipy.optimize import least_squares
 from scipy.signal import lfilter
 
 
+RHO_MAX = 0.95      # slowest start-up decay per sample the fit takes (seen: 0.87-0.93)
+
+
 class IdentError(ValueError):
     """Record too short, or a model that does not describe it."""
 
@@ -118,8 +121,9 @@ def oe_fit(y, x, na: int = 2, nb: int = 3, max_rel_rms: float = 1e-3) -> Arx:
     def parts(p):
         a = np.r_[1.0, p[:na]]
         lin = lfilter(p[na:na + nb], a, x, zi=p[i_zi:i_d])[0] + p[na + nb] / np.sum(a)
-        # rate as 1/(1 + e^-u): always a decay, between 0 and 1 per sample
-        rho = 1 / (1 + np.exp(-p[i_d + 2]))
+        # rate as RHO_MAX/(1 + e^-u): always a decay, and faster than RHO_MAX per sample, so the
+        # term cannot stand in for the offset
+        rho = RHO_MAX / (1 + np.exp(-p[i_d + 2]))
         return lin + (p[i_d] + p[i_d + 1] * k) * rho ** k, rho
 
     p0 = np.r_[m0.a[1:], m0.b, m0.c, np.zeros(nz), 0.0, 0.0, 2.0]

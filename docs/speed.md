@@ -1,0 +1,61 @@
+# How the block is measured, and what each choice cost (issue #11)
+
+All runs here: `bench/biquad_tran.spice`, one single-threaded ngspice each, on an 8-core machine
+shared with other runs (CPU times, not wall). Figures are f0 / Q / centre gain from the tone fit
+that the runner has always used (five tones 60–140 kHz, continuous 2nd-order bandpass fit), THD at
+200 mVpp output at f0. "Reference" is the long run: reltol 1e-4, 1 ns step, window of 200 periods
+after 10 τ (τ = Q/(π f0), 1020 periods), coherent tones (`make reference`,
+`tests/cases/block_reference.yaml`).
+
+## What the old bench measured
+The old short bench opened its window 4 τ (400 periods) after the tones started. What it read as
+THD was mostly the start transient still ringing at the natural frequency: the reference reads
+THD −117.9 dB (tt), −115.7 dB (ss_hot_low) on the schematic where the 4 τ window read −68 dB.
+On the extracted view the power-up leaves a much larger natural response (80 mV differential,
+against 6 µV on the symmetric schematic: the laid-out block is not quite symmetric), so its 4 τ
+window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same ringing.
+
+## The short form
+1. **Transfer: identify H(z) from a short record, transient included.** Both runs power up with
+   no input for `N_START` periods; the tones start a quarter period before period `N_START`
+   (in phi2, away from the input's sampling instant). From period `N_REC0` the per-period output
+   samples are fitted as the output of a second-order H(z) = B(z⁻¹)/A(z⁻¹) driven by the sampled
+   input, plus its free response from a fitted starting state, the offset, and a decaying
+   (d0 + d1 k) ρᵏ term (`welkin/post/ident.py`, output error). The identified H is evaluated at
+   the same five tones and fitted as before, so the figures mean what they meant.
+   - Equation error alone (plain least-squares ARX) scattered: the solver's step-to-step errors in
+     the samples (~4 µV on 20 mV) enter its regressors. The output-error fit does not scatter
+     (Q stable to 0.02 % over record starts and lengths at ff_cold_high).
+   - The decay term: with zero input the extracted view's output carries, besides its natural
+     mode, a component decaying at ρ ≈ 0.87–0.93 per period for ~30 periods (the bias and
+     common-mode loops settling after power-up, leaking into the differential output). Without
+     it the record could not be fitted (residual 1.3 mV); with it 7e-5 relative.
+2. **The solver set-up of the transfer run is what limited accuracy, not the identification.**
+   At ff_cold_high (reference f0 100.0246 kHz, Q 7.8904, gain −0.0106 dB), the same short record:
+
+   | transfer run set-up | CPU (s) | f0 | Q | gain |
+   |---|---|---|---|---|
+   | sparse, reltol 1e-3 (default), 10 ns | ~60 | −0.022 % | +0.43 % | +0.000 dB |
+   | sparse, default, 5 ns | 75 | +0.026 % | +0.09 % | −0.014 dB |
+   | sparse, reltol 3e-4, 10 ns | 128 | −0.009 % | +0.35 % | +0.018 dB |
+   | **sparse, trtol=1, 10 ns** | 155 | −0.007 % | +0.07 % | −0.000 dB |
+   | sparse, reltol 1e-4, 10 ns | 156 | +0.000 % | +0.15 % | +0.008 dB |
+   | sparse, reltol 1e-4, 1 ns | 234 | −0.002 % | −0.002 % | −0.001 dB |
+
+   With the reference's own set-up the short record reproduces the reference to 0.002 %: the
+   identification is exact; the default time-step control (trtol 7) is not accurate enough for
+   0.02 % in f0. trtol=1 costs ~2.3× per period and was the cheapest that held every tolerance.
+   Record length with trtol=1 (tones on): 94 samples Q +0.13 %, 64 samples +0.20 %, 54 samples
+   gain −0.027 dB (out): `N_ID` = 72.
+3. **THD: a kicked tone.** The THD tone starts after the same quiet power-up together with a
+   cosine and a sine copy of itself for `N_KICK` periods, weighted (`ident.kicks`, from the
+   transfer run's model) so that the output is on its steady state at once; the kicks also
+   cancel the natural response the power-up left. The window (one f0 cycle, 40 periods) opens
+   `N_KICK_SETTLE` periods after the kick. On the schematic at tt the fundamental in the window is
+   100.006 mV of the 100 mV aimed at. Its THD floor is the solver's: −79 dB with the default
+   set-up (−100.6 dB with reltol 1e-4 at 2.2× the run's cost), against −118 dB in the reference.
+   THD is therefore held as a bound (the short form may not read better than the reference by
+   more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
+
+## Cost
+See the README's benchmark table (`make speedbench`).
