@@ -8,6 +8,7 @@ import math
 import pytest
 import yaml
 
+from welkin import runner
 from welkin import spec as spec_mod
 from welkin.ota import benches, sizing
 
@@ -18,8 +19,10 @@ CORNERS = SPEC.short_corners
 
 @pytest.fixture(scope="module", params=[c["name"] for c in CORNERS])
 def corner_results(request):
+    """The runner's OTA measurement at this corner (shared with the characterisation's cache)."""
     c = SPEC.corner(request.param)
-    return c, benches.run_corner(c)
+    figs = runner.job_figures("ota", c)
+    return c, {k[len("ota_"):]: v for k, v in figs.items() if k.startswith("ota_")}
 
 
 def _failed(res, figure):

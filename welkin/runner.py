@@ -49,9 +49,9 @@ TT_ONLY: set[str] = {"area"}
 # CPU seconds of one job on one core (measured on this project's runs; docs/speed.md): the
 # runner starts the longest first so the run's critical path is one job, not a tail, and
 # estimates the time left from them.
-COST_S: dict[str, float] = {"pex_biquad": 240, "biquad": 60, "tuning": 90, "alias": 30, "noise": 60,
-                            "area": 60, "ota": 40, "clock": 20, "pex_noise": 60, "pex_ota": 40}
-MC_COST_FACTOR = 0.7             # an MC sample runs the transfer only (no THD)
+COST_S: dict[str, float] = {"pex_biquad": 300, "biquad": 150, "tuning": 200, "alias": 100, "noise": 120,
+                            "area": 60, "ota": 150, "clock": 30, "pex_noise": 120, "pex_ota": 150}
+MC_COST_FACTOR = 0.65            # an MC sample runs the transfer only (no THD)
 # The extracted view: at the spec's named corners (full), at its short corners (short run).
 PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
 PREFIX = "pex_"
@@ -104,6 +104,12 @@ def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: st
     folder.mkdir(parents=True, exist_ok=True)
     res_file.write_text(json.dumps({"corner": corner, "seed": seed, "figures": res}, indent=1))
     return measure, tag, json.loads(res_file.read_text()), time.time() - t0, False
+
+
+def job_figures(measure: str, corner: dict, short: bool = True) -> dict:
+    """One measurement at one spec corner through the runner's cache (build/char/): a test that
+    needs the figures the characterisation also runs reads them here, never runs them twice."""
+    return _job(measure, corner, short, None, "", corner["name"], False)[2]["figures"]
 
 
 def plan(spec, short: bool, only: str | None = None, condition: str | None = None):

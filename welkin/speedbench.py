@@ -30,7 +30,8 @@ def _one(form: str, view: str) -> tuple[str, dict, float]:
     print(f"start {form} ({view})", flush=True)
     m = block.measure(specmod.load().corner("tt"), dut=reference.dut_for(view), tag="speedbench",
                       form=form)
-    print(f"done {form} ({view}) in {time.time() - t0:.0f} s", flush=True)
+    print(f"done {form} ({view}) in {time.time() - t0:.0f} s: " + ", ".join(
+        f"{k} {m[k]:.6g}" for k, _ in FIGS) + f", cpu {m['run_s']:.0f} s", flush=True)
     return form, m, time.time() - t0
 
 

@@ -24,6 +24,7 @@ views:
       i_avdd_ua: 260.806
       offset_mv: -4.1e-05
       q: 7.890394
+      thd_db: -104.419164
     ss_hot_low:
       commit: 1cf9d898fc807e5596ffdce7faba07e23e119452
       conditions:

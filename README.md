@@ -19,6 +19,7 @@ non-overlapping clock generator, one 10 µA reference-current input.
 | folder | view |
 |---|---|
 | `spec/welkin_biquad.yaml` | the specification (CACE 5.x datasheet shape): the only place limits are written |
+| `spec/open_figures.yaml` | every figure, view or check not yet met or not yet run; CI prints it at the end of every run, `make release` refuses while it holds a row |
 | `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
 | `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers), `post/` (FFT, fit, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check), `model/`, `runner.py`, `speccheck.py`, `datasheet.py` |
 | `netlist/` | cell netlists in SPICE (sky130 devices only): `welkin_ota`, `welkin_bias`, `welkin_clkgen`, `welkin_tgate`, top `welkin_biquad` |
@@ -44,7 +45,9 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make pex` | C-only and R+C extraction of the whole block, LVS of each view with its parasitics stripped, then the extracted-view benches (block at tt and the extreme corners, OTA cell as laid out, noise) against the spec file (`SHORT=1`: CI form) |
 | `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
 | `make symbol` | pin agreement of symbol, spec, netlist |
-| `make speedbench` | ngspice set-up benchmark (below) |
+| `make speedbench [VIEW=sch\|cx\|rcx]` | benchmark of the block measurement's forms (below): `build/speedbench/<view>/report.md` |
+| `make reference` | long reference runs of the block bench (schematic, C-only, R+C at the short corners) into `tests/cases/block_reference.yaml` |
+| `make open-figures` / `make release` | print the open-figures list / refuse a release while it holds a row |
 | `make bench B=ota_open CORNER=tt` | one bench rendered for a standalone `ngspice -b` run |
 
 ## Conditions
@@ -95,11 +98,38 @@ does not need it.
 
 ## Extracted view
 `make pex` extracts the laid-out block (Magic, C-only and R+C), checks each view by LVS and runs the
-same benches on the C-only view: the block at tt and the two extreme corners (tt only in the CI
-form), the OTA cell as laid out at the same corners, and the in-band noise with the extracted OTA (tt). The datasheet prints these figures as a
-second table held against the same spec file. `docs/layout_notes.md` says what the extraction
-changed in the design (shielded c_21/c_12 routing; 20 µA OTA output branches) and what is not
-done yet (R+C view simulation, extracted Monte Carlo).
+same benches on the C-only view: the block at the short corners (tt and the two extremes; the five
+named corners in the full run), the OTA cell as laid out at the same corners, and the in-band noise
+with the extracted OTA (tt). The block bench takes any view as its device under test
+(`welkin.biquadsim.block.Dut`: the schematic cells, or a flat extraction): one driver for the
+schematic, C-only and R+C views. For simulation the extracted netlist's parallel devices (fingers,
+capacitor units, drawn one by one) are merged into one instance with `m=N`
+(`welkin.layout.pex.merge_parallel`): 621 instances became 263, the block transient ran 1.8×
+faster with the same figures (f0, Q within 1e-4 %, gain 0.0003 dB). The datasheet prints these
+figures as a second table held against the same spec file. `docs/layout_notes.md` says what the
+extraction changed in the design; what is not done yet is in `spec/open_figures.yaml`.
+
+## How the block is measured (short form) and the long reference
+The block transient is measured from a short record instead of a long settled window
+(`welkin/biquadsim/block.py`, reasons and measurements in `docs/speed.md`):
+- transfer: the block powers up quiet for 12 periods, then five tones run for 72 periods; H(z)
+  is identified from the per-period samples, transient included (output-error fit of a
+  second-order model with its starting state, offset and start-up decay, `welkin/post/ident.py`),
+  then evaluated at the tones and fitted as before. The transfer run uses `trtol=1`: the default
+  time-step control moved f0/Q by 0.02 %/0.4 % at ff_cold_high, the identification itself
+  reproduces the reference to 0.002 % when run with the reference's solver set-up;
+- THD: one tone at f0 started with two kick signals computed from the identified model, so the
+  output is on its steady state at once; the window is one f0 cycle, 20 periods after the start.
+- the long reference (`make reference`, stored in `tests/cases/block_reference.yaml` with the
+  commit and conditions): reltol 1e-4, 1 ns, window after 10 τ. `tests/test_characterisation.py`
+  holds every short-form figure of the runner against it (f0 0.02 %, Q 0.3 %, gain 0.02 dB;
+  THD as a bound, see below), and a record cut to 40 periods fails the same check.
+- THD: the reference reads −118 dB on the schematic (the old 4 τ window's −68 dB was the start
+  transient, not distortion); the short form's floor is the solver's, about −79 dB, so its THD is
+  a bound 29 dB inside the −50 dB limit. The 1 dB agreement is an open figure.
+- The old "THD 10 dB worse after extraction" and part of the extracted f0/gain shift came from the
+  same start transient, much larger on the laid-out block (80 mV natural response after power-up
+  against 6 µV on the symmetric schematic).
 
 ## Run times
 - `make test` (CI): 28 min 55 s wall on a fresh clone pinned to 2 cores (`taskset -c 0,1`, other
