@@ -17,6 +17,27 @@ rows:
     condition: tt
     why: about 4 h of CPU per run at the present R+C cost
     closes: make reference --views rcx after the R+C view is reduced; its row in tests/cases/block_reference.yaml
+  - id: speed_5x_8x
+    block: welkin_biquad
+    what: short-form block measurement >= 5x cheaper than the old windowed bench and >= 8x than a naive ngspice set-up, at equal accuracy
+    view: sch, cx, rcx
+    condition: tt
+    why: 3.5x and 7.2x measured on the schematic (README); the transfer run needs trtol=1 (2.3x per period) to hold f0/Q at ff_cold_high
+    closes: a cheaper accurate transfer run (e.g. tight tolerance only in the record, looser in the power-up), measured by make speedbench
+  - id: ci_30_min_2_cores
+    block: welkin_biquad
+    what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
+    view: all
+    condition: CI form
+    why: about 3900 s of CPU in the short characterisation plus ~20 min of serial tests (README, run times)
+    closes: the cheaper transfer run above, the serial tests run beside the characterisation, a measured 2-core time in the README
+  - id: full_run_time
+    block: welkin_biquad
+    what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores
+    view: all
+    condition: full
+    why: not timed since the short form replaced the windowed bench
+    closes: a timed full run, figures in the README
   - id: short_thd_resolution
     block: welkin_biquad
     what: THD of the short form within 1 dB of the long reference
@@ -33,11 +54,11 @@ rows:
     closes: pex_biquad in the runner's MC measures
   - id: pex_vs_schematic_gap
     block: welkin_biquad
-    what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB; charge-path model within 0.3 %, 3 %, 0.25 dB
+    what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB
     view: cx
     condition: every extracted condition
-    why: f0 +0.4..0.6 %, gain -0.45..-0.62 dB, THD ~10 dB worse not yet explained (docs/layout_notes.md); model tolerances now 0.8 %, 2 %, 0.8 dB
-    closes: the mechanisms found by bisection and fixed; tolerances in tests/test_characterisation.py back to 0.3 %, 3 %, 0.25 dB
+    why: short form at the short corners gives f0 -0.43..-0.49 %, Q +2.3..+2.7 %, gain +0.18..+0.22 dB; the charge-path model of the extracted capacitors predicts them (f0 0.05 %, Q 1.1 %, gain 0.11 dB), so they are the layout's capacitor ratios (c_21/c_12 fringe, the 9.3 fF c_21_n/c_12_p coupling), not an unexplained path
+    closes: the layout's ratio errors trimmed (unit counts or shielding) so the extracted view sits on the schematic
   - id: mim_array_mismatch
     block: welkin_biquad
     what: MiM mismatch of the capacitor arrays as laid out (the netlist passes m=, the kit scales mismatch by mult), f0/Q spread against the hand analysis

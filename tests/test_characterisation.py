@@ -82,11 +82,11 @@ def test_verilog_a_model_matches_transistor_transfer(short_run):
 
 # ---- the extracted layout view (C-only), at the spec's short corners ---------------------------
 # Extracted view against H(z) of its extracted capacitors (welkin.layout.pex.effective_units). Seen
-# at the short corners (seed-free): f0 0.4-0.6 % above, Q within 0.3 %, centre gain 0.45-0.62 dB
-# below. The gain gap falls from 0.9 dB at 60 kHz to 0.35 dB at 140 kHz: a path the charge model
-# leaves out (couplings to continuously moving nets); the schematic is 0.13 dB from H(z). The
-# tolerances hold that agreement and stay far below what one unit in c_21 moves (f0 +6 %).
-F0_TOL, Q_TOL, GAIN_TOL_DB = 0.008, 0.02, 0.8
+# at the short corners with the short form: f0 within 0.05 %, Q 0.8-1.1 % below, centre gain
+# 0.07-0.11 dB below. The wider gaps the windowed bench showed (f0 0.4-0.6 %, gain 0.45-0.62 dB)
+# were the power-up's natural response still ringing in its window (docs/speed.md), so the
+# tolerances first set hold again; one unit in c_21 moves f0 by 6 %.
+F0_TOL, Q_TOL, GAIN_TOL_DB = 0.003, 0.03, 0.25
 
 @pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "supply_current", "thd",
                                  "ota_gbw", "noise_out"])

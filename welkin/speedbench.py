@@ -41,7 +41,7 @@ def run(view: str, with_reference: bool) -> dict:
     netlist.write()
     if view != "sch":
         from welkin.biquadsim import pex
-        pex.prepare(view)
+        pex.dut_netlist(view)  # extracts only when the view is missing
     forms = FORMS if with_reference else FORMS[:-1]
     with ProcessPoolExecutor(max_workers=len(forms)) as ex:
         res = {f: (m, wall) for f, m, wall in ex.map(_one, forms, [view] * len(forms))}

@@ -74,9 +74,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     spec = specmod.load()
     views = a.views.split(",")
-    if any(v != "sch" for v in views):
-        from welkin.biquadsim import pex
-        pex.prepare()
+    for v in views:
+        if v != "sch":
+            from welkin.biquadsim import pex
+            pex.dut_netlist(v)  # extracts only when the view is missing
     todo = sorted(((v, spec.corner(c), part) for v in views for c in a.corners.split(",")
                    for part in ("tf", "thd")), key=lambda j: -COST[j[0]])
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,

@@ -132,32 +132,31 @@ The block transient is measured from a short record instead of a long settled wi
   against 6 µV on the symmetric schematic).
 
 ## Run times
-- `make test` (CI): 28 min 55 s wall on a fresh clone pinned to 2 cores (`taskset -c 0,1`, other
-  cores busy), venv set-up included, before the extracted-view benches; now 221 tests. The
-  extracted block transient took 842 s on one of 2 pinned cores (6× the schematic's), so the CI
-  form runs the extracted block at tt only (transfer and THD, ~28 min on one core beside the
-  rest); the extremes run in `make pex` and the full `make`. The short characterisation is most of it: 17
-  transistor-level block transients of ~120 s each (3 corners × transfer and THD, 8 MC samples,
-  2 tuning ends, the alias tone) plus noise, OTA and clock benches, run one per core. It scales as
-  (block transients) × 120 s / cores.
-- `make` (full): the block transients over all 45 conditions and 20 MC samples (65 jobs, 110
-  transients) took 43 min on 8 cores with 6 parallel runs on a machine shared with other work; OTA
-  and clock benches over the 45 conditions another 7 min. It scales as (transients × ~120 s) / cores:
-  about 2 h on 2 cores. The full-form noise runs (8 × 16,000 periods per named corner) were stopped in
-  this session because their inner pools oversubscribed the cores; the committed datasheet is
-  summarised with `python -m welkin.runner --cached-only` and says which figures are partial.
-- Set-up benchmark (`make speedbench`, block transient at tt, 80 clock periods; error = largest
-  difference of the per-period output samples from a reltol 1e-4, 1 ns reference):
+- Block measurement benchmark (`make speedbench`, tt, CPU time of the ngspice runs, one thread
+  each, errors against the stored reference; `build/speedbench/<view>/report.md`), schematic:
 
-  | set-up | wall time | vs naive | max sampled error |
-  |---|---|---|---|
-  | naive: ngspice default solver (KLU), 1 ns max step | 44.9 s | 1.0× | 3.1e-4 V |
-  | KLU, 10 ns max step | 331 s | 0.14× | 2.2e-3 V |
-  | **project: sparse solver, trapezoidal, 10 ns max step** | 18.9 s | 2.4× | 4.7e-5 V |
-  | sparse, reltol 2e-3 | 13.8 s | 3.3× | 1.1e-4 V |
-  | reference: sparse, reltol 1e-4, 1 ns | 50.1 s | 0.9× | 0 |
+  | form | CPU | vs naive | vs old bench | f0 err | Q err | gain err | THD |
+  |---|---|---|---|---|---|---|---|
+  | **short** (identified record, kicked THD tone; the runner's) | 152 s | 7.2× | 3.5× | −0.004 % | −0.01 % | −0.002 dB | −76.6 dB |
+  | windowed (the old bench: window after 4 τ, sparse, 10 ns) | 529 s | 2.1× | 1.0× | +0.078 % | +0.28 % | −0.075 dB | −68.3 dB |
+  | naive (ngspice defaults: KLU, 1 ns, windowed after 4 τ) | 1086 s | 1.0× | 0.5× | +0.073 % | +0.38 % | −0.079 dB | −68.2 dB |
+  | reference (reltol 1e-4, 1 ns, window after 10 τ) | ~2150 s wall | | | 0 | 0 | 0 | −117.9 dB |
 
-  KLU took ~7× more Newton iterations per time step than the sparse solver on this block; the
-  kit's `libs.tech/ngspice` library (the other naive choice) cannot run it at all (no model bin for the
-  134.66 µm single-finger input device), `libs.tech/combined` loads in ~4 s. One ngspice thread per
-  run and one run per core: a second thread gained ~10 % on the block, a second parallel run ~100 %.
+  Reading: the short form is 3.5× cheaper than the old bench and, unlike it, inside the accuracy
+  asked (f0 0.02 %, Q 0.3 %, gain 0.02 dB); the old bench was 4× outside in f0 and gain. The
+  5× asked is not reached: the transfer run needs `trtol=1` (2.3× the cost per period of the
+  default) to hold f0 and Q at ff_cold_high; with the default it was 5.5× cheaper and 0.022 %/0.43 %
+  off (`docs/speed.md`). The 8× against naive is not reached either (7.2×). Both are open figures.
+- `make test` (CI form): the short characterisation (30 jobs: block at the three short corners,
+  extracted block at the same three, 8 MC samples, tuning ends, alias, OTA and extracted OTA,
+  noise, clock, area) took 17 min 43 s wall with 4 jobs in parallel, 3856 s of CPU, on a machine
+  shared with other runs; the other tests ~20 min serial. On 2 cores that is about 45 min: the
+  30 minutes asked are not reached (open figure). The extracted block at one corner costs ~420 s
+  of CPU (2.8× the schematic's 150 s, parallel devices merged); the OTA benches and the noise
+  runs another ~900 s together.
+- `make` (full): not timed in this state (open figure). It scales as (45 conditions × 150 s + 20
+  MC × 100 s + 5 extracted corners × 420 s + OTA, clock, noise) / cores.
+- One ngspice thread per run and one run per core: a second thread gained ~10 % on the block, a
+  second parallel run ~100 %. KLU took ~7× more Newton iterations per time step than the sparse
+  solver on this block; the kit's `libs.tech/ngspice` library cannot run it (no model bin for the
+  134.66 µm single-finger input device), `libs.tech/combined` loads in ~4 s.

@@ -141,3 +141,16 @@ tracks of one capacitor off the bottom-plate tracks of another (order or shield 
 
 Not done: simulation of the R+C view (it passes LVS; its transient is >13× slower than the
 schematic's); the extracted view in Monte Carlo.
+
+## The extracted view measured by the short form (issue #11)
+The windowed bench read the extracted block 4 τ after its tones started. The laid-out block is not
+quite symmetric, and its power-up leaves an 80 mV differential natural response (6 µV on the
+schematic) that was still ringing in that window: that, not the layout, was most of the "f0 0.4–0.6 %
+and gain 0.45–0.62 dB unexplained" and all of the "THD 10 dB worse". Measured with the short form
+(`docs/speed.md`) at tt / ss_hot_low / ff_cold_high: f0 99.60 / 99.60 / 99.54 kHz, Q 8.08 / 8.08 /
+8.11, gain +0.18 / +0.17 / +0.21 dB, THD −83.9 / −68.2 / −83.1 dB (a bound, the solver's floor).
+The charge-path model of the extracted capacitors predicts f0 99.59 kHz, Q 8.17, gain +0.28 dB:
+within 0.05 %, 1.1 % and 0.11 dB, so the tolerances first set (0.3 %, 3 %, 0.25 dB) hold again in
+`tests/test_characterisation.py`. What remains between the extracted view and the schematic
+(f0 −0.45 %, Q +2.4 %, gain +0.19 dB) is the layout's capacitor ratios (open figure
+`pex_vs_schematic_gap`).
