@@ -70,6 +70,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--views", default="sch,cx,rcx")
     ap.add_argument("--corners", default=",".join(c["name"] for c in specmod.load().short_corners))
+    ap.add_argument("--parts", default="tf,thd", help="tf (transfer), thd, or both")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args(argv)
     spec = specmod.load()
@@ -79,11 +80,9 @@ def main(argv=None) -> int:
             from welkin.biquadsim import pex
             pex.dut_netlist(v)  # extracts only when the view is missing
     todo = sorted(((v, spec.corner(c), part) for v in views for c in a.corners.split(",")
-                   for part in ("tf", "thd")), key=lambda j: -COST[j[0]])
+                   for part in a.parts.split(",")), key=lambda j: -COST[j[0]])
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    data = yaml.safe_load(CASES.read_text()) if CASES.exists() else {}
-    data.setdefault("views", {})
     from welkin.biquadsim import block
     t_start = time.time()
     failed = False
@@ -99,6 +98,9 @@ def main(argv=None) -> int:
                 print(f"FAILED {' '.join(map(str, futs[f][::2]))} {futs[f][1]['name']}: {e}", flush=True)
                 failed = True
                 continue
+            # re-read: another reference run may have written the file meanwhile
+            data = yaml.safe_load(CASES.read_text()) if CASES.exists() else {}
+            data.setdefault("views", {})
             work_left -= COST[v]
             el = time.time() - t_start
             done = total - work_left
