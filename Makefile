@@ -57,12 +57,14 @@ layout: check-env
 	$(PY) -m welkin.layout.caparray
 	$(PY) -m welkin.layout.cells
 	$(PY) -m welkin.layout.ota_layout
+	$(PY) -m welkin.layout.top --build-only
 drc: layout
 	$(PY) -m welkin.layout.verify
 lef: check-env
 	$(PY) -m welkin.layout.lef
 lvs: layout
 	$(PY) -m welkin.layout.verify lvs
+	$(PY) -m welkin.layout.top --lvs-only
 # C-only and R+C extraction of the whole block; each view passes LVS with its parasitics stripped;
 # then the benches on the C-only view (tt and the extreme corners) against the spec file.
 pex: netlist

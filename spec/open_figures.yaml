@@ -89,11 +89,11 @@ rows:
     closes: reference netlist from the design file only
   - id: layout_single_build
     block: welkin_biquad
-    what: make layout builds the whole block once into build/layout/; drc, lvs, lef, pex and area read that build; the narrowed-switch fault planted in the top layout and caught by LVS
+    what: one layout build read by every step (pex, lef and the area measure rebuild the block into their own folders), and the narrowed-switch fault planted in the top layout and caught by LVS
     view: layout
     condition: '-'
-    why: make layout/drc/lvs do not build or check the top cell; the subcell property-error fault is caught on a report case only (tests/cases/netgen/)
-    closes: one layout build target and the planted layout fault in CI
+    why: make layout now builds the top cell into build/layout/top and make drc/lvs check it, but pex/lef/area still rebuild; the subcell property-error fault is caught on a report case only (tests/cases/netgen/)
+    closes: pex, lef and area reading build/layout/top; the planted layout fault in CI
   - id: full_run_datasheet
     block: welkin_biquad
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)

@@ -451,9 +451,27 @@ def lvs(out: Path = OUT_DIR) -> dict:
     return run_netgen(lay, schematic(out, lay), CELL, out / f"{CELL}.lvs.txt")
 
 
-def main():
+def main(argv=None):
+    """`make layout`: build the whole block into build/layout/top/ (--build-only: no checks);
+    `make lvs`: --lvs-only, LVS of that build. Default: build, full-deck DRC and LVS."""
+    import argparse
     from welkin.layout.verify import drc
+    ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
+    g = ap.add_mutually_exclusive_group()
+    g.add_argument("--build-only", action="store_true")
+    g.add_argument("--lvs-only", action="store_true")
+    a = ap.parse_args(argv)
+    if a.lvs_only:
+        if not (OUT_DIR / f"{CELL}.mag").exists():
+            print(f"error: no {OUT_DIR / CELL}.mag: run make layout first")
+            return 2
+        lv = lvs()
+        print(f"{CELL}: LVS {'pass' if lv['pass'] else 'FAIL'}: {lv['final']}")
+        return 0 if lv["pass"] else 1
     info = build(gds=True)
+    if a.build_only:
+        print(f"{CELL}: bbox {info['bbox_um']} area {info['area_um2']} um2 in {OUT_DIR}")
+        return 0
     d = drc([CELL], OUT_DIR)[CELL]
     lv = lvs()
     print(f"{CELL}: bbox {info['bbox_um']} area {info['area_um2']} um2 (leaves {info['leaf_area_um2']}), "

@@ -41,7 +41,7 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make netlist` | design numbers as `.param` lines: `build/netlist/welkin_params.spice` |
 | `make sim` | every bench over all corners × temperatures × supplies and the full Monte Carlo (`SHORT=1`: CI form); resumable, one folder per run under `build/char/`; `python -m welkin.runner --only biquad --condition tt --rerun` reruns one |
 | `make ota`, `make clk` | cell reports over the five corners |
-| `make layout` / `drc` / `lvs` | Magic generators; full-deck DRC; netgen LVS |
+| `make layout` / `drc` / `lvs` | Magic generators (leaf cells, OTA, and the whole block into `build/layout/top/`); full-deck DRC of every generated cell, the whole block included; netgen LVS of the cells and the whole block (any property error anywhere fails) |
 | `make pex` | C-only and R+C extraction of the whole block, LVS of each view with its parasitics stripped, then the extracted-view benches (block at tt and the extreme corners, OTA cell as laid out, noise) against the spec file (`SHORT=1`: CI form) |
 | `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
 | `make symbol` | pin agreement of symbol, spec, netlist |
