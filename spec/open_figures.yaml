@@ -29,7 +29,7 @@ rows:
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
     view: all
     condition: CI form
-    why: about 3900 s of CPU in the short characterisation plus ~20 min of serial tests (README, run times)
+    why: measured 45 min 53 s (232 tests, 4665 s of CPU); about 3900 s of CPU in the short characterisation plus ~15 min of serial tests (README, run times)
     closes: the cheaper transfer run above, the serial tests run beside the characterisation, a measured 2-core time in the README
   - id: full_run_time
     block: welkin_biquad

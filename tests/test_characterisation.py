@@ -168,7 +168,9 @@ def test_short_form_matches_long_reference(short_run):
             assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
             assert not block.off_reference(short, figs), (view, name, block.off_reference(short, figs))
             checked.append((view, name))
-    assert ("sch", "tt") in checked and ("cx", "tt") in checked, checked
+    # every short corner of the schematic; the extracted views' rows where stored (their absence
+    # is an open figure, spec/open_figures.yaml)
+    assert {("sch", c["name"]) for c in short_run[0].short_corners} <= set(checked), checked
 
 
 def test_planted_short_record_breaks_reference_agreement(short_run):

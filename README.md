@@ -142,18 +142,26 @@ The block transient is measured from a short record instead of a long settled wi
   | naive (ngspice defaults: KLU, 1 ns, windowed after 4 τ) | 1086 s | 1.0× | 0.5× | +0.073 % | +0.38 % | −0.079 dB | −68.2 dB |
   | reference (reltol 1e-4, 1 ns, window after 10 τ) | ~2150 s wall | | | 0 | 0 | 0 | −117.9 dB |
 
+  C-only extracted view (parallel devices merged for every form), same run set-up: short 297 s of
+  CPU, the old windowed bench 1460 s (4.9×); naive's transfer run alone took 875 s wall against
+  the windowed one's 666 s. Figures: short f0 99.601 kHz, Q 8.080, gain +0.175 dB, THD −83.9 dB;
+  windowed 100.024 kHz, 8.151, −0.204 dB, −58.7 dB (its window still held the power-up's 80 mV
+  natural response; the long C-only reference is in `tests/cases/block_reference.yaml`).
+
   Reading: the short form is 3.5× cheaper than the old bench and, unlike it, inside the accuracy
   asked (f0 0.02 %, Q 0.3 %, gain 0.02 dB); the old bench was 4× outside in f0 and gain. The
   5× asked is not reached: the transfer run needs `trtol=1` (2.3× the cost per period of the
   default) to hold f0 and Q at ff_cold_high; with the default it was 5.5× cheaper and 0.022 %/0.43 %
   off (`docs/speed.md`). The 8× against naive is not reached either (7.2×). Both are open figures.
-- `make test` (CI form): the short characterisation (30 jobs: block at the three short corners,
-  extracted block at the same three, 8 MC samples, tuning ends, alias, OTA and extracted OTA,
-  noise, clock, area) took 17 min 43 s wall with 4 jobs in parallel, 3856 s of CPU, on a machine
-  shared with other runs; the other tests ~20 min serial. On 2 cores that is about 45 min: the
-  30 minutes asked are not reached (open figure). The extracted block at one corner costs ~420 s
-  of CPU (2.8× the schematic's 150 s, parallel devices merged); the OTA benches and the noise
-  runs another ~900 s together.
+- `make test` (CI form) on a fresh clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, the
+  other cores busy with other runs): 45 min 53 s wall, set-up included, 232 tests, 4665 s of user
+  CPU. Its short characterisation (30 jobs: block at the three short corners, extracted block at
+  the same three, 8 MC samples, tuning ends, alias, OTA and extracted OTA, noise, clock, area)
+  took 17 min 43 s wall with 4 jobs in parallel on 8 cores, 3856 s of CPU; the other tests run
+  serially. The 30 minutes asked are not reached (open figure). The extracted block at one
+  corner costs ~300–420 s of CPU (2–2.8× the schematic's 150 s, parallel devices merged); the OTA
+  benches and the noise runs another ~900 s together. Time scales as (CPU of the jobs) / cores
+  plus the serial tests (~15 min).
 - `make` (full): not timed in this state (open figure). It scales as (45 conditions × 150 s + 20
   MC × 100 s + 5 extracted corners × 420 s + OTA, clock, noise) / cores.
 - One ngspice thread per run and one run per core: a second thread gained ~10 % on the block, a
