@@ -8,7 +8,7 @@ rows:
     what: block transfer (f0, Q, gain) and THD on the R+C extracted view
     view: rcx
     condition: tt and both extremes (full run), tt (CI)
-    why: one R+C clock period costs ~18x the schematic's; not run in the runner yet
+    why: not in the runner; the short form ran once at tt (f0 99.590 kHz, Q 8.064, gain +0.130 dB, THD bound -64.4 dB, 271.1 uA) in 3040 s of CPU, ~10x the C-only view
     closes: a reduced R+C view (extresist tolerance, merged sub-fF couplings) checked against the full one, in the runner
   - id: rcx_reference
     block: welkin_biquad

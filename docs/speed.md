@@ -46,7 +46,11 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    identification is exact; the default time-step control (trtol 7) is not accurate enough for
    0.02 % in f0. trtol=1 costs ~2.3× per period and was the cheapest that held every tolerance.
    Record length with trtol=1 (tones on): 94 samples Q +0.13 %, 64 samples +0.20 %, 54 samples
-   gain −0.027 dB (out): `N_ID` = 72.
+   gain −0.027 dB (out); a synthetic record with 4 µV of sample noise needed ~90 samples to keep
+   the gain within 0.02 dB over ten seeds: `N_ID` = 88. The record starts at period 8
+   (`N_REC0`): on the extracted view the power-up is strongly nonlinear up to period ~6 (a
+   27 mV step at period 3 at ss_hot_low); starting at period 4 there gave gain +0.72 dB, at 6 or 8
+   +0.14 dB with a tenth of the residual.
 3. **THD: a kicked tone.** The THD tone starts after the same quiet power-up together with a
    cosine and a sine copy of itself for `N_KICK` periods, weighted (`ident.kicks`, from the
    transfer run's model) so that the output is on its steady state at once; the kicks also
@@ -57,5 +61,16 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    THD is therefore held as a bound (the short form may not read better than the reference by
    more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
 
+## Results (short form against the reference)
+Schematic, all three short corners: f0 within 0.010 %, Q 0.07 %, gain 0.004 dB (tolerances
+0.02 %, 0.3 %, 0.02 dB). The C-only view's reference rows are in
+`tests/cases/block_reference.yaml` where they were run.
+
+## Extracted netlist
+The layout draws fingers and capacitor units one by one; the extraction lists them as separate
+instances. `welkin.layout.pex.merge_parallel` merges instances that are the same line but for
+their name into one with `m=N` (621 → 263 on the C-only view): 1.8× faster, same figures (f0 and
+Q within 1e-4 %, gain 0.0003 dB).
+
 ## Cost
-See the README's benchmark table (`make speedbench`).
+See the README's benchmark table (`make speedbench`) and run times.
