@@ -134,3 +134,11 @@ def test_tracking_and_tuning_range():
     assert t["max_err_pct"] == pytest.approx(3.0)
     lo, hi = tuning_range(fclk, f0, 1 / 40, 1.0)
     assert lo == pytest.approx(25e3) and hi == pytest.approx(150e3)
+
+
+def test_mc_stats_three_sigma():
+    from welkin.datasheet import mc_stats
+    st = mc_stats([1.0, 2.0, 3.0, float("nan"), "x"])
+    assert st["n"] == 3 and st["mean"] == 2.0 and abs(st["sigma"] - 1.0) < 1e-12
+    assert st["lo3"] == -1.0 and st["hi3"] == 5.0 and st["min"] == 1.0 and st["max"] == 3.0
+    assert mc_stats([1.0]) is None  # planted: one sample has no spread

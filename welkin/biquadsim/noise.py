@@ -40,7 +40,7 @@ STATIC_NT = 5e-9                     # static check trnoise grid: flat to ~20 MH
 STATIC_TSTOP = 600e-6 if FULL else 300e-6
 N_SETTLE = 400                       # periods dropped before the noise window (start-up, 4 Q/pi f0 ~ 100 us)
 N_WINDOW = 8000                      # periods in each run's noise window (2 ms)
-RUNS_SHORT, RUNS_FULL = 2, 8          # independent runs averaged (short form, full form)
+RUNS_SHORT, RUNS_FULL = 4, 8          # independent runs averaged (short form: 2 scattered 13 uV rms), full form
 
 
 def _folder_tag(corner, tag):

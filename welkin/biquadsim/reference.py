@@ -68,7 +68,7 @@ def load() -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--views", default="sch,cx,rcx")
+    ap.add_argument("--views", default="sch,cx", help="sch, cx, rcx (rcx: hours per run)")
     ap.add_argument("--corners", default=",".join(c["name"] for c in specmod.load().short_corners))
     ap.add_argument("--parts", default="tf,thd", help="tf (transfer), thd, or both")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))

@@ -46,7 +46,7 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
 | `make symbol` | pin agreement of symbol, spec, netlist |
 | `make speedbench [VIEW=sch\|cx\|rcx]` | benchmark of the block measurement's forms (below): `build/speedbench/<view>/report.md` |
-| `make reference` | long reference runs of the block bench (schematic, C-only, R+C at the short corners) into `tests/cases/block_reference.yaml` |
+| `make reference` | long reference runs of the block bench (schematic and C-only at the short corners; `--views rcx` for R+C) into `tests/cases/block_reference.yaml` |
 | `make open-figures` / `make release` | print the open-figures list / refuse a release while it holds a row |
 | `make bench B=ota_open CORNER=tt` | one bench rendered for a standalone `ngspice -b` run |
 

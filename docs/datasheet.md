@@ -43,32 +43,32 @@ Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 20 sa
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100.1 | 100.1 | 100.2 | 100.1 | 0.0366 | 0.814 | pass |
-| f0_error | % | <= 1 | <= 1 % | 0.0839 | 0.1126 | 0.1856 | 0.123 | 0.0366 | 0.814 | pass |
-| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.909 | 7.918 | 7.935 | 7.921 | 0.008561 | 0.709 | pass |
-| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.1014 | -0.08488 | -0.08228 | -0.09079 | 0.00753 | 0.399 | pass |
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100 | 100 | 100.1 | 100 | 0.04001 | 0.895 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.003 | 0.03123 | 0.1045 | 0.03551 | 0.03905 | 0.895 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.89 | 7.899 | 7.91 | 7.899 | 0.007681 | 0.69 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.02134 | -0.008396 | 0.002067 | -0.008188 | 0.006661 | 0.479 | pass |
 | ota_gbw | MHz | >= 40 | >= 40 MHz | 44.3 | 51 | 58.71 | - | - | 4.3 | pass |
-| supply_current | uA | <= 300 | <= 300 uA | 249.1 | 261.1 | 269.3 | 258.8 | 8.231 | 30.7 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 142.2 | 170.6 | 170.6 | - | - | 29.4 | pass |
-| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -68.68 | -68.27 | -67.89 | - | - | 17.9 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 251.4 | 263.6 | 271.8 | 261.3 | 8.283 | 28.2 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 161.7 | 193.3 | 193.3 | - | - | 6.72 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -77.31 | -77.31 | -74.07 | - | - | 24.1 | pass |
 | area | mm2 | <= 0.06 | <= 0.06 mm2 | 0.05899 | 0.05899 | 0.05899 | - | - | 0.001 | pass |
-| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.78 | 24.78 | 24.78 | - | - | 0.222 | pass |
-| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.7 | 151.7 | 151.7 | - | - | 1.68 | pass |
+| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.76 | 24.76 | 24.76 | - | - | 0.245 | pass |
+| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.5 | 151.5 | 151.5 | - | - | 1.54 | pass |
 
 ### Extracted layout view
 
-The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at `ss_hot_low`, `tt`, `ff_cold_high`: f0, Q, gain, current and THD of the block, GB of the OTA cell as laid out, noise with the extracted OTA (tt).
+The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at `tt`, `ss_hot_low`, `ff_cold_high`: f0, Q, gain, current and THD of the block, GB of the OTA cell as laid out, noise with the extracted OTA (tt).
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 99.97 | 100 | 100.2 | - | - | 0.848 | pass |
-| f0_error | % | <= 1 | <= 1 % | 0.02337 | 0.02337 | 0.1515 | - | - | 0.848 | pass |
-| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 8.15 | 8.15 | 8.172 | - | - | 0.628 | pass |
-| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.3391 | -0.2046 | -0.1741 | - | - | 0.161 | pass |
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 99.54 | 99.6 | 99.6 | - | - | 0.539 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.3983 | 0.3983 | 0.4609 | - | - | 0.539 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 8.08 | 8.08 | 8.109 | - | - | 0.691 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | 0.171 | 0.1782 | 0.207 | - | - | 0.293 | pass |
 | ota_gbw | MHz | >= 40 | >= 40 MHz | 42.37 | 48.76 | 56.2 | - | - | 2.37 | pass |
-| supply_current | uA | <= 300 | <= 300 uA | 266.9 | 270.7 | 271.2 | - | - | 28.8 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 162.6 | 162.6 | 162.6 | - | - | 37.4 | pass |
-| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -58.65 | -58.65 | -58.65 | - | - | 8.65 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 270.3 | 273.1 | 273.5 | - | - | 26.5 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 162.7 | 162.7 | 162.7 | - | - | 37.3 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -84.6 | -84.6 | -68.15 | - | - | 18.2 | pass |
 
 OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, current): all pass.
 
@@ -77,6 +77,16 @@ Context only, not limits: Commercial SC filters (Yager and Laber, "Switched-Capa
 ## Design
 
 Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in = 1, c_q = 1, c_21 = 8, c_a = 51, c_12 = 7, c_b = 45.
+
+## Monte Carlo
+
+| figure | unit | samples | mean | sigma | min | max | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| f0 | kHz | 8 | 100 | 0.04 | 100 | 100.1 | 99.91 | 100.2 |
+| Q |  | 8 | 7.899 | 0.00768 | 7.89 | 7.91 | 7.876 | 7.922 |
+| Centre gain | dB | 8 | -0.008188 | 0.00666 | -0.01776 | 0.002067 | -0.02817 | 0.0118 |
+| Supply current | uA | 8 | 261.3 | 8.28 | 251.4 | 271.8 | 236.5 | 286.2 |
+| Differential output offset | mV | 8 | -0.5447 | 0.965 | -2.259 | 0.8814 | -3.439 | 2.35 |
 
 ## Other measured figures
 
@@ -87,11 +97,11 @@ Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in
 | OTA settling error at half period (0.2 V step) |  | 8.502e-06 | 2.3e-05 | 3.101e-05 | 3 |
 | OTA input noise at 1 MHz | V/rtHz | 1.093e-08 | 1.294e-08 | 1.504e-08 | 3 |
 | Clock non-overlap, smallest gap over f_CLK 1-6 MHz | ns | 2.07 | 2.8 | 3.64 | 3 |
-| Differential output offset | mV | -0.0125 | -0.01235 | -0.01235 | 3 |
-| Tone at f_CLK - f0 folded onto f0: gain | dB | -0.06948 | -0.06948 | -0.06948 | 1 |
+| Differential output offset | mV | 0.0006872 | 0.0006872 | 0.005047 | 3 |
+| Tone at f_CLK - f0 folded onto f0: gain | dB | 0.01096 | 0.01096 | 0.01096 | 1 |
 | Output noise, hand analysis with measured OTA noise | uVrms | 136.2 | 157.9 | 175 | 3 |
-| f0/f_CLK error at the low tuning end | % | 0.1132 | 0.1132 | 0.1132 | 1 |
-| f0/f_CLK error at the high tuning end | % | 0.1162 | 0.1162 | 0.1162 | 1 |
+| f0/f_CLK error at the low tuning end | % | 0.02219 | 0.02219 | 0.02219 | 1 |
+| f0/f_CLK error at the high tuning end | % | 0.02923 | 0.02923 | 0.02923 | 1 |
 
 ## Plots
 
