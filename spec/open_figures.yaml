@@ -71,8 +71,8 @@ rows:
     what: differential output offset over Monte Carlo (mean, sigma, worst) as a datasheet row; mean +- 3 sigma beside min/max for every MC row
     view: sch
     condition: Monte Carlo, full sample count
-    why: the datasheet prints the nominal offset only
-    closes: datasheet rows from the full run
+    why: the datasheet's Monte Carlo table (mean, sigma, min/max, mean +- 3 sigma, offset included) comes from the short run's 8 samples; no full run (20) of this code yet
+    closes: the same table from a full run
   - id: dynamic_range
     block: welkin_biquad
     what: largest differential output at THD = -50 dB (amplitude sweep at f0) and the dynamic range over the in-band noise
