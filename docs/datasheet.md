@@ -49,7 +49,7 @@ Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 20 sa
 | gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.02134 | -0.008396 | 0.002067 | -0.008188 | 0.006661 | 0.479 | pass |
 | ota_gbw | MHz | >= 40 | >= 40 MHz | 44.3 | 51 | 58.71 | - | - | 4.3 | pass |
 | supply_current | uA | <= 300 | <= 300 uA | 251.4 | 263.6 | 271.8 | 261.3 | 8.283 | 28.2 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 161.7 | 193.3 | 193.3 | - | - | 6.72 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 143.1 | 164.6 | 172.4 | - | - | 27.6 | pass |
 | thd | dB | <= -50 | <= -50 dB at 200 mVpp | -77.31 | -77.31 | -74.07 | - | - | 24.1 | pass |
 | area | mm2 | <= 0.06 | <= 0.06 mm2 | 0.05899 | 0.05899 | 0.05899 | - | - | 0.001 | pass |
 | f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.76 | 24.76 | 24.76 | - | - | 0.245 | pass |
