@@ -2,7 +2,8 @@
 the C-only or the R+C extraction), one code path for all.
 
 measure(corner, dut=...) -> f0, Q, centre gain, supply current, output offset, THD at 200 mVpp
-output at f0. Two forms:
+output at f0. Forms (FORMS; "windowed" and "naive" are the old bench and ngspice's defaults,
+kept for make speedbench):
 - "short" (every run of the runner): H(z) identified from a short multi-tone record, start-up
   transient included (welkin.post.ident.oe_fit), evaluated at the tones and fitted as the windowed
   bench fits them; THD from one tone started with two kick signals that put the output on its
