@@ -112,14 +112,14 @@ extraction changed in the design; what is not done yet is in `spec/open_figures.
 ## How the block is measured (short form) and the long reference
 The block transient is measured from a short record instead of a long settled window
 (`welkin/biquadsim/block.py`, reasons and measurements in `docs/speed.md`):
-- transfer: the block powers up quiet for 12 periods, then five tones run for 72 periods; H(z)
+- transfer: the block powers up quiet for 16 periods, then five tones run for 88 periods; H(z)
   is identified from the per-period samples, transient included (output-error fit of a
   second-order model with its starting state, offset and start-up decay, `welkin/post/ident.py`),
   then evaluated at the tones and fitted as before. The transfer run uses `trtol=1`: the default
   time-step control moved f0/Q by 0.02 %/0.4 % at ff_cold_high, the identification itself
   reproduces the reference to 0.002 % when run with the reference's solver set-up;
 - THD: one tone at f0 started with two kick signals computed from the identified model, so the
-  output is on its steady state at once; the window is one f0 cycle, 20 periods after the start.
+  output is on its steady state at once; the window is one f0 cycle, 20 periods after the tone's start.
 - the long reference (`make reference`, stored in `tests/cases/block_reference.yaml` with the
   commit and conditions): reltol 1e-4, 1 ns, window after 10 τ. `tests/test_characterisation.py`
   holds every short-form figure of the runner against it (f0 0.02 %, Q 0.3 %, gain 0.02 dB;

@@ -47,10 +47,13 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    0.02 % in f0. trtol=1 costs ~2.3× per period and was the cheapest that held every tolerance.
    Record length with trtol=1 (tones on): 94 samples Q +0.13 %, 64 samples +0.20 %, 54 samples
    gain −0.027 dB (out); a synthetic record with 4 µV of sample noise needed ~90 samples to keep
-   the gain within 0.02 dB over ten seeds: `N_ID` = 88. The record starts at period 8
-   (`N_REC0`): on the extracted view the power-up is strongly nonlinear up to period ~6 (a
-   27 mV step at period 3 at ss_hot_low); starting at period 4 there gave gain +0.72 dB, at 6 or 8
-   +0.14 dB with a tenth of the residual.
+   the gain within 0.02 dB over ten seeds: `N_ID` = 88. The record starts at period 10
+   (`N_REC0`), the tones at 16 (`N_START`): on the extracted view the power-up is strongly
+   nonlinear up to period ~6 (a 27 mV step at period 3 at ss_hot_low); starting at period 4 there
+   gave gain +0.72 dB, at 6 or 8 +0.14 dB. Against the C-only reference at tt (f0 99.610 kHz,
+   Q 8.092, gain +0.211 dB), record from 8 with tones from 12: gain −0.039 dB off with the
+   reference's own solver set-up as well (so not the solver); from 10 with tones from 16:
+   f0 −0.003 %, Q −0.007 %, gain −0.009 dB; from 8 with a 150-period record: gain +0.018 dB.
 3. **THD: a kicked tone.** The THD tone starts after the same quiet power-up together with a
    cosine and a sine copy of itself for `N_KICK` periods, weighted (`ident.kicks`, from the
    transfer run's model) so that the output is on its steady state at once; the kicks also
@@ -62,9 +65,11 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
 
 ## Results (short form against the reference)
-Schematic, all three short corners: f0 within 0.010 %, Q 0.07 %, gain 0.004 dB (tolerances
-0.02 %, 0.3 %, 0.02 dB). The C-only view's reference rows are in
-`tests/cases/block_reference.yaml` where they were run.
+Held by `tests/test_characterisation.py` at every stored view and corner (schematic and C-only
+at tt, ss_hot_low, ff_cold_high; tolerances f0 0.02 %, Q 0.3 %, gain 0.02 dB, THD as a bound).
+The C-only reference reads f0 99.610 / 99.611 / 99.554 kHz, Q 8.092 / 8.093 / 8.118, gain
++0.211 / +0.203 / +0.251 dB, THD −100.4 / −91.6 / −103.1 dB (tt / ss_hot_low / ff_cold_high);
+the old windowed bench read 100.024 kHz, 8.151, −0.204 dB, −58.7 dB at tt.
 
 ## Extracted netlist
 The layout draws fingers and capacitor units one by one; the extraction lists them as separate
