@@ -43,17 +43,17 @@ Monte Carlo: kit `*_mm` sections (device and MiM mismatch), seed 20261216, 20 sa
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100 | 100 | 100.1 | 100 | 0.04001 | 0.895 | pass |
-| f0_error | % | <= 1 | <= 1 % | 0.003 | 0.03123 | 0.1045 | 0.03551 | 0.03905 | 0.895 | pass |
-| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.89 | 7.899 | 7.91 | 7.899 | 0.007681 | 0.69 | pass |
-| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.02134 | -0.008396 | 0.002067 | -0.008188 | 0.006661 | 0.479 | pass |
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 100 | 100 | 100.1 | 100 | 0.04099 | 0.885 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.0009784 | 0.03038 | 0.1148 | 0.03925 | 0.04073 | 0.885 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 7.888 | 7.9 | 7.912 | 7.9 | 0.007849 | 0.688 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | -0.01709 | -0.005992 | -0.002284 | -0.009183 | 0.004203 | 0.483 | pass |
 | ota_gbw | MHz | >= 40 | >= 40 MHz | 44.3 | 51 | 58.71 | - | - | 4.3 | pass |
-| supply_current | uA | <= 300 | <= 300 uA | 251.4 | 263.6 | 271.8 | 261.3 | 8.283 | 28.2 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 143.1 | 164.6 | 172.4 | - | - | 27.6 | pass |
-| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -77.31 | -77.31 | -74.07 | - | - | 24.1 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 250.6 | 262.7 | 270.9 | 260.4 | 8.27 | 29.1 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 152.8 | 179.9 | 179.9 | - | - | 20.1 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -76.64 | -76.64 | -73.18 | - | - | 23.2 | pass |
 | area | mm2 | <= 0.06 | <= 0.06 mm2 | 0.05899 | 0.05899 | 0.05899 | - | - | 0.001 | pass |
-| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.76 | 24.76 | 24.76 | - | - | 0.245 | pass |
-| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.5 | 151.5 | 151.5 | - | - | 1.54 | pass |
+| f0_tuning_min | kHz | <= 25 | f0 tunes 25-150 kHz as f_CLK is swept | 24.76 | 24.76 | 24.76 | - | - | 0.244 | pass |
+| f0_tuning_max | kHz | >= 150 | f0 tunes 25-150 kHz as f_CLK is swept | 151.5 | 151.5 | 151.5 | - | - | 1.55 | pass |
 
 ### Extracted layout view
 
@@ -61,14 +61,14 @@ The C-only extraction of the whole block (Magic, `make pex`) on the same benches
 
 | parameter | unit | limit in force | brief | min | typ | max | MC mean | MC sigma | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 99.54 | 99.6 | 99.6 | - | - | 0.539 | pass |
-| f0_error | % | <= 1 | <= 1 % | 0.3983 | 0.3983 | 0.4609 | - | - | 0.539 | pass |
-| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 8.08 | 8.08 | 8.109 | - | - | 0.691 | pass |
-| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | 0.171 | 0.1782 | 0.207 | - | - | 0.293 | pass |
+| f0 | kHz | >= 99 and <= 101 | f0 = 100 kHz, error <= 1 % over corners and Monte Carlo | 99.55 | 99.61 | 99.61 | - | - | 0.55 | pass |
+| f0_error | % | <= 1 | <= 1 % | 0.3931 | 0.3931 | 0.4498 | - | - | 0.55 | pass |
+| q |  | >= 7.2 and <= 8.8 | Q = 8 +/- 10 % | 8.09 | 8.091 | 8.123 | - | - | 0.677 | pass |
+| gain_center | dB | >= -0.5 and <= 0.5 | 0 dB +/- 0.5 dB | 0.1907 | 0.2008 | 0.2599 | - | - | 0.24 | pass |
 | ota_gbw | MHz | >= 40 | >= 40 MHz | 42.37 | 48.76 | 56.2 | - | - | 2.37 | pass |
-| supply_current | uA | <= 300 | <= 300 uA | 270.3 | 273.1 | 273.5 | - | - | 26.5 | pass |
-| noise_out | uVrms | <= 200 | <= 200 uVrms | 162.7 | 162.7 | 162.7 | - | - | 37.3 | pass |
-| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -84.6 | -84.6 | -68.15 | - | - | 18.2 | pass |
+| supply_current | uA | <= 300 | <= 300 uA | 269.2 | 272.3 | 272.6 | - | - | 27.4 | pass |
+| noise_out | uVrms | <= 200 | <= 200 uVrms | 176.5 | 176.5 | 176.5 | - | - | 23.5 | pass |
+| thd | dB | <= -50 | <= -50 dB at 200 mVpp | -86.52 | -86.52 | -66.53 | - | - | 16.5 | pass |
 
 OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, current): all pass.
 
@@ -82,11 +82,11 @@ Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in
 
 | figure | unit | samples | mean | sigma | min | max | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|---|---|---|
-| f0 | kHz | 8 | 100 | 0.04 | 100 | 100.1 | 99.91 | 100.2 |
-| Q |  | 8 | 7.899 | 0.00768 | 7.89 | 7.91 | 7.876 | 7.922 |
-| Centre gain | dB | 8 | -0.008188 | 0.00666 | -0.01776 | 0.002067 | -0.02817 | 0.0118 |
-| Supply current | uA | 8 | 261.3 | 8.28 | 251.4 | 271.8 | 236.5 | 286.2 |
-| Differential output offset | mV | 8 | -0.5447 | 0.965 | -2.259 | 0.8814 | -3.439 | 2.35 |
+| f0 | kHz | 8 | 100 | 0.041 | 100 | 100.1 | 99.92 | 100.2 |
+| Q |  | 8 | 7.9 | 0.00785 | 7.888 | 7.912 | 7.876 | 7.923 |
+| Centre gain | dB | 8 | -0.009183 | 0.0042 | -0.01291 | -0.002284 | -0.02179 | 0.003426 |
+| Supply current | uA | 8 | 260.4 | 8.27 | 250.6 | 270.9 | 235.6 | 285.2 |
+| Differential output offset | mV | 8 | -0.5444 | 0.965 | -2.259 | 0.8818 | -3.439 | 2.35 |
 
 ## Other measured figures
 
@@ -97,11 +97,11 @@ Unit capacitor 8.0 µm × 8.0 µm cap_mim_m3_1 (≈ 132.8 fF). Unit counts: c_in
 | OTA settling error at half period (0.2 V step) |  | 8.502e-06 | 2.3e-05 | 3.101e-05 | 3 |
 | OTA input noise at 1 MHz | V/rtHz | 1.093e-08 | 1.294e-08 | 1.504e-08 | 3 |
 | Clock non-overlap, smallest gap over f_CLK 1-6 MHz | ns | 2.07 | 2.8 | 3.64 | 3 |
-| Differential output offset | mV | 0.0006872 | 0.0006872 | 0.005047 | 3 |
-| Tone at f_CLK - f0 folded onto f0: gain | dB | 0.01096 | 0.01096 | 0.01096 | 1 |
+| Differential output offset | mV | 0.0001478 | 0.0001478 | 0.002002 | 3 |
+| Tone at f_CLK - f0 folded onto f0: gain | dB | 0.01039 | 0.01039 | 0.01039 | 1 |
 | Output noise, hand analysis with measured OTA noise | uVrms | 136.2 | 157.9 | 175 | 3 |
-| f0/f_CLK error at the low tuning end | % | 0.02219 | 0.02219 | 0.02219 | 1 |
-| f0/f_CLK error at the high tuning end | % | 0.02923 | 0.02923 | 0.02923 | 1 |
+| f0/f_CLK error at the low tuning end | % | 0.02244 | 0.02244 | 0.02244 | 1 |
+| f0/f_CLK error at the high tuning end | % | 0.03192 | 0.03192 | 0.03192 | 1 |
 
 ## Plots
 
