@@ -43,7 +43,7 @@ rows:
     what: THD of the short form within 1 dB of the long reference
     view: sch, cx
     condition: tt and both extremes
-    why: the reference reads -118 dB on the schematic; the short form resolves about -79 dB (the solver's reltol 1e-3 at 10 ns), so it reads high (a bound, 29 dB inside the -50 dB limit); reltol 1e-4 on the THD run gave -100.6 dB at 2.2x its cost
+    why: the reference reads -118 dB on the schematic, -100 dB on the C-only view at tt; the short form resolves about -75 dB (the solver's reltol 1e-3 at 10 ns), so it reads high (a bound, 29 dB inside the -50 dB limit); reltol 1e-4 on the THD run gave -100.6 dB at 2.2x its cost
     closes: a THD run that resolves -118 dB within the 5x budget, or a statement in the spec that THD is reported as a bound
   - id: pex_monte_carlo
     block: welkin_biquad
@@ -57,7 +57,7 @@ rows:
     what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB
     view: cx
     condition: every extracted condition
-    why: short form at the short corners gives f0 -0.43..-0.49 %, Q +2.3..+2.7 %, gain +0.18..+0.22 dB; the charge-path model of the extracted capacitors predicts them (f0 0.05 %, Q 1.1 %, gain 0.11 dB), so they are the layout's capacitor ratios (c_21/c_12 fringe, the 9.3 fF c_21_n/c_12_p coupling), not an unexplained path
+    why: at the short corners f0 -0.42..-0.46 %, Q +2.4..+2.9 %, gain +0.20..+0.28 dB (short form, confirmed by the long C-only reference); the charge-path model of the extracted capacitors predicts them (f0 0.05 %, Q 1 %, gain 0.09 dB), so they are the layout's capacitor ratios (c_21 and c_12 fringe; the 9.3 fF coupling from c_21_n to c_12_p), not an unexplained path
     closes: the layout's ratio errors trimmed (unit counts or shielding) so the extracted view sits on the schematic
   - id: mim_array_mismatch
     block: welkin_biquad

@@ -50,7 +50,7 @@ N_KICK_SETTLE = 4               # periods after the kick before the THD window
 N_THD = 40                      # THD window: one cycle of f0 = f_CLK/40, harmonics on bins 2..5
 # How close the short form must stay to the reference form on every view (kind, tolerance).
 # THD is "bound": the short form's THD may not read more than 1 dB better than the reference. Its
-# floor is the solver's (reltol 1e-3 at 10 ns: about -79 dB on the schematic, where the reference
+# floor is the solver's (reltol 1e-3 at 10 ns: -73 to -79 dB on the schematic, where the reference
 # reads -118 dB), far below the -50 dB limit; the 1 dB agreement itself is an open figure.
 ACCURACY = {"f0_khz": ("rel", 2e-4), "q": ("rel", 3e-3), "gain_db": ("abs", 0.02), "thd_db": ("bound", 1.0)}
 REF_SETTLE_TAU = 10             # reference window after 10 tau = Q/(pi f0): e^-10 of the start left

@@ -125,8 +125,8 @@ The block transient is measured from a short record instead of a long settled wi
   holds every short-form figure of the runner against it (f0 0.02 %, Q 0.3 %, gain 0.02 dB;
   THD as a bound, see below), and a record cut to 40 periods fails the same check.
 - THD: the reference reads −118 dB on the schematic (the old 4 τ window's −68 dB was the start
-  transient, not distortion); the short form's floor is the solver's, about −79 dB, so its THD is
-  a bound 29 dB inside the −50 dB limit. The 1 dB agreement is an open figure.
+  transient, not distortion); the short form's floor is the solver's, −73 to −79 dB on the schematic at the short corners, so its THD is
+  a bound 23 dB or more inside the −50 dB limit (the C-only view: −66.5 dB at ss_hot_low). The 1 dB agreement is an open figure.
 - The old "THD 10 dB worse after extraction" and part of the extracted f0/gain shift came from the
   same start transient, much larger on the laid-out block (80 mV natural response after power-up
   against 6 µV on the symmetric schematic).

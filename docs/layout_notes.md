@@ -147,10 +147,11 @@ The windowed bench read the extracted block 4 τ after its tones started. The la
 quite symmetric, and its power-up leaves an 80 mV differential natural response (6 µV on the
 schematic) that was still ringing in that window: that, not the layout, was most of the "f0 0.4–0.6 %
 and gain 0.45–0.62 dB unexplained" and all of the "THD 10 dB worse". Measured with the short form
-(`docs/speed.md`) at tt / ss_hot_low / ff_cold_high: f0 99.60 / 99.60 / 99.54 kHz, Q 8.08 / 8.08 /
-8.11, gain +0.18 / +0.17 / +0.21 dB, THD −83.9 / −68.2 / −83.1 dB (a bound, the solver's floor).
-The charge-path model of the extracted capacitors predicts f0 99.59 kHz, Q 8.17, gain +0.28 dB:
-within 0.05 %, 1.1 % and 0.11 dB, so the tolerances first set (0.3 %, 3 %, 0.25 dB) hold again in
-`tests/test_characterisation.py`. What remains between the extracted view and the schematic
-(f0 −0.45 %, Q +2.4 %, gain +0.19 dB) is the layout's capacitor ratios (open figure
-`pex_vs_schematic_gap`).
+(`docs/speed.md`) at tt / ss_hot_low / ff_cold_high: f0 99.61 / 99.61 / 99.55 kHz, Q 8.09 / 8.09 /
+8.12, gain +0.20 / +0.19 / +0.26 dB, THD −86.5 / −66.5 / −73.2 dB (a bound, the solver's floor; the
+long reference reads −100.4 / −91.6 / −103.1 dB). The long C-only reference runs agree (f0 within
+0.005 %, Q 0.07 %, gain 0.012 dB). The charge-path model of the extracted capacitors predicts f0
+99.59 kHz, Q 8.17, gain +0.28 dB: within 0.05 %, 1 % and 0.09 dB, so the tolerances first set
+(0.3 %, 3 %, 0.25 dB) hold again in `tests/test_characterisation.py`. What remains between the
+extracted view and the schematic (f0 −0.42..−0.46 %, Q +2.4..+2.9 %, gain +0.20..+0.28 dB) is the
+layout's capacitor ratios (open figure `pex_vs_schematic_gap`).

@@ -59,7 +59,7 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    transfer run's model) so that the output is on its steady state at once; the kicks also
    cancel the natural response the power-up left. The window (one f0 cycle, 40 periods) opens
    `N_KICK_SETTLE` periods after the kick. On the schematic at tt the fundamental in the window is
-   100.006 mV of the 100 mV aimed at. Its THD floor is the solver's: −79 dB with the default
+   100.006 mV of the 100 mV aimed at. Its THD floor is the solver's: −73 to −79 dB with the default
    set-up (−100.6 dB with reltol 1e-4 at 2.2× the run's cost), against −118 dB in the reference.
    THD is therefore held as a bound (the short form may not read better than the reference by
    more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
