@@ -154,8 +154,9 @@ The block transient is measured from a short record instead of a long settled wi
   default) to hold f0 and Q at ff_cold_high; with the default it was 5.5× cheaper and 0.022 %/0.43 %
   off (`docs/speed.md`). The 8× against naive is not reached either (7.2×). Both are open figures.
 - `make test` (CI form) on a fresh clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, the
-  other cores busy with other runs): 45 min 53 s wall, set-up included, 232 tests, 4665 s of user
-  CPU. Its short characterisation (30 jobs: block at the three short corners, extracted block at
+  other cores busy with other runs), an earlier commit of this change: 45 min 53 s wall, set-up
+  included, 232 tests, 4665 s of user CPU. On 8 cores the final code's short characterisation
+  took 602 s wall and the suite after it 13 min 26 s (233 tests). Its short characterisation (30 jobs: block at the three short corners, extracted block at
   the same three, 8 MC samples, tuning ends, alias, OTA and extracted OTA, noise, clock, area)
   took 17 min 43 s wall with 4 jobs in parallel on 8 cores, 3856 s of CPU; the other tests run
   serially. The 30 minutes asked are not reached (open figure). The extracted block at one
