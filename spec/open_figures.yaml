@@ -22,7 +22,7 @@ rows:
     what: short-form block measurement >= 5x cheaper than the old windowed bench and >= 8x than a naive ngspice set-up, at equal accuracy
     view: sch, cx, rcx
     condition: tt
-    why: 3.5x and 7.2x measured on the schematic (README); the transfer run needs trtol=1 (2.3x per period) to hold f0/Q at ff_cold_high
+    why: 3.5x and 7.2x measured on the schematic with the first short form, about 3x with the final one (4x on the C-only view, README); the transfer run needs trtol=1 (2.3x per period) to hold f0/Q at ff_cold_high
     closes: a cheaper accurate transfer run (e.g. tight tolerance only in the record, looser in the power-up), measured by make speedbench
   - id: ci_30_min_2_cores
     block: welkin_biquad

@@ -142,6 +142,12 @@ The block transient is measured from a short record instead of a long settled wi
   | naive (ngspice defaults: KLU, 1 ns, windowed after 4 τ) | 1086 s | 1.0× | 0.5× | +0.073 % | +0.38 % | −0.079 dB | −68.2 dB |
   | reference (reltol 1e-4, 1 ns, window after 10 τ) | ~2150 s wall | | | 0 | 0 | 0 | −117.9 dB |
 
+  This table was measured with the first short form (record from period 4, tones from 12, 72
+  tone periods). The final form (from 10, tones from 16, 88 tone periods: the C-only view's
+  gain needed it, `docs/speed.md`) runs 24 more periods, about 20 % more: 124 s of CPU on the
+  schematic and 276 s on the C-only view at tt on a quieter machine, so about 3× the old bench
+  on the schematic and about 4× on the C-only view, by periods.
+
   C-only extracted view (parallel devices merged for every form), same run set-up: short 297 s of
   CPU, the old windowed bench 1460 s (4.9×); naive's transfer run alone took 875 s wall against
   the windowed one's 666 s. Figures: short f0 99.601 kHz, Q 8.080, gain +0.175 dB, THD −83.9 dB;
