@@ -26,7 +26,7 @@ import numpy as np
 
 from welkin import bench, netlist
 from welkin.biquadsim import common
-from welkin.biquadsim.transfer import read_wave, sampled, tone_params, tones_for
+from welkin.biquadsim.transfer import coherent_h, read_wave, sampled, tone_params, tones_for
 from welkin.ngspice import BUILD, run_deck
 from welkin.post import ident, spectrum
 from welkin.post.fit import FitError, fit_bandpass
@@ -205,7 +205,7 @@ def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag:
     if ref:
         # coherent tones: they average to zero over the window, the mean is the offset
         out["offset_mv"] = float(np.mean(y) * 1e3)
-        h = np.array([spectrum.tone(y, f_clk, f) / spectrum.tone(x, f_clk, f) for f in freqs])
+        h = coherent_h(y, x, f_clk, freqs)
     else:
         try:
             model = ident.oe_fit(y, x)

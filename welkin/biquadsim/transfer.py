@@ -57,9 +57,14 @@ def sampled(t, vout, vin, f_clk: float, n_settle: int, n_window: int):
     return yout, xin
 
 
+def coherent_h(y, x, f_clk: float, freqs) -> np.ndarray:
+    """out/in at each coherent tone of a settled window (one DFT bin per tone)."""
+    return np.array([spectrum.tone(y, f_clk, f) / spectrum.tone(x, f_clk, f) for f in freqs])
+
+
 def measure(t, vout, vin, f_clk, freqs, n_settle, n_window, fit=True) -> Transfer:
     y, x = sampled(t, vout, vin, f_clk, n_settle, n_window)
-    h = np.array([spectrum.tone(y, f_clk, f) / spectrum.tone(x, f_clk, f) for f in freqs])
+    h = coherent_h(y, x, f_clk, freqs)
     bp = fit_bandpass(freqs, h) if fit else None
     return Transfer(f_clk, np.asarray(freqs), h, bp)
 
