@@ -6,9 +6,14 @@
 .param tone_f1=100k tone_a1=0.1 tone_f2=1k tone_a2=0 tone_f3=1k tone_a3=0 tone_f4=1k tone_a4=0
 .param tone_f5=1k tone_a5=0 tone_f6=1k tone_a6=0 tone_f7=1k tone_a7=0 tone_f8=1k tone_a8=0
 .param ibias=10u
-* tones start at tone_td; kick_c/kick_s weight a copy of tone 1 (cos and sin) on [tone_td, kick_t1):
-* computed by welkin.post.ident.kicks so the output starts on its steady state (THD run)
-.param tone_td=0 kick_c=0 kick_s=0 kick_t1=0
+* The tones run on [tone_td, tone_t1), the THD tone (thd_a, thd_f) on [thd_td, thd_t1); kick_c/kick_s
+* weight a cosine and a sine copy of it on [thd_td, kick_t1) so that the output starts near its
+* steady state (welkin.post.ident.kicks).
+.param tone_td=0 tone_t1=1 thd_a=0 thd_f=100k thd_td=0 thd_t1=1 kick_c=0 kick_s=0 kick_t1=0
+* Solver schedule: with t_tight1 > 0 the run holds trtol=tight_trtol on [t_tight0, t_tight1) only
+* (the identification record) and ngspice's default trtol (7) elsewhere; the supply current is
+* averaged over [t_win0, t_win1].
+.param t_tight0=0 t_tight1=0 tight_trtol=1 t_win1=200u
 *@CONDITIONS
 .param tper={1/fclk}
 vdd avdd 0 {vdd}
@@ -25,27 +30,43 @@ vt5 x5 x4 sin(0 {tone_a5} {tone_f5} {tone_td})
 vt6 x6 x5 sin(0 {tone_a6} {tone_f6} {tone_td})
 vt7 x7 x6 sin(0 {tone_a7} {tone_f7} {tone_td})
 vt8 x8 x7 sin(0 {tone_a8} {tone_f8} {tone_td})
-* bench-only behavioural kick and ideal differential drive around vcm (not part of the block)
-bkick x9 x8 v = (time >= {tone_td} && time < {kick_t1}) ?
-+ ({kick_c}*cos(2*pi*{tone_f1}*(time-{tone_td})) + {kick_s}*sin(2*pi*{tone_f1}*(time-{tone_td}))) : 0
+* bench-only behavioural gate, THD tone and kick, ideal differential drive around vcm (not part of the block)
+bdrive x9 0 v = ((time < {tone_t1}) ? v(x8) : 0)
++ + ((time >= {thd_td} && time < {thd_t1}) ? {thd_a}*sin(2*pi*{thd_f}*(time-{thd_td})) : 0)
++ + ((time >= {thd_td} && time < {kick_t1}) ?
++ ({kick_c}*cos(2*pi*{thd_f}*(time-{thd_td})) + {kick_s}*sin(2*pi*{thd_f}*(time-{thd_td}))) : 0)
 einp inp vcm x9 0 0.5
 einn inn vcm x9 0 -0.5
 xdut inp inn outp outn clk vcm ibias_10u avdd avss welkin_biquad
-.csparam t_win0={t_win0} tstop={tstop}
+.csparam t_win0={t_win0} tstop={tstop} t_tight0={t_tight0} t_tight1={t_tight1} tight_trtol={tight_trtol} t_win1={t_win1}
 * KLU took ~7x more Newton iterations per step than the sparse solver on this block (measured).
 .options sparse
 .tran {tmax} {tstop} 0 {tmax}
 .control
 set wr_singlescale
-run
+if t_tight1 > 0
+  stop when time > $&t_tight0
+  run
+  delete all
+  option trtol=$&tight_trtol
+  stop when time > $&t_tight1
+  resume
+  delete all
+  option trtol=7
+  resume
+else
+  run
+end
+* solver statistics (time points, iterations) into the log, for the cost of each form
+rusage all
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata wave.txt vout vin
 let i_avdd = -1
-meas tran i_avdd_avg avg i(vdd) from=$&t_win0 to=$&tstop
+meas tran i_avdd_avg avg i(vdd) from=$&t_win0 to=$&t_win1
 let i_avdd = -i_avdd_avg * 1e6
 let vcm_out = -1
-meas tran vcm_out_avg avg v(outp) from=$&t_win0 to=$&tstop
+meas tran vcm_out_avg avg v(outp) from=$&t_win0 to=$&t_win1
 echo "RESULT i_avdd_ua $&i_avdd"
 echo "RESULT v_outp_avg $&vcm_out_avg"
 .endc

@@ -182,7 +182,7 @@ def test_planted_short_record_breaks_reference_agreement(short_run):
     from welkin.post import ident
     from welkin.post.fit import fit_bandpass
     f_clk = common.design()["f_clk_hz"]
-    folder = BUILD / "bench" / "biquad_tran" / "tt_char_tt_sch_short_tf"
+    folder = BUILD / "bench" / "biquad_tran" / "tt_char_tt_sch_short"
     t, vo, vi = read_wave(folder)
     y, x = sampled(t, vo, vi, f_clk, block.N_START, 40)
     freqs = tones_for(f_clk, block.N_TONE_WINDOW, block.F_TARGETS)

@@ -4,17 +4,13 @@ import numpy as np
 import pytest
 from scipy.signal import lfilter
 
-from welkin.analysis.biquad import coeffs
 from welkin.biquadsim import block, common
 from welkin.biquadsim.transfer import tones_for
 from welkin.post import ident
 from welkin.post.fit import fit_bandpass
 
 F_CLK = common.design()["f_clk_hz"]
-C = coeffs(common.units())
-# H(z) = gin z (z - p2) / ((z - p1 + gq)(z - p2) + g21 g12 z), as difference-equation polynomials
-B = np.array([C["gin"], -C["gin"] * C["p2"], 0.0])
-A = np.array([1.0, -(C["p1"] - C["gq"] + C["p2"]) + C["g21"] * C["g12"], (C["p1"] - C["gq"]) * C["p2"]])
+B, A = block.design_model().b, block.design_model().a
 FREQS = tones_for(F_CLK, block.N_TONE_WINDOW, block.F_TARGETS)
 
 
@@ -79,3 +75,32 @@ def test_kicks_start_on_steady_state():
     assert np.max(np.abs(y - ss)[24:]) < 1e-9 * np.max(np.abs(ss))
     # without the kicks the start is far from it
     assert np.max(np.abs(lfilter(B, A, 0.1 * np.cos(w * k + 0.3)) - ss)[24:]) > 0.1 * np.max(np.abs(ss))
+
+
+def test_transient_removed_leaves_the_tone_and_its_distortion():
+    """The short form's one record: the tones, then the THD tone with kicks computed from a model
+    0.6 % off in f0 (as the hand analysis is off from a laid-out block) and a -60 dB third harmonic
+    in the output. From the model identified on the tones' part, the window keeps the tone and its
+    harmonic: the tones' tail, the kicks' miss and the start-up are removed."""
+    from welkin.post import spectrum
+    y_rec, x_rec = record()
+    m = ident.oe_fit(y_rec, x_rec)
+    f0 = spectrum.coherent_tone(F_CLK, 100e3, block.N_THD)
+    w = 2 * np.pi * f0 / F_CLK
+    detuned = ident.from_coeffs(B, [1.0, A[1] * 1.0002, A[2]])     # its f0 0.6 % lower
+    k = np.arange(block.N_KICK + block.N_KICK_SETTLE + block.N_THD)
+    basis = [np.cos(w * k) * (k < block.N_KICK), np.sin(w * k) * (k < block.N_KICK)]
+    c = ident.kicks(detuned, w, 0.1, 0.0, [b[:block.N_KICK] for b in basis], block.N_KICK + block.N_KICK_SETTLE)
+    x = np.r_[x_rec, 0.1 * np.cos(w * k) + c @ np.array(basis)]
+    n = len(x)
+    kk = np.arange(n)
+    zi = np.r_[0.01, -0.004]
+    y = lfilter(B, A, x, zi=zi)[0] + 1e-3 + (0.02 - 1e-3 * kk) * 0.9 ** kk
+    ss = ident.steady_state(m, w, 0.1, 0.0, len(k))
+    h3 = np.r_[np.zeros(len(x_rec)), 1e-3 * np.abs(ss).max() * np.cos(3 * (w * k + np.angle(m.h([f0], F_CLK)[0])))]
+    y = y + h3
+    i0 = len(x_rec) + block.N_KICK + block.N_KICK_SETTLE
+    yw = ident.transient_removed(m, y, x, i0, block.N_THD, F_CLK / f0)
+    assert spectrum.thd(yw, F_CLK, f0) == pytest.approx(-60.0, abs=0.05)
+    # the window as recorded holds the tail and the miss: far from -60 dB
+    assert abs(spectrum.thd(y[i0:i0 + block.N_THD], F_CLK, f0) + 60.0) > 3

@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from welkin.kit import model_lib, tool
+from welkin.kit import sim_model_lib, tool
 
 from welkin.paths import BUILD
 
@@ -38,7 +38,7 @@ class Run:
 
 def corner_header(lib: str, temperature: float, vdd: float, seed: int | None = None) -> str:
     """Netlist lines that select a kit corner, the temperature and the supply parameter."""
-    lines = [f'.lib "{model_lib()}" {lib}', f".temp {temperature}", f".param vdd={vdd}"]
+    lines = [f'.lib "{sim_model_lib()}" {lib}', f".temp {temperature}", f".param vdd={vdd}"]
     if seed is not None:
         # Only .option seed made runs repeatable on this kit (shared/toolchain.md).
         lines.append(f".option seed={seed}")

@@ -48,6 +48,12 @@ N_ID = 88                       # identification record with the tones on
 N_KICK = 16                     # kick length: a ~6x tone for a sixth of tau builds the envelope
 N_KICK_SETTLE = 4               # periods after the kick before the THD window
 N_THD = 40                      # THD window: one cycle of f0 = f_CLK/40, harmonics on bins 2..5
+N_GAP = 1                       # periods from the record's end to the THD tone (short_schedule)
+# trtol over the record (time-step error held 7x tighter than ngspice's default): with the default,
+# f0/Q drifted 0.02 %/0.4 % from the reference at ff_cold_high (docs/speed.md). The power-up before
+# it and the THD tone after it run with the default (its THD is a bound either way, see ACCURACY).
+TIGHT_TRTOL = 1
+N_TIGHT0 = N_REC0 - 0.5
 # How close the short form must stay to the reference form on every view (kind, tolerance).
 # THD is "bound": the short form's THD may not read more than 1 dB better than the reference. Its
 # floor is the solver's (reltol 1e-3 at 10 ns: -73 to -79 dB on the schematic, where the reference
@@ -59,21 +65,17 @@ REF_SETTLE_TAU = 10             # reference window after 10 tau = Q/(pi f0): e^-
 @dataclass(frozen=True)
 class Form:
     """How a measurement is run: identified from a short record, or windowed after n_settle clock
-    periods (None: REF_SETTLE_TAU time constants); the solver options line (the THD run's, if it
-    differs) and the max step."""
+    periods (None: REF_SETTLE_TAU time constants); the solver options line and the max step."""
     name: str
     identify: bool
     n_settle: int | None
     options: str
     tmax: str
-    thd_options: str | None = None
 
 
 FORMS = {f.name: f for f in (
-    # trtol=1 (time-step error held 7x tighter than ngspice's default) on the transfer run: with the
-    # default, f0/Q drifted 0.02 %/0.4 % from the reference at ff_cold_high (docs/speed.md); the
-    # THD run keeps the default (its THD is a bound either way, see ACCURACY)
-    Form("short", True, N_REC0, ".options sparse trtol=1", "10n", ".options sparse"),
+    # the short form runs the record with trtol=TIGHT_TRTOL and the rest with the default
+    Form("short", True, N_REC0, ".options sparse", "10n"),
     # the bench up to this change: window after 4 tau (400 periods), same solver set-up
     Form("windowed", False, 400, ".options sparse", "10n"),
     # ngspice's defaults (KLU from .spiceinit, no options) with a 1 ns step, windowed as before
@@ -148,12 +150,12 @@ def n_settle(form: Form, f_clk: float) -> int:
     return int(math.ceil(REF_SETTLE_TAU * d["q"] / (math.pi * d["f0_hz"]) * f_clk))
 
 
-def _run(corner, params, tag, dut: Dut, seed, lib_suffix, form: Form, options: str | None = None):
+def _run(corner, params, tag, dut: Dut, seed, lib_suffix, form: Form):
     """One deck; returns the run and its ngspice CPU time (s)."""
     netlist.write()
     deck = bench.render("biquad_tran", corner, params={**params, "tmax": form.tmax},
                         cells=list(dut.cells), seed=seed, lib_suffix=lib_suffix)
-    deck = deck.replace(".options sparse\n", (options or form.options) + "\n")
+    deck = deck.replace(".options sparse\n", form.options + "\n")
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     r = run_deck(deck, Path("bench") / "biquad_tran" / tag, name="biquad_tran", timeout=TIMEOUT)
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -174,97 +176,121 @@ def _fit(freqs, h, out, allow_fit_error):
                transfer_db=[float(20 * np.log10(abs(x))) for x in h])
 
 
+def design_model() -> "ident.Arx":
+    """The hand analysis' H(z) as a model in the record's alignment (output sample k after input
+    sample k; the identified models agree with it to 0.4 % in magnitude and no delay), for the
+    kicks, which are computed before the run."""
+    from welkin.analysis.biquad import coeffs
+    c = coeffs(common.units())
+    p1 = c["p1"] - c["gq"]
+    return ident.from_coeffs([c["gin"], -c["gin"] * c["p2"], 0.0],
+                             [1.0, -(p1 + c["p2"] - c["g21"] * c["g12"]), p1 * c["p2"]])
+
+
+def short_schedule(f_clk: float, thd_f: float | None = None, thd_amp: float = 0.0) -> tuple[dict, int]:
+    """The short form's deck parameters besides the tones, and the number of periods it records from
+    N_REC0: power-up, the tones from N_START, trtol tight over the record only; with thd_f the
+    tones stop N_GAP periods after the record's end and the THD tone starts there with its kicks (from the hand
+    analysis' model: the identified one removes what they miss, ident.transient_removed)."""
+    tc = 1 / f_clk
+    n_end = N_START + N_ID
+    p = {"tone_td": f"{(N_START - 0.25) * tc:.9g}", "t_win0": f"{N_START * tc:.6g}",
+         "t_win1": f"{n_end * tc:.6g}", "t_tight0": f"{N_TIGHT0 * tc:.9g}",
+         "t_tight1": f"{(n_end + 0.5) * tc:.9g}", "tight_trtol": f"{TIGHT_TRTOL:g}"}
+    n_last = n_end
+    if thd_f is not None:
+        # The THD tone starts N_GAP periods after the record's end: the record's last output sample
+        # is taken 3/4 period after its last input sample, and on the extracted view a kick starting
+        # before it reached it through the input wiring's coupling (C-only gain +0.03 dB at
+        # ff_cold_high).
+        # The THD tone's k-th input sample is k + 3/4 periods after its start.
+        td = (n_end + N_GAP - 0.25) * tc
+        w = 2 * np.pi * thd_f / f_clk
+        k = np.arange(N_KICK)
+        basis = [np.cos(w * (k + 0.75)), np.sin(w * (k + 0.75))]
+        c = ident.kicks(design_model(), w, thd_amp, 0.75 * w - np.pi / 2, basis, N_KICK + N_KICK_SETTLE)
+        p.update(tone_t1=f"{td:.9g}", thd_a=f"{thd_amp:.9g}", thd_f=f"{thd_f:.12g}", thd_td=f"{td:.9g}",
+                 kick_c=f"{c[0]:.9g}", kick_s=f"{c[1]:.9g}", kick_t1=f"{td + N_KICK * tc:.9g}")
+        n_last = n_end + N_GAP + N_KICK + N_KICK_SETTLE + N_THD
+    p["tstop"] = f"{(n_last + 1) * tc:.6g}"
+    return p, n_last - N_REC0
+
+
 def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag: str | None = None,
             thd: bool = True, allow_fit_error: bool = False, seed: int | None = None,
             lib_suffix: str = "", f_clk: float | None = None, form: str = "short") -> dict:
     """f_clk: run at another clock (f0 tracking); the tones scale with it. form: a FORMS name.
     run_s in the result is the CPU time of the ngspice runs."""
     fm = FORMS[form]
-    ref = not fm.identify
     d = common.design()
     f_clk = f_clk or d["f_clk_hz"]
     tc = 1 / f_clk
     tag0 = tag
     tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_{form}"
     freqs = tones_for(f_clk, N_TONE_WINDOW, [f * f_clk / d["f_clk_hz"] for f in F_TARGETS])
-    if ref:
+    p = {"fclk": f"{f_clk:.12g}", **tone_params(freqs, [TONE_AMP] * len(freqs))}
+    if not fm.identify:
         n0, n = n_settle(fm, f_clk), N_TONE_WINDOW
-        start = {"t_win0": f"{n0 * tc:.6g}"}
-    else:
-        # the supply current is averaged once the tones run (the power-up draws more)
-        n0, n = N_REC0, N_START + N_ID - N_REC0
-        start = {"tone_td": f"{(N_START - 0.25) * tc:.9g}", "t_win0": f"{N_START * tc:.6g}"}
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(n0 + n + 2) * tc:.6g}",
-         **start, **tone_params(freqs, [TONE_AMP] * len(freqs)), **(params or {})}
-    r, dt = _run(corner, p, tag + "_tf", dut, seed, lib_suffix, fm)
-    t, vo, vi = read_wave(r.folder)
-    y, x = sampled(t, vo, vi, f_clk, n0, n)
-    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view,
-           "form": form}
-    model = None
-    if ref:
+        p.update(tstop=f"{(n0 + n + 2) * tc:.6g}", t_win0=f"{n0 * tc:.6g}", t_win1=f"{(n0 + n + 2) * tc:.6g}")
+        r, dt = _run(corner, {**p, **(params or {})}, tag + "_tf", dut, seed, lib_suffix, fm)
+        t, vo, vi = read_wave(r.folder)
+        y, x = sampled(t, vo, vi, f_clk, n0, n)
+        out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view,
+               "form": form}
         # coherent tones: they average to zero over the window, the mean is the offset
         out["offset_mv"] = float(np.mean(y) * 1e3)
-        h = coherent_h(y, x, f_clk, freqs)
-    else:
-        try:
-            model = ident.oe_fit(y, x)
-        except ident.IdentError as e:
-            if not allow_fit_error:
-                raise FitError(str(e)) from e
-            out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
-            return out
-        out["offset_mv"] = model.offset * 1e3
-        out["ident_rel_rms"] = model.rms / model.y_rms
-        h = model.h(freqs, f_clk)
-    _fit(freqs, h, out, allow_fit_error)
-    if thd and np.isfinite(out["gain_db"]):
-        out.update(measure_thd(corner, out["gain_db"], dut, tag0, seed, lib_suffix, f_clk, model, params,
-                       form))
-        out["run_s"] += out.pop("thd_run_s")
+        _fit(freqs, coherent_h(y, x, f_clk, freqs), out, allow_fit_error)
+        if thd and np.isfinite(out["gain_db"]):
+            out.update(measure_thd(corner, out["gain_db"], dut, tag0, seed, lib_suffix, f_clk, params, form))
+            out["run_s"] += out.pop("thd_run_s")
+        return out
+    # short form: one run, the record then the THD tone (docs/speed.md)
+    f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_THD)
+    amp = THD_VOUT_PK / abs(design_model().h([f0], f_clk)[0])
+    sched, n_all = short_schedule(f_clk, f0 if thd else None, amp)
+    r, dt = _run(corner, {**p, **sched, **(params or {})}, tag, dut, seed, lib_suffix, fm)
+    t, vo, vi = read_wave(r.folder)
+    y, x = sampled(t, vo, vi, f_clk, N_REC0, n_all)
+    n_rec = N_START + N_ID - N_REC0
+    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view, "form": form}
+    try:
+        model = ident.oe_fit(y[:n_rec], x[:n_rec])
+    except ident.IdentError as e:
+        if not allow_fit_error:
+            raise FitError(str(e)) from e
+        out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
+        return out
+    out["offset_mv"] = model.offset * 1e3
+    out["ident_rel_rms"] = model.rms / model.y_rms
+    _fit(freqs, model.h(freqs, f_clk), out, allow_fit_error)
+    if thd:
+        yw = ident.transient_removed(model, y, x, n_all - N_THD, N_THD, f_clk / f0)
+        out.update(thd_db=spectrum.thd(yw, f_clk, f0), vout_pp=2 * abs(spectrum.tone(yw, f_clk, f0)))
     return out
 
 
 def measure_thd(corner: dict, gain_db: float, dut: Dut = SCHEMATIC, tag: str | None = None, seed=None,
-        lib_suffix: str = "", f_clk: float | None = None, model: "ident.Arx | None" = None,
-        params: dict | None = None, form: str = "short") -> dict:
-    """THD of the differential output at 200 mVpp (tone at f0 scaled by the measured gain). With
-    the block's identified model (short form) two kicks start the output on its steady state;
-    the windowed forms wait their settling time."""
+        lib_suffix: str = "", f_clk: float | None = None, params: dict | None = None,
+        form: str = "reference") -> dict:
+    """THD of the differential output at 200 mVpp (tone at f0 scaled by the measured gain) in a
+    window after the form's settling time (the windowed forms; the short form measures THD in its
+    one run)."""
     fm = FORMS[form]
+    if fm.identify:
+        raise ValueError("the short form measures THD inside measure()")
     d = common.design()
     f_clk = f_clk or d["f_clk_hz"]
     tc = 1 / f_clk
     f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_THD)
     amp = THD_VOUT_PK / 10 ** (gain_db / 20)
-    p2 = {"fclk": f"{f_clk:.12g}", **tone_params([f0], [amp]), **(params or {})}
-    if not fm.identify:
-        n0, n = n_settle(fm, f_clk), N_TONE_WINDOW
-    else:
-        if model is None:
-            raise ValueError("the short form's THD needs the identified model")
-        # The tone starts as in the transfer run; its k-th input sample is k + 3/4 periods in.
-        # The kicks also cancel the natural response the power-up left (the same as in the
-        # transfer run, whose model holds it from period N_REC0 on); the rest of the start-up
-        # (offset, decay) is taken off the window's samples.
-        td = (N_START - 0.25) * tc
-        w = 2 * np.pi * f0 / f_clk
-        k = np.arange(N_KICK)
-        basis = [np.cos(w * (k + 0.75)), np.sin(w * (k + 0.75))]
-        n_free = N_START + N_KICK + N_KICK_SETTLE + N_THD + 60
-        natural = model.natural(n_free - N_REC0)[N_START - N_REC0:]
-        c = ident.kicks(model, w, amp, 0.75 * w - np.pi / 2, basis, N_KICK + N_KICK_SETTLE,
-                        natural=natural)
-        n0, n = N_START + N_KICK + N_KICK_SETTLE, N_THD
-        p2.update(tone_td=f"{td:.9g}", kick_c=f"{c[0]:.9g}", kick_s=f"{c[1]:.9g}",
-                  kick_t1=f"{td + N_KICK * tc:.9g}")
-    p2.update(tstop=f"{(n0 + n + 2) * tc:.6g}", t_win0=f"{n0 * tc:.6g}")
+    n0, n = n_settle(fm, f_clk), N_TONE_WINDOW
+    p2 = {"fclk": f"{f_clk:.12g}", **tone_params([], []), "thd_a": f"{amp:.9g}", "thd_f": f"{f0:.12g}",
+          "tstop": f"{(n0 + n + 2) * tc:.6g}", "t_win0": f"{n0 * tc:.6g}",
+          "t_win1": f"{(n0 + n + 2) * tc:.6g}", **(params or {})}
     tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_{form}"
-    r, dt = _run(corner, p2, tag + "_thd", dut, seed, lib_suffix, fm, fm.thd_options)
+    r, dt = _run(corner, p2, tag + "_thd", dut, seed, lib_suffix, fm)
     t, vo, vi = read_wave(r.folder)
     y, _ = sampled(t, vo, vi, f_clk, n0, n)
-    if model is not None:
-        y = y - model.disturbance(n0 - N_REC0 + n)[n0 - N_REC0:]
     return {"thd_db": spectrum.thd(y, f_clk, f0), "vout_pp": 2 * abs(spectrum.tone(y, f_clk, f0)),
             "thd_run_s": dt}
 
@@ -276,14 +302,11 @@ def alias(corner: dict, tag: str = "alias") -> dict:
     tone at f_CLK - f0 lands, against that tone's own amplitude."""
     d = common.design()
     f_clk = d["f_clk_hz"]
-    tc = 1 / f_clk
     tones = [f_clk - f for f in tones_for(f_clk, N_TONE_WINDOW, F_TARGETS)]
     f_in = f_clk - spectrum.coherent_tone(f_clk, d["f0_hz"], N_TONE_WINDOW)
     lands = spectrum.alias_bin(f_in, f_clk)
-    n = N_START + N_ID - N_REC0
-    p = {"fclk": f"{f_clk:.12g}", "tstop": f"{(N_REC0 + n + 2) * tc:.6g}",
-         "t_win0": f"{N_REC0 * tc:.6g}", "tone_td": f"{(N_START - 0.25) * tc:.9g}",
-         **tone_params(tones, [TONE_AMP] * len(tones))}
+    sched, n = short_schedule(f_clk)
+    p = {"fclk": f"{f_clk:.12g}", **sched, **tone_params(tones, [TONE_AMP] * len(tones))}
     r, _ = _run(corner, p, f"{corner['name']}_{tag}_sch", SCHEMATIC, None, "", FORMS["short"])
     t, vo, vi = read_wave(r.folder)
     y, x = sampled(t, vo, vi, f_clk, N_REC0, n)

@@ -8,7 +8,7 @@ from __future__ import annotations
 import numpy as np
 
 from welkin.ngspice import BUILD, run_deck
-from welkin.kit import model_lib
+from welkin.kit import sim_model_lib
 
 OUT = BUILD / "ota" / "gmid"
 LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0)
@@ -26,7 +26,7 @@ def _deck(dev: str, l_um: float, vds: float) -> str:
         body = f"XM1 d g s s {sub} W={W} L={l_um} nf=1\nVS s 0 1.8\nVD d 0 {1.8 - vds}\nVG g 0 0\n"
     gate = "v(g)" if dev == "nfet" else "1.8-v(g)"
     return f"""* gm/Id sweep {dev} L={l_um}
-.lib "{model_lib()}" tt
+.lib "{sim_model_lib()}" tt
 .temp 27
 {body}.save {m}[id] {m}[gm] {m}[gds] {m}[cgg] {m}[vth] g
 .control

@@ -67,6 +67,13 @@ class Arx:
             return np.zeros(n)
         return lfilter(self.b, self.a, np.zeros(n), zi=self.zi)[0]
 
+    def predict(self, x) -> np.ndarray:
+        """The fitted record's output continued: response to input samples x (from the record's
+        start, which may run past the record) with the fitted starting state, offset and decay."""
+        x = np.asarray(x, float)
+        free = lfilter(self.b, self.a, x, zi=self.zi)[0] if len(self.zi) else self.response(x)
+        return free + self.disturbance(len(x))
+
     def disturbance(self, n: int) -> np.ndarray:
         """Offset and start-up decay, samples 0..n-1 of the record."""
         d0, d1, rho = self.decay
@@ -142,6 +149,26 @@ def steady_state(model: Arx, w: float, amp: float, phase: float, n: int) -> np.n
     """The model's steady output to amp*cos(w k + phase), k = 0..n-1 (w in rad per sample)."""
     k = np.arange(n)
     return np.real(model.h(w / (2 * np.pi), 1.0) * amp * np.exp(1j * (w * k + phase)))
+
+
+def from_coeffs(b, a) -> Arx:
+    """A model from known coefficients (a hand analysis' H(z)), no start-up terms."""
+    return Arx(np.asarray(a, float), np.asarray(b, float), 0.0, 0.0, 0.0)
+
+
+def transient_removed(model: Arx, y, x, i0: int, n: int, fs_over_f: float) -> np.ndarray:
+    """Samples y[i0:i0+n] of a record continued past the fitted part, less everything linear in
+    them but the steady response to the input tone there: the model's free response, offset and
+    decay, and the transient of every earlier input (a kick's miss, an earlier record's tail).
+    x[i0:i0+n] must be one coherent tone of fs_over_f samples per cycle; what is left is that
+    tone's steady output with its distortion, the model's error times the removed part aside."""
+    x = np.asarray(x, float)
+    k = np.arange(n)
+    xw = x[i0:i0 + n]
+    w = 2 * np.pi / fs_over_f
+    amp = 2 * np.vdot(np.exp(1j * w * k), xw) / n          # cosine amplitude at sample i0
+    steady = np.real(model.h(1 / fs_over_f, 1.0) * amp * np.exp(1j * w * k))
+    return np.asarray(y, float)[i0:i0 + n] - (model.predict(x[:i0 + n])[i0:] - steady)
 
 
 def kicks(model: Arx, w: float, amp: float, phase: float, basis, n_from: int, n_fit: int = 60,
