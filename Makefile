@@ -35,11 +35,11 @@ netlist: check-env
 	$(PY) -m welkin.netlist
 
 # Full characterisation (all corners x temperatures x supplies, full MC); SHORT=1 for the CI form.
-sim: netlist
+sim: netlist layout
 	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,)
 
 # The datasheet is written even when a row fails; the target then still exits non-zero.
-datasheet: netlist
+datasheet: netlist layout
 	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,); rc=$$?; \
 	$(PY) -m welkin.datasheet && exit $$rc
 
@@ -53,6 +53,8 @@ clk: netlist
 bench: netlist
 	$(PY) -m welkin.bench $(B) --corner $(or $(CORNER),tt)
 
+# One layout build, build/layout/top/ (the whole block; the leaf generators' own folders feed their
+# cell checks): drc, lvs, pex and lef read it and never rebuild the block elsewhere.
 layout: check-env
 	$(PY) -m welkin.layout.caparray
 	$(PY) -m welkin.layout.cells
@@ -60,16 +62,16 @@ layout: check-env
 	$(PY) -m welkin.layout.top --build-only
 drc: layout
 	$(PY) -m welkin.layout.verify
-lef: check-env
+lef: layout
 	$(PY) -m welkin.layout.lef
 lvs: layout
 	$(PY) -m welkin.layout.verify lvs
 	$(PY) -m welkin.layout.top --lvs-only
-# C-only and R+C extraction of the whole block; each view passes LVS with its parasitics stripped;
-# then the benches on the C-only view (tt and the extreme corners) against the spec file.
-pex: netlist
+# C-only and R+C extraction of build/layout/top into build/layout/pex/; each view passes LVS with its
+# parasitics stripped; then the benches on the C-only view (tt and the extreme corners) against the spec.
+pex: netlist layout
 	$(PY) -m welkin.layout.pex
-	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,) --only pex_biquad,pex_ota,pex_noise
+	$(PY) -m welkin.runner $(if $(filter 1,$(SHORT)),--short,) --only pex_biquad,pex_ota,pex_noise,pex_dynamic_range
 
 # Benchmark of the block measurement's forms (not a test): build/speedbench/<view>/report.md
 VIEW ?= sch

@@ -9,7 +9,8 @@
 * The tones run on [tone_td, tone_t1), the THD tone (thd_a, thd_f) on [thd_td, thd_t1); kick_c/kick_s
 * weight a cosine and a sine copy of it on [thd_td, kick_t1) so that the output starts near its
 * steady state (welkin.post.ident.kicks).
-.param tone_td=0 tone_t1=1 thd_a=0 thd_f=100k thd_td=0 thd_t1=1 kick_c=0 kick_s=0 kick_t1=0
+* thd_ramp (V/s) raises the THD tone's amplitude linearly from thd_a (the dynamic-range ramp).
+.param tone_td=0 tone_t1=1 thd_a=0 thd_ramp=0 thd_f=100k thd_td=0 thd_t1=1 kick_c=0 kick_s=0 kick_t1=0
 * Solver schedule: with t_tight1 > 0 the run holds trtol=tight_trtol on [t_tight0, t_tight1) only
 * (the identification record) and ngspice's default trtol (7) elsewhere; the supply current is
 * averaged over [t_win0, t_win1].
@@ -32,7 +33,8 @@ vt7 x7 x6 sin(0 {tone_a7} {tone_f7} {tone_td})
 vt8 x8 x7 sin(0 {tone_a8} {tone_f8} {tone_td})
 * bench-only behavioural gate, THD tone and kick, ideal differential drive around vcm (not part of the block)
 bdrive x9 0 v = ((time < {tone_t1}) ? v(x8) : 0)
-+ + ((time >= {thd_td} && time < {thd_t1}) ? {thd_a}*sin(2*pi*{thd_f}*(time-{thd_td})) : 0)
++ + ((time >= {thd_td} && time < {thd_t1}) ?
++ ({thd_a} + {thd_ramp}*(time-{thd_td}))*sin(2*pi*{thd_f}*(time-{thd_td})) : 0)
 + + ((time >= {thd_td} && time < {kick_t1}) ?
 + ({kick_c}*cos(2*pi*{thd_f}*(time-{thd_td})) + {kick_s}*sin(2*pi*{thd_f}*(time-{thd_td}))) : 0)
 einp inp vcm x9 0 0.5

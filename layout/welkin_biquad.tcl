@@ -2,7 +2,6 @@
 # working folder, places them and routes every net; it writes param_file with
 #   insts  {{cell inst x y orient} ...} leaf cell origins (um); orient {} or v (flipped: y -> -y)
 #   rects  {{layer x1 y1 x2 y2} ...}    routing paint (um)
-#   erase  {{layer x1 y1 x2 y2} ...}    (only for planted faults in copies under build/)
 #   labels {{net layer x1 y1 x2 y2} ...} ports, in the order of the top subckt's pins
 # Set param_file and write_gds before sourcing; run from the output folder.
 units microns
@@ -17,7 +16,6 @@ foreach i $insts {
     identify $n
 }
 foreach r $rects { lassign $r l a b c d; bx $a $b $c $d; paint $l }
-foreach r $erase { lassign $r l a b c d; bx $a $b $c $d; erase $l }
 set np 0
 foreach r $labels {
     lassign $r n l a b c d

@@ -28,10 +28,10 @@ XMs1 srcn vbn avss avss sky130_fd_pr__nfet_01v8 W={ota_dev_wn_u} L={ota_dev_ln_u
 XMs2 srcp vbn avss avss sky130_fd_pr__nfet_01v8 W={ota_dev_wn_u} L={ota_dev_ln_u} nf=1 mult={ota_dev_m_sink} m={ota_dev_m_sink}
 * SC-CMFB: sense caps hold (vbp - vcm); refresh caps recharge to it on phi1 and share on phi2.
 * MiM bottom plate (pin 2, met3, larger parasitic) faces the driven outputs / vcm side.
-XCcp cmfb outp sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cc_um} L={ota_dev_cc_um} MF=1
-XCcn cmfb outn sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cc_um} L={ota_dev_cc_um} MF=1
-XCsp tsp bsp sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cs_um} L={ota_dev_cs_um} MF=1
-XCsn tsn bsn sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cs_um} L={ota_dev_cs_um} MF=1
+XCcp cmfb outp sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cc_um} L={ota_dev_cc_um}
+XCcn cmfb outn sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cc_um} L={ota_dev_cc_um}
+XCsp tsp bsp sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cs_um} L={ota_dev_cs_um}
+XCsn tsn bsn sky130_fd_pr__cap_mim_m3_1 W={ota_dev_cs_um} L={ota_dev_cs_um}
 XS1 bsp vcm phi1 phi1_b avdd avss welkin_ota_sw
 XS2 tsp vbp phi1 phi1_b avdd avss welkin_ota_sw
 XS3 bsp outp phi2 phi2_b avdd avss welkin_ota_sw

@@ -41,6 +41,22 @@ def test_planted_spec_fault_is_caught(short_run):
     assert "f0" in speccheck.failed(speccheck.summarise(bad, corners, mc))
 
 
+def test_mc_spread_of_f0_and_q_against_hand_analysis(short_run):
+    """The Monte Carlo sample sigma of f0 and Q against the hand analysis' MiM-only estimate (design
+    file): inside the chi-square interval of that many samples (1e-3 outside). A spread of one unit
+    per array (the m=-only netlist, tests/test_mim_mc.py) is 3.6x the f0 estimate: outside."""
+    import numpy as np
+    from welkin.biquadsim import common, mim_mc
+    _, _, mc, _ = short_run
+    pred = common.design()["predicted"]
+    lo, hi = mim_mc.ratio_bounds(1, len(mc))
+    for key, hand in (("f0", "sigma_f0_rel"), ("q", "sigma_q_rel")):
+        v = np.array([r[key] for r in mc])
+        ratio = v.std(ddof=1) / v.mean() / pred[hand]
+        assert lo < ratio < hi, (key, ratio, lo, hi)
+    assert not lo < 3.6 < hi
+
+
 def test_noise_measurement_agrees_with_hand_analysis(short_run):
     """The trnoise-injected in-band noise (runner) against the hand analysis fed with the same OTA
     noise: a broken injection or a broken prediction shows here."""

@@ -142,3 +142,16 @@ def test_mc_stats_three_sigma():
     assert st["n"] == 3 and st["mean"] == 2.0 and abs(st["sigma"] - 1.0) < 1e-12
     assert st["lo3"] == -1.0 and st["hi3"] == 5.0 and st["min"] == 1.0 and st["max"] == 3.0
     assert mc_stats([1.0]) is None  # planted: one sample has no spread
+
+
+def test_level_at_limit_interpolates_the_crossing_in_db():
+    """THD rising 20 dB per decade from -60 dB at 1 V: -50 dB is crossed at 10**0.5 V; points below
+    the start level (the small-signal floor) are not read; no crossing gives a bound."""
+    from welkin.post.spectrum import level_at_limit
+    lv = np.array([0.01, 0.02, 0.3, 1.0, 2.0, 4.0, 8.0])
+    thd = -60 + 20 * np.log10(lv)
+    thd[:2] = -30.0                       # floor of the small amplitudes: above the limit
+    v, reached = level_at_limit(lv, thd, -50.0, 0.2)
+    assert reached and v == pytest.approx(10 ** 0.5, rel=1e-9)
+    v, reached = level_at_limit(lv, thd - 30, -50.0, 0.2)
+    assert not reached and v == 8.0

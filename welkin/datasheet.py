@@ -6,6 +6,7 @@ still writes pinout, conditions and the spec table with 'not measured' rows.
 from __future__ import annotations
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -65,6 +66,22 @@ def _plots(summary: dict, img: Path) -> list[str]:
         fig.savefig(img / "ds_f0_vs_fclk.png", dpi=90)
         plt.close(fig)
         out.append("![f0 vs f_CLK](img/ds_f0_vs_fclk.png)")
+    ramps = [(tag, pre, r) for tag, r in sorted(corners.items()) for pre in ("", "pex_")
+             if pre + "dr_vout_pp" in r]
+    if ramps:
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        for tag, pre, r in ramps:
+            ax.plot(r[pre + "dr_vout_pp"], r[pre + "dr_thd_db"], "o-" if not pre else "s--", ms=3,
+                    label=f"{tag}{' extracted' if pre else ''}")
+        ax.axhline(-50, color="k", lw=0.8)
+        ax.set_xlabel("differential output (Vpp)")
+        ax.set_ylabel("THD (dB)")
+        ax.grid(True)
+        ax.legend(fontsize=6)
+        fig.tight_layout()
+        fig.savefig(img / "ds_thd_vs_amplitude.png", dpi=90)
+        plt.close(fig)
+        out.append("![THD against output amplitude](img/ds_thd_vs_amplitude.png)")
     mc = summary.get("mc", [])
     for p, unit in (("f0", "kHz"), ("q", "")):
         vals = [r[p] for r in mc if p in r]
@@ -90,11 +107,29 @@ OTHER = [("ota_loop_pm_deg", "OTA loop phase margin (probe, SC loop)", "deg"),
          ("alias_gain_db", "Tone at f_CLK - f0 folded onto f0: gain", "dB"),
          ("noise_pred_uv", "Output noise, hand analysis with measured OTA noise", "uVrms"),
          ("f0_tuning_min_ratio_error_pct", "f0/f_CLK error at the low tuning end", "%"),
-         ("f0_tuning_max_ratio_error_pct", "f0/f_CLK error at the high tuning end", "%")]
+         ("f0_tuning_max_ratio_error_pct", "f0/f_CLK error at the high tuning end", "%"),
+         ("dr_vout_pp_max", "Largest differential output at the THD limit (amplitude ramp at f0)", "Vpp"),
+         ("dynamic_range_db", "Dynamic range: that output (rms) over the in-band output noise", "dB"),
+         ("pex_dr_vout_pp_max", "Extracted view: largest differential output at the THD limit", "Vpp"),
+         ("pex_dynamic_range_db", "Extracted view: dynamic range over its in-band noise", "dB")]
+
+
+def with_dynamic_range(corners: dict) -> dict:
+    """Pure: each condition's dynamic range (dB) where it has both the largest output at the THD
+    limit (Vpp, a sine) and the in-band output noise (uVrms) of the same view."""
+    out = {}
+    for tag, r in corners.items():
+        r = dict(r)
+        for pre in ("", "pex_"):
+            v, n = r.get(pre + "dr_vout_pp_max"), r.get(pre + "noise_out")
+            if isinstance(v, (int, float)) and isinstance(n, (int, float)) and n > 0:
+                r[pre + "dynamic_range_db"] = 20 * math.log10(v / (2 * math.sqrt(2)) / (n * 1e-6))
+        out[tag] = r
+    return out
 
 
 def _other_figures(summary: dict) -> list[str]:
-    corners = summary.get("corners", {})
+    corners = with_dynamic_range(summary.get("corners", {}))
     L = ["## Other measured figures", "", "| figure | unit | min | typ (tt) | max | conditions |",
          "|---|---|---|---|---|---|"]
     for key, text, unit in OTHER:
@@ -107,10 +142,11 @@ def _other_figures(summary: dict) -> list[str]:
     return L + [""]
 
 
-# Monte Carlo rows: (key in each sample's figures, text, unit).
-MC_ROWS = [("f0", "f0", "kHz"), ("q", "Q", ""), ("gain_center", "Centre gain", "dB"),
-           ("supply_current", "Supply current", "uA"),
-           ("biquad_offset_mv", "Differential output offset", "mV")]
+# Monte Carlo rows: (key in each sample's figures, text, unit, the design file's relative sigma from
+# MiM mismatch alone, if the hand analysis predicts one).
+MC_ROWS = [("f0", "f0", "kHz", "sigma_f0_rel"), ("q", "Q", "", "sigma_q_rel"),
+           ("gain_center", "Centre gain", "dB", None), ("supply_current", "Supply current", "uA", None),
+           ("biquad_offset_mv", "Differential output offset", "mV", None)]
 
 
 def mc_stats(values) -> dict | None:
@@ -124,16 +160,26 @@ def mc_stats(values) -> dict | None:
             "lo3": mean - 3 * sd, "hi3": mean + 3 * sd}
 
 
-def _mc_table(summary: dict) -> list[str]:
+def _mc_table(summary: dict, design: dict) -> list[str]:
     mc = summary.get("mc", [])
-    L = ["## Monte Carlo", "", "| figure | unit | samples | mean | sigma | min | max | mean - 3 sigma | "
-         "mean + 3 sigma |", "|---|---|---|---|---|---|---|---|---|"]
-    for key, text, unit in MC_ROWS:
+    L = ["## Monte Carlo", "", "| figure | unit | samples | mean | sigma | sigma, MiM alone (hand analysis) | "
+         "min | max | mean - 3 sigma | mean + 3 sigma |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for key, text, unit, hand in MC_ROWS:
         st = mc_stats([r.get(key) for r in mc])
         if st:
-            L.append(f"| {text} | {unit} | {st['n']} | {st['mean']:.4g} | {st['sigma']:.3g} | "
+            h = f"{design['predicted'][hand] * abs(st['mean']):.3g}" if hand else "-"
+            L.append(f"| {text} | {unit} | {st['n']} | {st['mean']:.4g} | {st['sigma']:.3g} | {h} | "
                      f"{st['min']:.4g} | {st['max']:.4g} | {st['lo3']:.4g} | {st['hi3']:.4g} |")
-    return L + [""] if len(L) > 4 else []
+    if len(L) == 4:
+        return []
+    mim = summary.get("corners", {}).get("tt", {})
+    if "mim_sigma_ratio" in mim:
+        lo, hi = mim["mim_ratio_bounds"]
+        L += ["", f"MiM arrays as netlisted (`welkin/biquadsim/mim_mc.py`): each of the block's "
+              f"{len(mim['mim_rows'])} MiM instances drawn {mim['mim_copies']} times; measured spread over "
+              f"that of the units the layout draws (sigma_unit/sqrt(units)), pooled: "
+              f"{mim['mim_sigma_ratio']:.3f} (a correct model lies in {lo:.3f}..{hi:.3f})."]
+    return L + [""]
 
 
 def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str) -> tuple[str, list[dict]]:
@@ -185,7 +231,7 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str) ->
           f"cap_mim_m3_1 (≈ {design['cap_unit']['c_f'] * 1e15:.1f} fF). Unit counts: "
           + ", ".join(f"{k} = {v}" for k, v in design["caps"].items()) + ".", ""]
     if summary:
-        L += _mc_table(summary)
+        L += _mc_table(summary, design)
         L += _other_figures(summary)
         img = DOCS / "img"
         img.mkdir(parents=True, exist_ok=True)

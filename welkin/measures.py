@@ -74,10 +74,26 @@ def alias(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str =
 
 
 def area(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
-    """Bounding box of the generated whole-block layout (condition-independent: run once)."""
+    """Bounding box of the one whole-block layout build (condition-independent: run once)."""
     from welkin.layout import top
-    info = top.build(top.OUT_DIR / "char")
+    info = top.ensure_built()
     return {"area": info["area_mm2"], "layout_leaf_area_um2": info["leaf_area_um2"]}
+
+
+def dynamic_range(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """Largest differential output at the spec's THD limit, from an amplitude ramp at f0, with the
+    THD of every cycle of the ramp (the datasheet sets it against the in-band noise)."""
+    from welkin.biquadsim import block
+    return _dynamic_range(block.SCHEMATIC, corner, tag)
+
+
+def _dynamic_range(dut, corner: dict, tag: str) -> dict:
+    from welkin import spec as specmod
+    from welkin.biquadsim import block
+    limit = specmod.load().limits["thd"].maximum
+    m = block.measure_dynamic_range(corner, dut=dut, tag=f"char_{tag}", thd_limit_db=limit)
+    return {"dr_vout_pp_max": m["vout_pp_at_thd_limit"], "dr_limit_reached": m["dr_limit_reached"],
+            "dr_vout_pp": m["dr_vout_pp"], "dr_thd_db": m["dr_thd_db"], "dr_run_s": m["run_s"]}
 
 
 # ---- the extracted layout view (C-only; welkin.biquadsim.pex): same spec names, prefixed pex_ ----
@@ -86,6 +102,12 @@ def pex_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: 
     """f0, Q, centre gain, supply current and THD of the extracted block on the block's bench."""
     from welkin.biquadsim import pex
     return pex.measure(corner, short=short, tag=tag)
+
+
+def pex_dynamic_range(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """dynamic_range on the extracted block."""
+    from welkin.biquadsim import pex
+    return {f"pex_{k}": v for k, v in _dynamic_range(pex.dut(), corner, f"pex_{tag}").items()}
 
 
 def pex_ota(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
@@ -105,3 +127,12 @@ def pex_noise(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: s
     r = pex.measure_noise(corner, short=short, tag=tag)
     return {"pex_noise_out": r["noise_out"], "pex_noise_sigma_uv": r["noise_sigma_uv"],
             "pex_noise_pred_uv": r["noise_pred_uv"], "pex_noise_n_runs": r["n_runs"]}
+
+
+def mim_arrays(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """Spread of the block's MiM arrays as netlisted against that of the units the layout draws,
+    under the spec's Monte Carlo section and seed (condition-independent: run once)."""
+    from welkin import spec as specmod
+    from welkin.biquadsim import mim_mc
+    mc = specmod.load().monte_carlo
+    return mim_mc.measure(corner, mc["seed"], mc["lib_suffix"], tag=tag)

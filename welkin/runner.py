@@ -37,21 +37,27 @@ MEASURES: dict[str, str] = {
     "clock": "welkin.measures:clock",
     "pex_noise": "welkin.measures:pex_noise",
     "pex_ota": "welkin.measures:pex_ota",
+    "mim_arrays": "welkin.measures:mim_arrays",
+    "dynamic_range": "welkin.measures:dynamic_range",
+    "pex_dynamic_range": "welkin.measures:pex_dynamic_range",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
 MC_MEASURES: set[str] = {"biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
-NAMED_ONLY: set[str] = {"tuning", "alias", "noise"}
-TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise"}
+NAMED_ONLY: set[str] = {"tuning", "alias", "noise", "dynamic_range"}
+# The amplitude ramp costs three block transients (C-only: about 500 s of CPU): at tt in the short
+# run, at every named corner in the full run.
+TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "dynamic_range", "pex_dynamic_range"}
 # Condition-independent (layout): once, labelled with the typical corner.
-TT_ONLY: set[str] = {"area"}
+TT_ONLY: set[str] = {"area", "mim_arrays"}
 # CPU seconds of one job on one core (measured on this project's runs; docs/speed.md): the
 # runner starts the longest first so the run's critical path is one job, not a tail, and
 # estimates the time left from them.
-COST_S: dict[str, float] = {"pex_biquad": 300, "biquad": 150, "tuning": 200, "alias": 100, "noise": 120,
-                            "area": 60, "ota": 150, "clock": 30, "pex_noise": 120, "pex_ota": 150}
-MC_COST_FACTOR = 0.65            # an MC sample runs the transfer only (no THD)
+COST_S: dict[str, float] = {"pex_biquad": 180, "biquad": 70, "tuning": 130, "alias": 65, "noise": 160,
+                            "area": 6, "ota": 18, "clock": 27, "pex_noise": 170, "pex_ota": 40,
+                            "mim_arrays": 2, "dynamic_range": 200, "pex_dynamic_range": 500}
+MC_COST_FACTOR = 0.85            # an MC sample runs the transfer only (no THD)
 # The extracted view: at the spec's named corners (full), at its short corners (short run).
 PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
 PREFIX = "pex_"

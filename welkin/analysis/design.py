@@ -80,7 +80,9 @@ def analyse(sw_meas: dict | None = None) -> tuple[dict, dict]:
         "clock": {"t_nonoverlap_ns": T_NONOVERLAP_NS, "t_delay_ns": T_DELAY_NS},
         "predicted": {"f0_hz": _r(f0_q, 7), "q": _r(q_q), "gain_center_db": _r(20 * math.log10(g_q)),
                       "noise_out_vrms": _r(noise_total), "area_mm2": _r(ar["total_mm2"]),
-                      "i_ota_need_a": _r(i_ota_need)},
+                      "i_ota_need_a": _r(i_ota_need),
+                      # MiM mismatch alone, 1 sigma, relative (each array of n units sigma_unit/sqrt(n))
+                      "sigma_f0_rel": _r(sigma_f0), "sigma_q_rel": _r(sigma_q)},
     }
     data = {"spec": sp, "x0": x0, "f_clk_tune": f_clk_tune, "search": search, "unit": unit, "fb": fb,
             "settle": st, "gbw_settle": gbw_settle, "tau_ota": tau_ota, "c_branch_max": c_branch_max,

@@ -248,24 +248,75 @@ def measure(corner: dict, dut: Dut = SCHEMATIC, params: dict | None = None, tag:
     f0 = spectrum.coherent_tone(f_clk, d["f0_hz"] * f_clk / d["f_clk_hz"], N_THD)
     amp = THD_VOUT_PK / abs(design_model().h([f0], f_clk)[0])
     sched, n_all = short_schedule(f_clk, f0 if thd else None, amp)
-    r, dt = _run(corner, {**p, **sched, **(params or {})}, tag, dut, seed, lib_suffix, fm)
-    t, vo, vi = read_wave(r.folder)
-    y, x = sampled(t, vo, vi, f_clk, N_REC0, n_all)
-    n_rec = N_START + N_ID - N_REC0
-    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view, "form": form}
-    try:
-        model = ident.oe_fit(y[:n_rec], x[:n_rec])
-    except ident.IdentError as e:
-        if not allow_fit_error:
-            raise FitError(str(e)) from e
-        out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
+    out, model, y, x = _identified(corner, dut, {**p, **sched, **(params or {})}, n_all, tag, seed,
+                                   lib_suffix, f_clk, allow_fit_error)
+    if model is None:
         return out
-    out["offset_mv"] = model.offset * 1e3
-    out["ident_rel_rms"] = model.rms / model.y_rms
     _fit(freqs, model.h(freqs, f_clk), out, allow_fit_error)
     if thd:
         yw = ident.transient_removed(model, y, x, n_all - N_THD, N_THD, f_clk / f0)
         out.update(thd_db=spectrum.thd(yw, f_clk, f0), vout_pp=2 * abs(spectrum.tone(yw, f_clk, f0)))
+    return out
+
+
+def _identified(corner, dut, p, n_all, tag, seed, lib_suffix, f_clk, allow_fit_error):
+    """Run the short form's deck (p: the tones' record and what follows it) and identify H(z) from
+    the record: (figures so far, model or None if refused, output and input samples from N_REC0)."""
+    form = FORMS["short"]
+    r, dt = _run(corner, p, tag, dut, seed, lib_suffix, form)
+    t, vo, vi = read_wave(r.folder)
+    y, x = sampled(t, vo, vi, f_clk, N_REC0, n_all)
+    out = {"i_avdd_ua": r.results.get("i_avdd_ua", np.nan), "run_s": dt, "view": dut.view,
+           "form": form.name}
+    try:
+        model = ident.oe_fit(y[:N_START + N_ID - N_REC0], x[:N_START + N_ID - N_REC0])
+    except ident.IdentError as e:
+        if not allow_fit_error:
+            raise FitError(str(e)) from e
+        out.update(f0_khz=np.nan, q=np.nan, gain_db=np.nan, fit_error=str(e))
+        return out, None, y, x
+    out["offset_mv"] = model.offset * 1e3
+    out["ident_rel_rms"] = model.rms / model.y_rms
+    return out, model, y, x
+
+
+# Dynamic range: after the record a tone at f0 whose amplitude ramps from zero to DR_VOUT_PK_MAX
+# (differential peak output, past the OTAs' swing: docs/ota_report.md) over DR_CYCLES cycles of f0;
+# THD and output amplitude in every cycle, the identified model's linear response removed
+# (ident.transient_removed), so the ramp need not settle.
+DR_VOUT_PK_MAX = 1.8
+DR_CYCLES = 12
+
+
+def measure_dynamic_range(corner: dict, dut: Dut = SCHEMATIC, tag: str | None = None,
+                          thd_limit_db: float = -50.0) -> dict:
+    """Largest differential output (Vpp) at which THD stays at or below thd_limit_db, from an
+    amplitude ramp at f0; the THD and amplitude of every cycle are kept for the datasheet."""
+    d = common.design()
+    f_clk = d["f_clk_hz"]
+    tc = 1 / f_clk
+    freqs = tones_for(f_clk, N_TONE_WINDOW, F_TARGETS)
+    f0 = spectrum.coherent_tone(f_clk, d["f0_hz"], N_THD)
+    amp = DR_VOUT_PK_MAX / abs(design_model().h([f0], f_clk)[0])
+    sched, n_rec = short_schedule(f_clk)
+    n_end = N_START + N_ID
+    td = (n_end + N_GAP - 0.25) * tc
+    n_ramp = DR_CYCLES * N_THD
+    n_all = n_rec + N_GAP + n_ramp
+    sched.update(tone_t1=f"{td:.9g}", thd_a="0", thd_f=f"{f0:.12g}", thd_td=f"{td:.9g}",
+                 thd_t1=f"{td + n_ramp * tc:.9g}", thd_ramp=f"{amp / (n_ramp * tc):.9g}",
+                 tstop=f"{(N_REC0 + n_all + 1) * tc:.6g}")
+    p = {"fclk": f"{f_clk:.12g}", **tone_params(freqs, [TONE_AMP] * len(freqs)), **sched}
+    tag = f"{corner['name']}_{tag or 'nominal'}_{dut.view}_dynrange"
+    out, model, y, x = _identified(corner, dut, p, n_all, tag, None, "", f_clk, False)
+    vpp, thd = [], []
+    for j in range(DR_CYCLES):
+        yw = ident.transient_removed(model, y, x, n_rec + N_GAP + j * N_THD, N_THD, f_clk / f0)
+        vpp.append(2 * abs(spectrum.tone(yw, f_clk, f0)))
+        thd.append(spectrum.thd(yw, f_clk, f0))
+    out.update(dr_vout_pp=vpp, dr_thd_db=thd)
+    out["vout_pp_at_thd_limit"], out["dr_limit_reached"] = spectrum.level_at_limit(
+        vpp, thd, thd_limit_db, 2 * THD_VOUT_PK)
     return out
 
 

@@ -2,8 +2,9 @@
 
 measure(corner, short, ...) -> the figures of welkin.measures.biquad with a pex_ prefix (pex_f0,
 pex_q, pex_gain_center, pex_supply_current, pex_thd, ...). The DUT is the flat C-only extraction
-(build/layout/pex/welkin_biquad.mag.cx.spice, written by welkin.layout.pex): leaf cells are flattened
-into it, so it is the only cell file the deck includes. WELKIN_PEX_VIEW=rcx selects the R+C view.
+(build/layout/pex/welkin_biquad.mag.cx.spice, written by welkin.layout.pex from the one layout
+build, build/layout/top/): leaf cells are flattened into it, so it is the only cell file the deck
+includes. WELKIN_PEX_VIEW=rcx selects the R+C view.
 Same tones, windows and fit as welkin.biquadsim.block (its module constants), so the two views
 differ only by the DUT netlist.
 """
@@ -28,8 +29,9 @@ def dut_netlist(view: str = VIEW, extract: bool | None = None) -> Path:
 
 
 def prepare(view: str = VIEW) -> dict:
-    """Build, extract and write every bench-ready extracted netlist once (before parallel runs):
-    {"block": the block's view, "ota": the OTA cell's C-only view}."""
+    """Extract the one layout build (building it when missing) and write every bench-ready
+    extracted netlist once (before parallel runs): {"block": the block's view, "ota": the OTA
+    cell's C-only view}."""
     return {"block": dut_netlist(view, extract=True), "ota": ota_netlist(extract=True)}
 
 
@@ -41,8 +43,6 @@ def ota_netlist(extract: bool | None = None) -> Path:
     dst = lpex.OUT_DIR / "welkin_ota.pex.spice"
     if not (extract if extract is not None else not dst.exists()):
         return dst
-    if not (lpex.OUT_DIR / "welkin_ota.mag").exists():
-        lpex.extract(rc=False)
     src = lpex.extract_cell("welkin_ota")
     pins = lpex.ports(ROOT / "netlist" / "welkin_ota.spice", "welkin_ota")
     return lpex.with_port_order(src, dst, "welkin_ota", pins)

@@ -399,6 +399,18 @@ def plan(design: dict) -> dict[str, dict]:
     return out
 
 
+def dummy_sizes(design: dict) -> list[tuple[float, float]]:
+    """(W, L) in um of every dummy MiM the array draws, W along x as Magic extracts it: one unit
+    per spare cell, then the ring pieces (the LVS reference, welkin.layout.top.dummy_caps)."""
+    cu = design["cap_unit"]
+    out = []
+    for p in plan(design).values():
+        g = geometry(p, cu["w_um"], cu["l_um"])
+        out += [(cu["w_um"], cu["l_um"])] * sum(n == DUMMY for n in p["grid"].values())
+        out += [(x2 - x1, y2 - y1) for x1, y1, x2, y2 in g["dummies"]]
+    return out
+
+
 def write_params(path: Path, design: dict, plans: dict, gap_cut_um: float = 0.0) -> Path:
     """Tcl file sourced by the generator: unit size and, per cell, what to draw (um)."""
     cu = design["cap_unit"]

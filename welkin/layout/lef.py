@@ -1,4 +1,5 @@
-"""LEF abstract of the whole block, written by Magic's `lef write` from the generated layout.
+"""LEF abstract of the whole block, written by Magic's `lef write` from the one layout build,
+build/layout/top/ (`make layout`; built by welkin.layout.top.build when missing, never rebuilt here).
 
 `make lef` writes build/lef/welkin_biquad.lef and refreshes the committed view lef/welkin_biquad.lef.
 """
@@ -9,20 +10,16 @@ import shutil
 from pathlib import Path
 
 from welkin.layout import top
-from welkin.layout.caparray import run_magic
 from welkin.paths import ROOT
 
 BUILD_LEF = ROOT / "build" / "lef" / f"{top.CELL}.lef"
 VIEW_LEF = ROOT / "lef" / f"{top.CELL}.lef"
 
 
-def write(out: Path = BUILD_LEF, build: bool = True) -> Path:
-    if build or not (top.OUT_DIR / f"{top.CELL}.mag").exists():
-        top.build()
+def write(out: Path = BUILD_LEF) -> Path:
     out = Path(out).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
-    run_magic(f"load {top.CELL}\nselect top cell\nlef write {{{out}}} -hide", top.OUT_DIR)
+    top.magic_on_build(f"load {top.CELL}\nselect top cell\nlef write {{{out}}} -hide", out.parent)
     if not out.exists():
         raise RuntimeError(f"magic wrote no {out}")
     return out

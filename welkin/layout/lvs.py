@@ -20,6 +20,7 @@ from welkin.netlist import ROOT, design_params
 NETLIST_DIR = ROOT / "netlist"
 NET_OUT = ROOT / "build" / "netlist"
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_CAPS = ("sky130_fd_pr__cap_mim_m3_1",)
 _FUNCS = {k: getattr(math, k) for k in ("sqrt", "exp", "log", "log10", "ceil", "floor")}
 _FUNCS.update(max=max, min=min, abs=abs, pow=pow)
 
@@ -62,12 +63,16 @@ def parse_subckts(text: str) -> dict[str, dict]:
 
 
 def flatten(cell: str, netlist: Path | None = None, params: dict | None = None) -> dict:
-    """Flat kit devices of `cell`: {"pins": [...], "devices": [{name, model, d, g, s, b, w, l, m}]}.
-    Internal nets are named by instance path (xs1/n)."""
-    netlist = netlist or NETLIST_DIR / f"{cell}.spice"
-    subs = parse_subckts(Path(netlist).read_text())
+    """Flat kit devices of `cell`: {"pins": [...], "devices": [{name, model, d, g, s, b, w, l, m}],
+    "caps": [{name, model, a, b, w, l, m, mult}]}. Internal nets are named by instance path (xs1/n)."""
+    # netlist: one file, or a folder of cell files (by default netlist/: a cell may instantiate
+    # cells of other files, the block its leaves)
+    src = Path(netlist or NETLIST_DIR)
+    files = sorted(src.glob("*.spice")) if src.is_dir() else [src]
+    subs = parse_subckts("\n".join(f.read_text() for f in files))
     base = dict(design_params() if params is None else params)
     devices: list[dict] = []
+    caps: list[dict] = []
 
     def walk(name, conn, env, path):
         sub = subs[name]
@@ -90,6 +95,10 @@ def flatten(cell: str, netlist: Path | None = None, params: dict | None = None) 
                 devices.append({"name": f"{path}{toks[0]}".lower().replace("/", "_"), "model": model,
                                 "d": d, "g": g, "s": s, "b": b, "w": vals["w"], "l": vals["l"],
                                 "m": int(vals.get("m", 1))})
+            elif model in KIT_CAPS:
+                caps.append({"name": f"{path}{toks[0]}".lower().replace("/", "_"), "model": model,
+                             "a": nodes[0], "b": nodes[1], "w": vals["w"], "l": vals["l"],
+                             "m": int(vals.get("m", 1)), "mult": int(vals.get("mult", 1))})
             elif model in subs:
                 child = {**base, **{k: v for k, v in env.items()}}
                 # instance parameters override the child's defaults only
@@ -101,7 +110,7 @@ def flatten(cell: str, netlist: Path | None = None, params: dict | None = None) 
                 raise ValueError(f"{cell}: unknown model {model} in {toks[0]}")
 
     walk(cell, {p: p for p in subs[cell]["pins"]}, base, "")
-    return {"pins": subs[cell]["pins"], "devices": devices}
+    return {"pins": subs[cell]["pins"], "devices": devices, "caps": caps}
 
 
 def write_lvs_netlist(cell: str, out_dir: Path = NET_OUT, flat: dict | None = None) -> Path:

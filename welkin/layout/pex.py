@@ -1,8 +1,9 @@
 """Parasitic extraction of the whole block (welkin_biquad) into build/layout/pex/.
 
-    python -m welkin.layout.pex          (build the top there, extract, LVS the extracted views)
+    python -m welkin.layout.pex          (extract the one build, LVS the extracted views)
 
-Writes, from one layout built by welkin.layout.top.build into build/layout/pex/:
+Reads the one layout build, build/layout/top/ (`make layout`; built by welkin.layout.top.build
+when missing, never rebuilt here), and writes into build/layout/pex/:
   welkin_biquad.mag.lvs.spice  ext2spice lvs (hierarchical, no parasitics): the LVS view
   welkin_biquad.mag.cx.spice   flat, C-only (cthresh 0): every extracted cap to substrate/coupling
   welkin_biquad.mag.rcx.spice  flat, R+C (extresist tolerance 10; extresist all; extresist on)
@@ -19,7 +20,6 @@ import re
 from pathlib import Path
 
 from welkin.layout import top
-from welkin.layout.caparray import run_magic
 from welkin.paths import ROOT
 
 OUT_DIR = ROOT / "build" / "layout" / "pex"
@@ -27,11 +27,9 @@ CELL = top.CELL
 VIEWS = {"lvs": f"{CELL}.mag.lvs.spice", "cx": f"{CELL}.mag.cx.spice", "rcx": f"{CELL}.mag.rcx.spice"}
 
 
-def extract(out: Path = OUT_DIR, build: bool = True, rc: bool = True) -> dict[str, Path]:
-    """Build the block into out (unless build=False) and write the extracted views; {view: path}."""
-    out = Path(out).resolve()
-    if build:
-        top.build(out)
+def extract(rc: bool = True) -> dict[str, Path]:
+    """Write the extracted views of the one build into OUT_DIR; {view: path}."""
+    out = OUT_DIR
     for v in VIEWS.values():
         (out / v).unlink(missing_ok=True)
     # flat parasitic views: hierarchy off so each net carries one name (top port or cell path)
@@ -44,7 +42,7 @@ def extract(out: Path = OUT_DIR, build: bool = True, rc: bool = True) -> dict[st
         s += ["extract do resistance", "extract all", "extresist tolerance 10", "extresist all",
               "ext2spice extresist on", "ext2spice cthresh 0", "ext2spice rthresh 0",
               f"ext2spice -p ext -o {VIEWS['rcx']}"]
-    run_magic("\n".join(s), out, timeout=1200)
+    top.magic_on_build("\n".join(s), out, timeout=1200)
     res = {k: out / v for k, v in VIEWS.items() if (out / v).exists()}
     missing = set(VIEWS) - set(res) - (set() if rc else {"rcx"})
     if missing:
@@ -52,16 +50,17 @@ def extract(out: Path = OUT_DIR, build: bool = True, rc: bool = True) -> dict[st
     return res
 
 
-def extract_cell(cell: str, out: Path = OUT_DIR) -> Path:
-    """Flat C-only extraction of one leaf cell of the built block (e.g. welkin_ota) on its own:
-    out/<cell>.mag.cx.spice. The top must have been built into out (extract() does that)."""
-    out = Path(out).resolve()
+def extract_cell(cell: str) -> Path:
+    """Flat C-only extraction of one leaf cell of the one build (e.g. welkin_ota) on its own:
+    OUT_DIR/<cell>.mag.cx.spice."""
+    out = OUT_DIR
     dst = out / f"{cell}.mag.cx.spice"
     dst.unlink(missing_ok=True)
-    run_magic("\n".join([f"load {cell}", "select top cell", "extract path ext", "extract do capacitance",
-                         "extract do coupling", "extract all", "ext2spice format ngspice",
-                         "ext2spice hierarchy off", "ext2spice subcircuit top on", "ext2spice cthresh 0",
-                         f"ext2spice -p ext -o {dst.name}"]), out, timeout=600)
+    top.magic_on_build("\n".join([
+        f"load {cell}", "select top cell", "extract path ext", "extract do capacitance",
+        "extract do coupling", "extract all", "ext2spice format ngspice", "ext2spice hierarchy off",
+        "ext2spice subcircuit top on", "ext2spice cthresh 0", f"ext2spice -p ext -o {dst.name}"]),
+        out, timeout=600)
     if not dst.exists():
         raise RuntimeError(f"extraction wrote no {dst}")
     return dst
@@ -137,7 +136,7 @@ def lvs_views(views: dict[str, Path], out: Path = OUT_DIR) -> dict[str, dict]:
     """netgen on every view against the schematic LVS netlist; parasitic views after stripping."""
     from welkin.layout.lvs import run_netgen
     out = Path(out).resolve()
-    sch = top.schematic(out, views["lvs"])
+    sch = top.schematic(out)
     res = {}
     for k, p in views.items():
         lay = p

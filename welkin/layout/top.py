@@ -1,9 +1,11 @@
 """Top-level layout of the block, welkin_biquad: leaf cells placed, nets routed, pins labelled.
 
 Leaf cells come from their own generators (caparray, cells, ota_layout), built into
-build/layout/top/. This module places them and routes every net of netlist/welkin_biquad.spice with
-a two-layer channel router (vertical met3 columns, horizontal met4 trunks, via3 where a column meets
-its net's trunk); layout/welkin_biquad.tcl places the cells and paints the rectangles.
+build/layout/top/: the one layout build that DRC, LVS, extraction (welkin.layout.pex), the LEF
+(welkin.layout.lef) and the area measure read (ensure_built). This module places them and routes
+every net of netlist/welkin_biquad.spice with a two-layer channel router (vertical met3 columns,
+horizontal met4 trunks, via3 where a column meets its net's trunk); layout/welkin_biquad.tcl places
+the cells and paints the rectangles.
 
 Floorplan (y up):
     channel H2                  (phases: clkgen, OTAs -> switch gates), above the gate pins
@@ -21,7 +23,6 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 from pathlib import Path
 
 from welkin.layout import caparray, cells, ota_layout
@@ -332,35 +333,26 @@ def plan(out: Path, leaves_bb: dict) -> dict:
             "h2_trunks": h2_trunks, "h_cols": H.cols}
 
 
-def write_params(path: Path, p: dict, extra: list | None = None) -> Path:
+def write_params(path: Path, p: dict) -> Path:
     lines = [f"set cell {CELL}", "set insts {" + " ".join(
         f"{{{i[0]} {i[1]} {i[2]:.3f} {i[3]:.3f} {i[4] if len(i) > 4 else {}}}}" for i in p["inst"]) + "}"]
     lines.append("set rects {" + " ".join(f"{{{l} {a} {b} {c} {d}}}" for l, a, b, c, d in p["rects"]) + "}")
-    lines.append("set erase {" + " ".join(f"{{{l} {a} {b} {c} {d}}}" for l, a, b, c, d in (extra or [])) + "}")
     lines.append("set labels {" + " ".join(f"{{{n} {l} {a} {b} {c} {d}}}" for n, l, (a, b, c, d) in p["labels"]) + "}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def build(out: Path = OUT_DIR, fault: str | None = None, gds: bool = False) -> dict:
-    """Build leaves and the top into out. fault: None, "open_s1p" (cut s1p's trunk in H) or
-    "short" (a met4 bridge between s1p's trunk and its shield neighbour's neighbour net)."""
+def build(out: Path = OUT_DIR, gds: bool = False) -> dict:
+    """Build leaves and the top into out (`make layout`: OUT_DIR, with GDS). Also writes
+    routing.json: channel H's trunks {net: [(x1, x2, y)]} and column x's {net: [x]} (um), where a
+    net can be reached in the layout (tests/faults.py plants its faults there, in copies)."""
     out = Path(out).resolve()
     bb = build_leaves(out)
     p = plan(out, bb)
-    erase, add = [], []
-    if fault == "open_s1p":
-        x1, x2, y = p["h_trunks"]["s1p"][0]
-        cols = sorted(c[1] for c in p["h_cols"] if c[0] == "s1p")
-        xm = (cols[0] + cols[1]) / 2      # between its first two columns
-        erase.append(("metal4", snap(xm - 0.2), snap(y - 0.3), snap(xm + 0.2), snap(y + 0.3)))
-    elif fault == "short":
-        x1, x2, y = p["h_trunks"]["outp"][0]
-        xa, xb, yb = p["h_trunks"]["outn"][0]
-        x = max(x1, xa) + 0.3
-        add.append(("metal4", snap(x), snap(min(y, yb)), snap(x + 0.4), snap(max(y, yb))))
-    p["rects"] += add
-    params = write_params(out / "top_params.tcl", p, erase)
+    (out / "routing.json").write_text(json.dumps(
+        {"trunks": p["h_trunks"], "columns": {n: sorted(c[1] for c in p["h_cols"] if c[0] == n)
+                                              for n in p["h_trunks"]}}) + "\n")
+    params = write_params(out / "top_params.tcl", p)
     (out / f"{CELL}.mag").unlink(missing_ok=True)
     res = run_magic(f"set param_file {{{params}}}\nset write_gds {int(gds)}\nsource {{{GENERATOR}}}", out)
     m = re.search(rf"^BBOX {CELL} ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)$", res, re.M)
@@ -375,33 +367,40 @@ def build(out: Path = OUT_DIR, fault: str | None = None, gds: bool = False) -> d
     return info
 
 
+def ensure_built() -> dict:
+    """The one layout build (OUT_DIR), made by `make layout`'s build() when it is missing; its
+    area.json. Readers load its cells from their own folders with magic_on_build."""
+    if not ((OUT_DIR / f"{CELL}.mag").exists() and (OUT_DIR / "area.json").exists()):
+        build(gds=True)
+    return json.loads((OUT_DIR / "area.json").read_text())
+
+
+def magic_on_build(script: str, cwd: Path, timeout: float = 300) -> str:
+    """run_magic in cwd on the cells of the one build (Magic searches cwd first, then OUT_DIR: a
+    stale .mag in cwd would shadow the build, so there must be none)."""
+    ensure_built()
+    cwd = Path(cwd).resolve()
+    stale = sorted(f.name for f in cwd.glob("*.mag"))
+    if stale:
+        raise RuntimeError(f"{cwd} holds .mag files that would shadow {OUT_DIR}: {stale[:5]}")
+    return run_magic(f"addpath {{{OUT_DIR}}}\n{script}", cwd, timeout=timeout)
+
+
 # ---------------------------------------------------------------- LVS
 
-def dummy_caps(lay: Path) -> list[str]:
-    """The array's dummy MiMs (ring strips and spare units, both plates on its `dummy` port) as
-    schematic lines on avss: they exist only in layout; the top ties `dummy` to avss, so a dummy
-    landing on any other net still fails LVS."""
-    from welkin.netlist import design_params
-    prm = design_params()
-    text = Path(lay).read_text().replace("\n+", " ")
-    body = re.search(r"^\.subckt welkin_caparray .*?\n(.*?)^\.ends", text, re.M | re.S).group(1)
-    out = []
-    for i, l in enumerate(body.splitlines()):
-        f = l.split()
-        if len(f) < 4 or f[1] != "dummy" or f[2] != "dummy":
-            continue
-        if f[3] == "welkin_capunit":
-            w, l_ = prm["cap_unit_w_um"], prm["cap_unit_l_um"]
-        else:
-            kv = dict(x.split("=") for x in f[4:])
-            w, l_ = float(kv["w"]), float(kv["l"])
-        out.append(f"XCdum{i} avss avss sky130_fd_pr__cap_mim_m3_1 W={w:.6g} L={l_:.6g}")
-    return out
+def dummy_caps() -> list[str]:
+    """The capacitor array's dummy MiMs (spare units and ring pieces, both plates on its `dummy`
+    port) as schematic lines on avss, from the design file through the plan the array generator
+    draws (welkin.layout.caparray.dummy_sizes): a dummy missing, extra or resized in the layout
+    fails LVS, and the top ties `dummy` to avss, so a dummy on any other net fails too."""
+    return [f"XCdum{i} avss avss sky130_fd_pr__cap_mim_m3_1 W={w:.6g} L={l:.6g}"
+            for i, (w, l) in enumerate(caparray.dummy_sizes(caparray.load_design()))]
 
 
-def schematic(out: Path, lay: Path | None = None) -> Path:
-    """Hierarchical LVS netlist: leaf cells' netlists with {expr} evaluated, and welkin_biquad with
-    its branch / int2 subcircuits expanded per instance (unit counts evaluated)."""
+def schematic(out: Path) -> Path:
+    """Hierarchical LVS netlist from the design file and the netlists only: leaf cells' netlists
+    with {expr} evaluated, and welkin_biquad with its branch / int2 subcircuits expanded per
+    instance (unit counts evaluated), plus the array's dummies (dummy_caps)."""
     from welkin.layout.lvs import _eval, _kv, parse_subckts
     from welkin.netlist import design_params
     prm = design_params()
@@ -435,8 +434,7 @@ def schematic(out: Path, lay: Path | None = None) -> Path:
 
     walk(CELL, {p: p for p in subs[CELL]["pins"]}, dict(prm), "")
     lines = [l if not l.startswith(("x", "X")) or l[0] == "X" else "X" + l for l in lines]
-    if lay is not None:
-        lines += dummy_caps(lay)
+    lines += dummy_caps()
     top = [f".subckt {CELL} {' '.join(subs[CELL]['pins'])}"] + lines + [f".ends {CELL}"]
     p = Path(out) / f"{CELL}.sch.spice"
     p.write_text("\n".join(parts) + "\n" + "\n".join(top) + "\n.end\n")
@@ -448,7 +446,7 @@ def lvs(out: Path = OUT_DIR) -> dict:
     from welkin.layout.verify import extract_lvs
     out = Path(out).resolve()
     lay = extract_lvs(CELL, out, out / f"{CELL}.lay.spice")
-    return run_netgen(lay, schematic(out, lay), CELL, out / f"{CELL}.lvs.txt")
+    return run_netgen(lay, schematic(out), CELL, out / f"{CELL}.lvs.txt")
 
 
 def main(argv=None):

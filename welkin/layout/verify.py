@@ -87,9 +87,10 @@ def main() -> int:
     if not groups:
         print(f"error: no generated cells in {OUT_DIR}: run make layout first")
         return 2
-    res = {}
+    res = {}   # by folder/cell: a leaf sits in its own folder and again in build/layout/top
     for folder, cells_ in groups.items():
-        res.update(drc(cells_, folder))
+        for c, r in drc(cells_, folder).items():
+            res[(folder / c).relative_to(OUT_DIR).as_posix()] = r
     for c, r in res.items():
         print(f"{c}: {r['total']} DRC errors {r['why'] or ''}")
     (Path(OUT_DIR) / "drc_summary.json").write_text(json.dumps(res, indent=1))

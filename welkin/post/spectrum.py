@@ -101,3 +101,19 @@ def inband_noise(x, fs: float, f0: float, q: float) -> float:
     """In-band RMS noise of sampled output x over noise_band(f0, q)."""
     f, s = psd(x, fs)
     return integrate_psd(f, s, *noise_band(f0, q))
+
+
+def level_at_limit(levels, thd_db, limit_db: float, start: float) -> tuple[float, bool]:
+    """Largest level at which THD stays at or below limit_db, scanning the points at or above start
+    in increasing level: (level, True) interpolated in dB between the last point inside and the
+    first outside; (the largest level, False) if no point is outside (a lower bound)."""
+    pts = sorted((float(a), float(t)) for a, t in zip(levels, thd_db) if a >= start)
+    if not pts:
+        raise ValueError(f"no point at or above {start}")
+    if pts[0][1] > limit_db:
+        return pts[0][0], True
+    for (a0, t0), (a1, t1) in zip(pts, pts[1:]):
+        if t1 > limit_db:
+            g0, g1 = np.log10(a0), np.log10(a1)
+            return float(10 ** (g0 + (limit_db - t0) / (t1 - t0) * (g1 - g0))), True
+    return pts[-1][0], False

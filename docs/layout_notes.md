@@ -100,7 +100,8 @@ quiet nets, avss, avdd, driven nets). The coupling is now 0.2 fF. The whole bloc
 `welkin/layout/top.py` (now 359.22 × 164.23 µm, see below).
 
 ## Extraction and the extracted view (issue #6)
-`make pex`: `welkin.layout.pex` builds the block into `build/layout/pex/`, extracts it (LVS view,
+`make pex`: `welkin.layout.pex` extracts the one layout build (`build/layout/top/`, see below) into
+`build/layout/pex/` (LVS view,
 flat C-only `welkin_biquad.mag.cx.spice`, flat R+C `.rcx.spice`), and LVS-checks every view (the
 parasitic views with their C and R stripped). The runner then runs, on the C-only view, the block's
 own bench (`bench/biquad_tran.spice`, same tones, windows and fit) at tt and the two extreme corners,
@@ -155,3 +156,34 @@ long reference reads −100.4 / −91.6 / −103.1 dB). The long C-only referenc
 (0.3 %, 3 %, 0.25 dB) hold again in `tests/test_characterisation.py`. What remains between the
 extracted view and the schematic (f0 −0.42..−0.46 %, Q +2.4..+2.9 %, gain +0.20..+0.28 dB) is the
 layout's capacitor ratios (open figure `pex_vs_schematic_gap`).
+
+## One layout build, the LVS reference, planted faults (issue #12)
+- `make layout` builds the whole block into `build/layout/top/` (`welkin.layout.top.build`; it also
+  writes `routing.json`, each net's trunks and columns in channel H). DRC, top LVS, extraction
+  (`build/layout/pex/`: same file names as before), the LEF and the area measure read that build
+  (`top.ensure_built`: built by the same function when missing, never rebuilt elsewhere); Magic
+  loads its cells through `addpath` from the reader's own folder, which must hold no `.mag`.
+  `make drc` now prints each cell per folder (`top/welkin_tgate`, `cells/welkin_tgate`, ...).
+- LVS reference of the top (`top.schematic`): the leaf netlists and `netlist/welkin_biquad.spice`
+  with every parameter evaluated from the design file, plus the array's dummy MiMs on avss, computed
+  from the design file by the plan the array generator draws (`caparray.dummy_sizes`: one
+  cap_unit-sized MiM per spare cell, 2 here, and the 22 ring pieces, W along x as Magic extracts
+  them). Nothing is read back from the layout, so a dummy missing, added or resized fails. netgen's
+  sky130A setup drops `mult` and `MF` of cap_mim_m3_1: the top matches with the caps written
+  `m={n}` or `mult={n} m={n}`, and the OTA caps with or without `MF=1`.
+- Planted faults (`tests/faults.py`): each copies `build/layout/top/` (cells, params files,
+  `routing.json`) into `build/faults/<name>/` and edits the copy; the generators know none.
+  `tests/test_layout_top.py` runs top LVS on each and checks the build's files did not change.
+
+| fault | edit in the copy | netgen |
+|---|---|---|
+| open_s1p | met4 erased across s1p's trunk between its first two columns | Netlists do not match |
+| short | met4 bridge from outp's trunk to outn's | Top level cell failed pin matching |
+| narrow_switches | tgate params: every nFET W 9.5 -> 9.0 um (design width - 0.5), tgate regenerated | match uniquely, property errors in welkin_tgate (w 9 vs 9.5) |
+| drop_spare_unit | array params: one `u_dummy_*` unit removed, array regenerated | match uniquely, property errors in welkin_biquad |
+| shrink_ring_piece | array params: one ring piece 1 um shorter, array regenerated | match uniquely, property errors in welkin_biquad |
+
+Every one fails LVS (`welkin/layout/lvs.py` fails on any "property error" in the report). With the
+old reference (dummies read from the layout's extraction) the last two passed. The narrowed switches
+replace the captured netgen report (`tests/cases/netgen/`, removed) as the proof that a subcell's
+property error fails LVS.
