@@ -121,6 +121,9 @@ conditions:
     seed: 20261216
     samples_full: 20
     samples_short: 8
+    # the extracted view (C-only), each sample about 2.5x a schematic one
+    samples_full_extracted: 20
+    samples_short_extracted: 4
 
 parameters:
   f0:

@@ -22,6 +22,8 @@ def test_short_run_covers_corners_and_mc(short_run):
     assert {c["name"] for c in spec.short_corners} <= set(corners)
     assert len(mc) == spec.monte_carlo["samples_short"]
     assert all("f0" in r and "q" in r for r in mc)
+    # the extracted view's samples run with the first seeds of the same list
+    assert sum("pex_f0" in r for r in mc) == spec.monte_carlo["samples_short_extracted"]
 
 
 @pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "ota_gbw", "supply_current",

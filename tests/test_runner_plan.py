@@ -15,8 +15,10 @@ def test_full_plan_covers_every_condition_and_mc():
     plan = runner.plan(s, short=False)
     count = Counter(j[0] for j in plan)
     assert count["biquad"] == n + s.monte_carlo["samples_full"]
-    seeds = [j[3] for j in plan if j[3] is not None]
-    assert seeds == sorted(set(seeds)) and seeds[0] == s.monte_carlo["seed"]
+    assert count["pex_biquad"] == len(s.corners) + s.monte_carlo["samples_full_extracted"]
+    for m in ("biquad", "pex_biquad"):
+        seeds = sorted(j[3] for j in plan if j[3] is not None and j[0] == m)
+        assert seeds == sorted(set(seeds)) and seeds[0] == s.monte_carlo["seed"]
 
 
 def test_short_plan():
@@ -25,4 +27,6 @@ def test_short_plan():
     tags = {j[5] for j in plan if j[0] == "biquad"}
     assert {c["name"] for c in s.short_corners} <= tags
     assert sum(t.startswith("mc") for t in tags) == s.monte_carlo["samples_short"]
+    pex = {j[5] for j in plan if j[0] == "pex_biquad"}
+    assert sum(t.startswith("mc") for t in pex) == s.monte_carlo["samples_short_extracted"]
     assert all(j[4] == s.monte_carlo["lib_suffix"] for j in plan if j[3] is not None)

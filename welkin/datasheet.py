@@ -146,7 +146,11 @@ def _other_figures(summary: dict) -> list[str]:
 # MiM mismatch alone, if the hand analysis predicts one).
 MC_ROWS = [("f0", "f0", "kHz", "sigma_f0_rel"), ("q", "Q", "", "sigma_q_rel"),
            ("gain_center", "Centre gain", "dB", None), ("supply_current", "Supply current", "uA", None),
-           ("biquad_offset_mv", "Differential output offset", "mV", None)]
+           ("biquad_offset_mv", "Differential output offset", "mV", None),
+           ("pex_f0", "Extracted view: f0", "kHz", "sigma_f0_rel"), ("pex_q", "Extracted view: Q", "", "sigma_q_rel"),
+           ("pex_gain_center", "Extracted view: centre gain", "dB", None),
+           ("pex_supply_current", "Extracted view: supply current", "uA", None),
+           ("pex_biquad_offset_mv", "Extracted view: differential output offset", "mV", None)]
 
 
 def mc_stats(values) -> dict | None:
@@ -208,7 +212,8 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str) ->
     L += [speccheck.table(rows), ""]
     pex = runner.extracted((summary or {}).get("corners", {}))
     if pex:
-        rows_pex = [r for r in speccheck.summarise(spec, pex) if r["passed"] is not None]
+        pex_mc = list(runner.extracted(dict(enumerate((summary or {}).get("mc", [])))).values())
+        rows_pex = [r for r in speccheck.summarise(spec, pex, pex_mc) if r["passed"] is not None]
         L += ["### Extracted layout view", "",
               "The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at "
               + ", ".join(f"`{c}`" for c in pex) + ": f0, Q, gain, current and THD of the block, "

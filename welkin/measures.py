@@ -101,7 +101,7 @@ def _dynamic_range(dut, corner: dict, tag: str) -> dict:
 def pex_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
     """f0, Q, centre gain, supply current and THD of the extracted block on the block's bench."""
     from welkin.biquadsim import pex
-    return pex.measure(corner, short=short, tag=tag)
+    return pex.measure(corner, short=short, seed=seed, lib_suffix=lib_suffix, tag=tag)
 
 
 def pex_dynamic_range(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:

@@ -42,7 +42,7 @@ MEASURES: dict[str, str] = {
     "pex_dynamic_range": "welkin.measures:pex_dynamic_range",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
-MC_MEASURES: set[str] = {"biquad"}
+MC_MEASURES: set[str] = {"biquad", "pex_biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise", "dynamic_range"}
@@ -87,10 +87,10 @@ def _init_worker():
 HEARTBEAT_S = 60
 
 
-def _eta(elapsed: float, done: float, left: float, n_jobs: int) -> float:
-    """Time left: the pace measured so far applied to the estimated work left (before any job
-    ends, the estimate spread over the workers)."""
-    return elapsed / done * left if done else left / n_jobs
+def _eta(pace: float, left: float, longest: float, n_jobs: int) -> float:
+    """Time left: the work left spread over the workers, or the longest job still pending if that
+    is longer, at the pace measured so far (wall time of the finished jobs over their cost)."""
+    return pace * max(left / n_jobs, longest)
 
 
 def cost(job) -> float:
@@ -102,7 +102,6 @@ def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: st
     res_file = folder / "result.json"
     if res_file.exists() and not rerun:
         return measure, tag, json.loads(res_file.read_text()), 0.0, True
-    print(f"start {measure} {tag}", flush=True)
     t0 = time.time()
     mod, fn = MEASURES[measure].split(":")
     res = getattr(importlib.import_module(mod), fn)(corner, short=short, seed=seed,
@@ -120,7 +119,6 @@ def job_figures(measure: str, corner: dict, short: bool = True) -> dict:
 
 def plan(spec, short: bool, only: str | None = None, condition: str | None = None):
     mc = spec.monte_carlo
-    n_mc = mc["samples_short"] if short else mc["samples_full"]
     tt = dict(spec.corner("tt"))
     names = {c["name"] for c in spec.corners}
     jobs = []
@@ -133,6 +131,7 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
         if m in MC_MEASURES:
+            n_mc = mc[("samples_short" if short else "samples_full") + ("_extracted" if m in PEX else "")]
             for i in range(n_mc):
                 jobs.append((m, tt, short, mc["seed"] + i, mc["lib_suffix"], f"mc{i:03d}"))
     if condition:
@@ -160,29 +159,46 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
         pex.prepare()
         if not quiet:
             print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
-    left = sum(cost(j) for j in todo)
-    done = 0.0
+    def new(j) -> bool:
+        return rerun or not (CHAR / j[0] / j[5] / "result.json").exists()
+    left = sum(cost(j) for j in todo if new(j))
+    ran_wall, ran_cost = 0.0, 0.0
+    # cached results first (no work), then the rest longest first, one job per free worker: the
+    # parent starts each job, so its start line carries the elapsed time and the time left
+    queue = sorted(todo, key=lambda j: (new(j), -cost(j)))
+    running: dict = {}
+    k = 0
+
+    def eta() -> float:
+        pace = ran_wall / ran_cost if ran_cost else 1.0
+        longest = max([cost(j) for j in [*running.values(), *queue] if new(j)], default=0.0)
+        return _eta(pace, left, longest, n_jobs)
+
+    def say(text: str):
+        if not quiet:
+            print(f"{text} (elapsed {time.time() - t_start:.0f} s, about {eta():.0f} s left)", flush=True)
+
     with ProcessPoolExecutor(max_workers=n_jobs, initializer=_init_worker) as ex:
-        futs = {ex.submit(_job, *j, rerun): j for j in todo}
-        pending, k = set(futs), 0
-        while pending:
+        while queue or running:
+            while queue and len(running) < n_jobs:
+                j = queue.pop(0)
+                running[ex.submit(_job, *j, rerun)] = j
+                if new(j):
+                    say(f"start {j[0]} {j[5]}")
             # a line at least every HEARTBEAT_S while jobs run, so a long run never goes quiet
-            finished, pending = wait(pending, timeout=HEARTBEAT_S, return_when=FIRST_COMPLETED)
-            el = time.time() - t_start
-            if not finished and not quiet:
-                print(f"running: {len(pending)} jobs not finished (elapsed {el:.0f} s, about "
-                      f"{_eta(el, done, left, n_jobs):.0f} s left)", flush=True)
+            finished, _ = wait(set(running), timeout=HEARTBEAT_S, return_when=FIRST_COMPLETED)
+            if not finished:
+                say(f"running: {len(running)} jobs, {len(queue)} waiting")
             for f in finished:
+                j = running.pop(f)
                 k += 1
                 measure, tag, data, dt, cached = f.result()
                 target = mc_results if tag.startswith("mc") else corner_results
                 target.setdefault(tag, {}).update(data["figures"])
-                left -= cost(futs[f])
-                done += 0 if cached else cost(futs[f])
-                if not quiet:
-                    print(f"[{k}/{len(todo)}] done {measure} {tag} "
-                          f"{'(cached)' if cached else f'{dt:.0f} s'} (elapsed {el:.0f} s, about "
-                          f"{_eta(el, done, left, n_jobs):.0f} s left)", flush=True)
+                if not cached:
+                    left -= cost(j)
+                    ran_wall, ran_cost = ran_wall + dt, ran_cost + cost(j)
+                say(f"[{k}/{len(todo)}] done {measure} {tag} {'(cached)' if cached else f'{dt:.0f} s'}")
     return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
 
 
@@ -222,7 +238,8 @@ def main(argv=None) -> int:
         return 2
     rows = speccheck.summarise(spec, corners, mc)
     pex_corners = extracted(corners)
-    rows_pex = speccheck.summarise(spec, pex_corners) if pex_corners else []
+    rows_pex = speccheck.summarise(spec, pex_corners, list(extracted(dict(enumerate(mc))).values())) \
+        if pex_corners else []
     ota_bad = [f"{tag}: {r[0]}" for tag, f in corners.items() for r in f.get("pex_ota_check", []) if not r[3]]
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -182,7 +182,7 @@ def parse(text: str) -> Spec:
                 raise SpecError(f"conditions.corners '{c.get('name', '?')}', field '{k}': missing")
     for n in cond["short_corners"]:
         spec.corner(n)
-    for k in ("seed", "samples_full", "samples_short"):
+    for k in ("seed", "samples_full", "samples_short", "samples_full_extracted", "samples_short_extracted"):
         if not isinstance(cond["monte_carlo"].get(k), int):
             raise SpecError(f"conditions.monte_carlo, field '{k}': must be an integer")
     return spec

@@ -190,8 +190,9 @@ def design_model() -> "ident.Arx":
 def short_schedule(f_clk: float, thd_f: float | None = None, thd_amp: float = 0.0) -> tuple[dict, int]:
     """The short form's deck parameters besides the tones, and the number of periods it records from
     N_REC0: power-up, the tones from N_START, trtol tight over the record only; with thd_f the
-    tones stop N_GAP periods after the record's end and the THD tone starts there with its kicks (from the hand
-    analysis' model: the identified one removes what they miss, ident.transient_removed)."""
+    tones stop N_GAP periods after the record's end and the THD tone starts there with its kicks
+    (from the hand analysis' model: the identified one removes what they miss,
+    ident.transient_removed)."""
     tc = 1 / f_clk
     n_end = N_START + N_ID
     p = {"tone_td": f"{(N_START - 0.25) * tc:.9g}", "t_win0": f"{N_START * tc:.6g}",
