@@ -85,9 +85,10 @@ reference: netlist
 open-figures: check-env
 	@$(PY) -m welkin.open_figures
 
-# Refuses, naming the rows, while spec/open_figures.yaml holds one.
+# make release VERSION=1.0.0: refuses, naming the reasons, while spec/open_figures.yaml holds a row or
+# the full run is not of this commit; else the datasheet with the version, CHANGELOG.md and a tag.
 release: check-env
-	$(PY) -m welkin.open_figures --empty
+	$(PY) -m welkin.release $(VERSION)
 
 # The parasitic test (sensitive vs stray-insensitive integrators and biquads, ideal parts).
 parasitic: netlist

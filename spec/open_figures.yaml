@@ -22,8 +22,8 @@ rows:
     what: short-form block measurement >= 5x cheaper than the old windowed bench and >= 8x than a naive ngspice set-up, at equal accuracy
     view: sch, cx, rcx
     condition: tt
-    why: 3.5x and 7.2x measured on the schematic with the first short form, about 3x with the final one (4x on the C-only view, README); the transfer run needs trtol=1 (2.3x per period) to hold f0/Q at ff_cold_high
-    closes: a cheaper accurate transfer run (e.g. tight tolerance only in the record, looser in the power-up), measured by make speedbench
+    why: make speedbench in one run (8 cores, CPU of the ngspice runs), the short form in one run with trtol=1 over the record only - schematic 61 s against 285 s windowed (4.7x) and 669 s naive (11.0x); C-only 161 s against 827 s (5.1x) and 1103 s (6.8x); R+C not benchmarked. The record needs trtol=1 (2.3x per period) for f0/Q at ff_cold_high; a shorter record (48 or 64 periods, tones at twice the amplitude) failed Q and gain there (docs/speed.md)
+    closes: schematic >= 5x against windowed and C-only >= 8x against naive (a cheaper accurate record), and the R+C view in the benchmark
   - id: ci_30_min_2_cores
     block: welkin_biquad
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
@@ -43,15 +43,8 @@ rows:
     what: THD of the short form within 1 dB of the long reference
     view: sch, cx
     condition: tt and both extremes
-    why: the reference reads -118 dB on the schematic, -100 dB on the C-only view at tt; the short form resolves about -75 dB (the solver's reltol 1e-3 at 10 ns), so it reads high (a bound, 29 dB inside the -50 dB limit); reltol 1e-4 on the THD run gave -100.6 dB at 2.2x its cost
-    closes: a THD run that resolves -118 dB within the 5x budget, or a statement in the spec that THD is reported as a bound
-  - id: pex_monte_carlo
-    block: welkin_biquad
-    what: Monte Carlo on the extracted view (20 samples full, at least 4 in CI)
-    view: cx
-    condition: tt_mm
-    why: not wired in the runner
-    closes: pex_biquad in the runner's MC measures
+    why: the reference reads -118 / -116 / -104 dB on the schematic (tt / ss_hot_low / ff_cold_high), -100 / -92 / -103 dB on the C-only view; the short form reads -71 to -78 dB, a bound 21 dB or more inside the -50 dB limit. Its THD window runs at ngspice's default trtol (residual 22 uV rms against 0.24 uV in the trtol=1 record); trtol=1 over the window too gave -88 / -102 / -80 dB on the schematic at +30 % CPU, the rest being the identified model's error on the kick's transient (docs/speed.md)
+    closes: a THD window that resolves the reference within 1 dB inside the speed budget
   - id: pex_vs_schematic_gap
     block: welkin_biquad
     what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB
@@ -59,13 +52,6 @@ rows:
     condition: every extracted condition
     why: at the short corners f0 -0.42..-0.46 %, Q +2.4..+2.9 %, gain +0.20..+0.28 dB (short form, confirmed by the long C-only reference); the charge-path model of the extracted capacitors predicts them (f0 0.05 %, Q 1 %, gain 0.09 dB), so they are the layout's capacitor ratios (c_21 and c_12 fringe; the 9.3 fF coupling from c_21_n to c_12_p), not an unexplained path
     closes: the layout's ratio errors trimmed (unit counts or shielding) so the extracted view sits on the schematic
-  - id: mim_array_mismatch
-    block: welkin_biquad
-    what: MiM mismatch of the capacitor arrays as laid out (the netlist passes m=, the kit scales mismatch by mult), f0/Q spread against the hand analysis
-    view: sch
-    condition: Monte Carlo
-    why: a 51-unit capacitor draws the spread of one unit
-    closes: arrays modelled with the kit's parameters; MC spread held against the hand analysis
   - id: mc_offset_row
     block: welkin_biquad
     what: differential output offset over Monte Carlo (mean, sigma, worst) as a datasheet row; mean +- 3 sigma beside min/max for every MC row
@@ -80,20 +66,6 @@ rows:
     condition: tt and both extremes
     why: not measured
     closes: an amplitude-sweep bench and datasheet rows
-  - id: lvs_reference_from_design
-    block: welkin_biquad
-    what: top-level LVS reference with the dummy capacitors from the design file and schematic, not from the layout's own extraction
-    view: layout
-    condition: '-'
-    why: dummy count and size are never checked today
-    closes: reference netlist from the design file only
-  - id: layout_single_build
-    block: welkin_biquad
-    what: one layout build read by every step (pex, lef and the area measure rebuild the block into their own folders), and the narrowed-switch fault planted in the top layout and caught by LVS
-    view: layout
-    condition: '-'
-    why: make layout now builds the top cell into build/layout/top and make drc/lvs check it, but pex/lef/area still rebuild; the subcell property-error fault is caught on a report case only (tests/cases/netgen/)
-    closes: pex, lef and area reading build/layout/top; the planted layout fault in CI
   - id: full_run_datasheet
     block: welkin_biquad
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
@@ -108,3 +80,17 @@ rows:
     condition: tt and both extremes
     why: CACE 2.13 refuses the file (no tool per parameter); benches are not xschem testbenches
     closes: issue on xschem schematics and CACE
+  - id: ota_compaction
+    block: welkin_biquad
+    what: OTA cells compacted (mostly empty routing inside their guard rings) and the area freed reported; the block's area margin is 0.001 mm2 (0.0590 of 0.06)
+    view: layout
+    condition: '-'
+    why: not done
+    closes: a smaller OTA layout, DRC/LVS clean, with its extracted figures, and the area in the datasheet
+  - id: rcx_extra_capacitance
+    block: welkin_biquad
+    what: the R+C view carries 12.56 pF of parasitic capacitance against 7.12 pF in the C-only view (5.4 pF more, most on avss sub-nodes), explained or its extraction fixed
+    view: rcx
+    condition: '-'
+    why: not explained
+    closes: the difference traced to its nets in docs/layout_notes.md, or an extraction that does not make it

@@ -1,11 +1,9 @@
 """The open-figures list is well formed, and the release gate refuses while it holds a row."""
-import subprocess
-import sys
 
 import pytest
 
 from welkin import open_figures
-from welkin.paths import BUILD, ROOT
+from welkin.paths import BUILD
 
 
 def test_list_is_well_formed():
@@ -22,9 +20,31 @@ def test_row_without_reason_is_refused():
         open_figures.load(p)
 
 
-def test_release_gate_names_the_rows():
+def test_release_refusals_name_each_reason():
+    """make release: a clean full run of this commit with no open row is cut; each planted reason
+    (open row, incomplete run, other commit, dirty tree, failing row, bad version) refuses."""
+    from welkin.release import changelog_entry, refusals
+    state = {"commit": "abc123", "dirty": False}
+    good = {"complete": True, "git": {"commit": "abc123", "dirty": False}, "corners": {"tt": {}}, "mc": [],
+            "rows": [{"name": "f0", "passed": True}], "rows_pex": []}
+    assert refusals("1.0.0", [], good, state) == []
+    assert "1.0.0" in changelog_entry("1.0.0", "abc123", "2026-12-16", good)
+    cases = {
+        "open rows": refusals("1.0.0", [{"id": "x"}], good, state),
+        "not complete": refusals("1.0.0", [], {**good, "complete": False}, state),
+        "of commit": refusals("1.0.0", [], {**good, "git": {"commit": "def", "dirty": False}}, state),
+        "work tree": refusals("1.0.0", [], good, {**state, "dirty": True}),
+        "fail in the full run": refusals("1.0.0", [], {**good, "rows_pex": [{"name": "q", "passed": False}]}, state),
+        "MAJOR.MINOR.PATCH": refusals("1.0", [], good, state),
+        "no full run": refusals("1.0.0", [], None, state),
+    }
+    for word, reasons in cases.items():
+        assert len(reasons) == 1 and word in reasons[0], (word, reasons)
+
+
+def test_release_refused_on_this_tree():
+    """make release on this tree: refused while the list holds a row, naming every row."""
+    from welkin.release import git_state, refusals
     rows = open_figures.load()
-    r = subprocess.run([sys.executable, "-m", "welkin.open_figures", "--empty"], cwd=ROOT,
-                       capture_output=True, text=True)
-    assert (r.returncode != 0) == bool(rows)
-    assert all(x["id"] in r.stderr for x in rows)
+    reasons = refusals("1.0.0", rows, None, git_state())
+    assert reasons and (not rows or all(x["id"] in reasons[0] for x in rows)), reasons

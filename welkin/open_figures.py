@@ -1,7 +1,7 @@
 """The list of figures, views and checks not yet met or run (spec/open_figures.yaml).
 
     python -m welkin.open_figures            print it (CI does, at the end of every run)
-    python -m welkin.open_figures --empty    exit 1 naming the rows unless it is empty (make release)
+make release (welkin/release.py) refuses while it holds a row.
 """
 from __future__ import annotations
 
@@ -39,14 +39,8 @@ def text(rows: list[dict]) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--empty", action="store_true", help="fail unless the list is empty")
-    a = ap.parse_args(argv)
-    rows = load()
-    print(text(rows))
-    if a.empty and rows:
-        print(f"refused: {len(rows)} open rows: {', '.join(r['id'] for r in rows)}", file=sys.stderr)
-        return 1
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
+    print(text(load()))
     return 0
 
 

@@ -244,7 +244,8 @@ def main(argv=None) -> int:
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     n_planned = len(plan(spec, a.short, a.only, a.condition))
-    out.write_text(json.dumps({"corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex,
+    from welkin.release import git_state
+    out.write_text(json.dumps({"git": git_state(), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex,
                                "pex_ota_failed": ota_bad, "planned_runs": n_planned,
                                "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
                               indent=1, default=str))

@@ -1,0 +1,87 @@
+"""Cut a release of the blocks: `make release VERSION=1.0.0`.
+
+Refuses, naming the reasons, while spec/open_figures.yaml holds a row, or unless the full run's summary
+(build/char/summary_full.json, written by `make`) is complete and was run on this commit with a clean
+work tree. Then writes the datasheet with the version in its header, adds the version to CHANGELOG.md
+and tags the commit v<VERSION>; committing the two files is the releaser's step.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import json
+import re
+import subprocess
+import sys
+
+from welkin import open_figures
+from welkin.paths import BUILD, ROOT
+
+CHANGELOG = ROOT / "CHANGELOG.md"
+SUMMARY = BUILD / "char" / "summary_full.json"
+
+
+def git_state(root=ROOT) -> dict:
+    """The commit the work tree is on and whether tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return {"commit": head or "unknown", "dirty": bool(dirty)}
+
+
+def refusals(version: str, open_rows: list[dict], summary: dict | None, state: dict) -> list[str]:
+    """Pure: every reason not to cut `version` (empty: cut it)."""
+    out = []
+    if not re.fullmatch(r"\d+\.\d+\.\d+", version or ""):
+        out.append(f"version '{version}' is not MAJOR.MINOR.PATCH")
+    if open_rows:
+        out.append(f"{len(open_rows)} open rows: {', '.join(r['id'] for r in open_rows)}")
+    if state["dirty"]:
+        out.append("the work tree differs from the commit")
+    if summary is None:
+        out.append("no full run (make)")
+    else:
+        if not summary.get("complete"):
+            out.append("the full run is not complete")
+        if summary.get("git", {}).get("commit") != state["commit"] or summary.get("git", {}).get("dirty", True):
+            out.append(f"the full run is of commit {summary.get('git', {}).get('commit', 'unknown')[:10]}"
+                       f"{' (dirty)' if summary.get('git', {}).get('dirty', True) else ''}, not of "
+                       f"{state['commit'][:10]}")
+        failed = [r["name"] for r in summary.get("rows", []) + summary.get("rows_pex", [])
+                  if r.get("passed") is False]
+        if failed:
+            out.append(f"spec rows fail in the full run: {', '.join(failed)}")
+    return out
+
+
+def changelog_entry(version: str, commit: str, date: str, summary: dict) -> str:
+    n_c, n_mc = len(summary.get("corners", {})), len(summary.get("mc", []))
+    return (f"## {version} ({date})\n\nCommit {commit}. Full run: {n_c} conditions, {n_mc} Monte Carlo "
+            f"samples; every spec row passes on the schematic and the extracted view "
+            f"(docs/datasheet.md). Open figures: none.\n")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("version")
+    a = ap.parse_args(argv)
+    summary = json.loads(SUMMARY.read_text()) if SUMMARY.exists() else None
+    state = git_state()
+    rows = open_figures.load()
+    bad = refusals(a.version, rows, summary, state)
+    if bad:
+        print("release refused:\n- " + "\n- ".join(bad), file=sys.stderr)
+        return 1
+    from welkin import datasheet
+    datasheet.main(["--version", a.version])
+    old = CHANGELOG.read_text() if CHANGELOG.exists() else "# Changelog\n"
+    head, _, rest = old.partition("\n")
+    entry = changelog_entry(a.version, state["commit"], datetime.date.today().isoformat(), summary)
+    CHANGELOG.write_text(f"{head}\n\n{entry}{rest}")
+    subprocess.run(["git", "tag", f"v{a.version}"], cwd=ROOT, check=True)
+    print(f"release {a.version}: docs/datasheet.md, CHANGELOG.md written, tag v{a.version}; commit them")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
