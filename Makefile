@@ -103,7 +103,7 @@ symbol: check-env
 	$(PY) -m pytest -q tests/test_pins.py
 
 test: check-env
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=25 tests
 
 clean:
 	rm -rf $(BUILD)

@@ -46,9 +46,10 @@ MC_MEASURES: set[str] = {"biquad", "pex_biquad"}
 # Measurements run only at the spec's named corners (full) or the typical corner (short): the
 # tuning runs cost two block transients each and f0/f_CLK is set by capacitor ratios.
 NAMED_ONLY: set[str] = {"tuning", "alias", "noise", "dynamic_range"}
-# The amplitude ramp costs three block transients (C-only: about 500 s of CPU): at tt in the short
-# run, at every named corner in the full run.
-TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "dynamic_range", "pex_dynamic_range"}
+# The amplitude ramp costs three block transients: at tt in the short run, at every named corner in
+# the full run; on the C-only view (about 500 s of CPU) in the full run only.
+TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "dynamic_range"}
+FULL_ONLY: set[str] = {"pex_dynamic_range"}
 # Condition-independent (layout): once, labelled with the typical corner.
 TT_ONLY: set[str] = {"area", "mim_arrays"}
 # CPU seconds of one job on one core (measured on this project's runs; docs/speed.md): the
@@ -123,7 +124,7 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     names = {c["name"] for c in spec.corners}
     jobs = []
     for m in MEASURES:
-        if only and m not in only.split(","):
+        if (only and m not in only.split(",")) or (short and m in FULL_ONLY):
             continue
         for c in conditions(spec, short):
             if (m in NAMED_ONLY and c["name"] not in names) or (m in PEX and c["name"] not in names) or \

@@ -21,7 +21,7 @@ non-overlapping clock generator, one 10 µA reference-current input.
 | `spec/welkin_biquad.yaml` | the specification (CACE 5.x datasheet shape): the only place limits are written |
 | `spec/open_figures.yaml` | every figure, view or check not yet met or not yet run; CI prints it at the end of every run, `make release` refuses while it holds a row |
 | `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
-| `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers), `post/` (FFT, fit, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check), `model/`, `runner.py`, `speccheck.py`, `datasheet.py` |
+| `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers), `post/` (FFT, fit, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check), `model/`, `runner.py`, `speccheck.py`, `datasheet.py`, `release.py` |
 | `netlist/` | cell netlists in SPICE (sky130 devices only): `welkin_ota`, `welkin_bias`, `welkin_clkgen`, `welkin_tgate`, top `welkin_biquad` |
 | `bench/` | ngspice benches, one per figure; `*@CONDITIONS` is replaced by corner, temperature, supply, seed and design parameters |
 | `layout/` | Magic Tcl generators (capacitor arrays, transistor cells, OTA, whole block) |
@@ -41,13 +41,13 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make netlist` | design numbers as `.param` lines: `build/netlist/welkin_params.spice` |
 | `make sim` | every bench over all corners × temperatures × supplies and the full Monte Carlo (`SHORT=1`: CI form); resumable, one folder per run under `build/char/`; `python -m welkin.runner --only biquad --condition tt --rerun` reruns one |
 | `make ota`, `make clk` | cell reports over the five corners |
-| `make layout` / `drc` / `lvs` | Magic generators (leaf cells, OTA, and the whole block into `build/layout/top/`); full-deck DRC of every generated cell, the whole block included; netgen LVS of the cells and the whole block (any property error anywhere fails) |
+| `make layout` / `drc` / `lvs` | Magic generators (leaf cells, OTA, and the whole block into `build/layout/top/`, the one build that drc, lvs, pex, lef and the area measure read); full-deck DRC of every generated cell, the whole block included; netgen LVS of the cells and the whole block against a reference from the netlists and the design file, dummy capacitors included (any property error anywhere fails); planted layout faults in copies, `tests/faults.py` |
 | `make pex` | C-only and R+C extraction of the whole block, LVS of each view with its parasitics stripped, then the extracted-view benches (block at tt and the extreme corners, OTA cell as laid out, noise) against the spec file (`SHORT=1`: CI form) |
 | `make model` | Verilog-A model compiled by OpenVAF and compared with H(z) |
 | `make symbol` | pin agreement of symbol, spec, netlist |
 | `make speedbench [VIEW=sch\|cx\|rcx]` | benchmark of the block measurement's forms (below): `build/speedbench/<view>/report.md` |
 | `make reference` | long reference runs of the block bench (schematic and C-only at the short corners; `--views rcx` for R+C) into `tests/cases/block_reference.yaml` |
-| `make open-figures` / `make release` | print the open-figures list / refuse a release while it holds a row |
+| `make open-figures` / `make release VERSION=x.y.z` | print the open-figures list / cut a release: refused, naming the reasons, while the list holds a row or the full run (`make`) is not of this clean commit; else the datasheet with the version, `CHANGELOG.md` and a tag `vx.y.z` (`welkin/release.py`) |
 | `make bench B=ota_open CORNER=tt` | one bench rendered for a standalone `ngspice -b` run |
 
 ## Conditions
@@ -97,39 +97,58 @@ PyPI). spicelib is installed as the brief asks; the benches write their own data
 does not need it.
 
 ## Extracted view
-`make pex` extracts the laid-out block (Magic, C-only and R+C), checks each view by LVS and runs the
-same benches on the C-only view: the block at the short corners (tt and the two extremes; the five
-named corners in the full run), the OTA cell as laid out at the same corners, and the in-band noise
-with the extracted OTA (tt). The block bench takes any view as its device under test
-(`welkin.biquadsim.block.Dut`: the schematic cells, or a flat extraction): one driver for the
-schematic, C-only and R+C views. For simulation the extracted netlist's parallel devices (fingers,
-capacitor units, drawn one by one) are merged into one instance with `m=N`
+`make pex` extracts the laid-out block (Magic, C-only and R+C) from the one layout build
+(`build/layout/top/`, `make layout`), checks each view by LVS and runs the same benches on the
+C-only view: the block at the short corners (tt and the two extremes; the five named corners in the
+full run) and over Monte Carlo (4 samples short, 20 full: `samples_*_extracted` in the spec), the
+OTA cell as laid out at the same corners, the in-band noise with the extracted OTA (tt) and, in the
+full run, the dynamic range at the named corners. The block bench takes any view as its device
+under test (`welkin.biquadsim.block.Dut`: the schematic cells, or a flat extraction): one driver
+for the schematic, C-only and R+C views. For simulation the extracted netlist's parallel devices
+(fingers, capacitor units, drawn one by one) are merged into one instance with `m=N`
 (`welkin.layout.pex.merge_parallel`): 621 instances became 263, the block transient ran 1.8×
 faster with the same figures (f0, Q within 1e-4 %, gain 0.0003 dB). The datasheet prints these
 figures as a second table held against the same spec file. `docs/layout_notes.md` says what the
-extraction changed in the design; what is not done yet is in `spec/open_figures.yaml`.
+extraction changed in the design, what the LVS reference holds and which layout faults are
+planted; what is not done yet is in `spec/open_figures.yaml`.
 
 ## How the block is measured (short form) and the long reference
-The block transient is measured from a short record instead of a long settled window
-(`welkin/biquadsim/block.py`, reasons and measurements in `docs/speed.md`):
+The block transient is measured from a short record instead of a long settled window, transfer and
+THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/speed.md`):
 - transfer: the block powers up quiet for 16 periods, then five tones run for 88 periods; H(z)
-  is identified from the per-period samples, transient included (output-error fit of a
-  second-order model with its starting state, offset and start-up decay, `welkin/post/ident.py`),
-  then evaluated at the tones and fitted as before. The transfer run uses `trtol=1`: the default
-  time-step control moved f0/Q by 0.02 %/0.4 % at ff_cold_high, the identification itself
-  reproduces the reference to 0.002 % when run with the reference's solver set-up;
-- THD: one tone at f0 started with two kick signals computed from the identified model, so the
-  output is on its steady state at once; the window is one f0 cycle, 20 periods after the tone's start.
+  is identified from the per-period samples from period 10, transient included (output-error fit
+  of a second-order model with its starting state, offset and start-up decay,
+  `welkin/post/ident.py`), then evaluated at the tones and fitted as before. The record runs at
+  `trtol=1` and only the record: the default time-step control moved f0/Q by 0.02 %/0.4 % at
+  ff_cold_high; the identification itself reproduces the reference to 0.002 % when run with the
+  reference's solver set-up;
+- THD: one period after the record, one tone at f0 starts with two kick signals computed from the
+  hand analysis' H(z), so the output is near its steady state at once; what they miss, and the
+  tones' tail, are removed with the identified model; the window is one f0 cycle, 20 periods after
+  the tone's start.
+- dynamic range: after the same record, a tone at f0 ramping to 3.6 Vpp differential over 12 cycles;
+  THD and amplitude per cycle, the largest output at the spec's THD limit interpolated
+  (`block.measure_dynamic_range`); the datasheet divides it (rms) by the in-band noise.
 - the long reference (`make reference`, stored in `tests/cases/block_reference.yaml` with the
   commit and conditions): reltol 1e-4, 1 ns, window after 10 τ. `tests/test_characterisation.py`
   holds every short-form figure of the runner against it (f0 0.02 %, Q 0.3 %, gain 0.02 dB;
   THD as a bound, see below), and a record cut to 40 periods fails the same check.
-- THD: the reference reads −118 dB on the schematic (the old 4 τ window's −68 dB was the start
-  transient, not distortion); the short form's floor is the solver's, −73 to −79 dB on the schematic at the short corners, so its THD is
-  a bound 23 dB or more inside the −50 dB limit (the C-only view: −66.5 dB at ss_hot_low). The 1 dB agreement is an open figure.
+- THD: the reference reads −104 to −118 dB on the schematic (the old 4 τ window's −68 dB was the
+  start transient, not distortion); the short form's floor is the solver's (ngspice's default
+  trtol in the THD window), −71 to −78 dB on the schematic at the short corners, so its THD is a
+  bound 21 dB or more inside the −50 dB limit. The 1 dB agreement is an open figure.
+- Simulation library: `welkin.kit.sim_model_lib` writes the kit's combined library reduced to the
+  three devices the blocks use (build/kit/, from the kit's files); ngspice reads it in ~1 s against
+  ~4 s, and `tests/test_corners.py` holds it equal to the kit's library at every section the spec runs.
 - The old "THD 10 dB worse after extraction" and part of the extracted f0/gain shift came from the
   same start transient, much larger on the laid-out block (80 mV natural response after power-up
   against 6 µV on the symmetric schematic).
+- Monte Carlo of the MiM arrays: each array is netlisted as `mult=n m=n` (the kit model divides its
+  mismatch by `mult`, `m` only multiplies), so an n-unit capacitor draws the spread of n units as the
+  layout draws them. `welkin/biquadsim/mim_mc.py` draws every MiM instance of the block 40 times and
+  holds the spread against sigma_unit/sqrt(n) (pooled 0.96, inside the chi-square interval
+  0.92–1.08); the block's MC spread of f0 and Q is held against the hand analysis' MiM estimate
+  (0.016 % and 0.058 %, design file) in `tests/test_characterisation.py`.
 
 ## Run times
 - Block measurement benchmark (`make speedbench`, tt, CPU time of the ngspice runs, one thread

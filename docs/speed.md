@@ -16,7 +16,7 @@ against 6 µV on the symmetric schematic: the laid-out block is not quite symmet
 window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same ringing.
 
 ## The short form
-1. **Transfer: identify H(z) from a short record, transient included.** Both runs power up with
+1. **Transfer: identify H(z) from a short record, transient included.** The run powers up with
    no input for `N_START` periods; the tones start a quarter period before period `N_START`
    (in phi2, away from the input's sampling instant). From period `N_REC0` the per-period output
    samples are fitted as the output of a second-order H(z) = B(z⁻¹)/A(z⁻¹) driven by the sampled
@@ -54,15 +54,55 @@ window read worse still (−58.7 dB), and its f0/Q/gain were biased by the same 
    Q 8.092, gain +0.211 dB), record from 8 with tones from 12: gain −0.039 dB off with the
    reference's own solver set-up as well (so not the solver); from 10 with tones from 16:
    f0 −0.003 %, Q −0.007 %, gain −0.009 dB; from 8 with a 150-period record: gain +0.018 dB.
-3. **THD: a kicked tone.** The THD tone starts after the same quiet power-up together with a
-   cosine and a sine copy of itself for `N_KICK` periods, weighted (`ident.kicks`, from the
-   transfer run's model) so that the output is on its steady state at once; the kicks also
-   cancel the natural response the power-up left. The window (one f0 cycle, 40 periods) opens
-   `N_KICK_SETTLE` periods after the kick. On the schematic at tt the fundamental in the window is
-   100.006 mV of the 100 mV aimed at. Its THD floor is the solver's: −73 to −79 dB with the default
-   set-up (−100.6 dB with reltol 1e-4 at 2.2× the run's cost), against −118 dB in the reference.
-   THD is therefore held as a bound (the short form may not read better than the reference by
-   more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
+3. **THD: a kicked tone.** The THD tone at f0 starts together with a cosine and a sine copy of
+   itself for `N_KICK` periods, weighted (`ident.kicks`) so that the output is on its steady state
+   at once. The window (one f0 cycle, 40 periods) opens `N_KICK_SETTLE` periods after the kick.
+   Its THD floor is the solver's: −71 to −78 dB with the default set-up, against −104 to −118 dB
+   in the reference. THD is therefore held as a bound (the short form may not read better than the
+   reference by more than 1 dB); the 1 dB agreement is an open figure (`spec/open_figures.yaml`).
+4. **One run (this change).** Transfer and THD used to be two runs, each with its own power-up, the
+   transfer run at trtol=1 throughout. Now one deck: power-up at ngspice's default trtol, the
+   record at `TIGHT_TRTOL` = 1 (`t_tight0`..`t_tight1`, the `.control` block stops, sets the option
+   and resumes), then the THD tone at the default again. The kicks are computed before the run
+   from the hand analysis' H(z) (`block.design_model`); what they miss (the model is 0.4 % off the
+   block, and the tones' tail continues into the window) is linear and is removed with the model
+   identified from the record (`ident.transient_removed`). The THD tone starts `N_GAP` = 1 period
+   after the record's last input sample: the record's last output sample is taken 3/4 period after
+   it, and on the C-only view a kick starting before it reached that sample through the input
+   wiring's coupling (gain +0.029 dB at ff_cold_high, outside the 0.02 dB tolerance; with the
+   gap +0.003 dB).
+   - The model library: `welkin.kit.sim_model_lib` writes under build/kit/ the kit's combined
+     library with the same sections and parameter files, reduced to the models of the three devices
+     the blocks use (the other FET subcircuits, bipolar, diode, resistor and legacy corner files
+     left out). ngspice reads it in about a second against ~4 s; `tests/test_corners.py` holds
+     drain currents and MiM capacitance equal (1e-9) to the kit's library at every process section
+     the spec runs and in the mismatch section with a seed, and a copy whose tt section reads the ss
+     parameters is caught.
+   - Figures against the reference, schematic (tt / ss_hot_low / ff_cold_high): f0 −0.003 /
+     −0.001 / −0.010 %, Q +0.04 / −0.005 / +0.012 %, gain +0.001 / −0.003 / −0.006 dB; C-only
+     f0 −0.003 / −0.005 / −0.005 %, Q −0.006 / −0.034 / +0.051 %, gain −0.009 / −0.013 /
+     +0.003 dB. CPU per block measurement: 61–70 s on the schematic (was 124 s), 161–172 s on the
+     C-only view (was 276 s).
+5. **What did not pay (measured at ff_cold_high, schematic, against the reference).**
+   - A shorter record with the tones at twice the amplitude: 48 periods Q +1.6 %, gain +0.11 dB;
+     64 periods gain −0.032 dB (out). The record length is set by the dynamics, not the noise.
+   - trtol=2 over the record: Q +0.32 % (out); 1.5: Q +0.15 %, 10 % cheaper (kept 1).
+   - Gear integration: at the default trtol f0 −0.028 % (out); maxord=2 with trtol=3 in, but no
+     cheaper than trapezoidal with trtol=1.
+   - `.save` of the five vectors the bench reads: no measurable change.
+   - THD window at trtol=1 as well: THD −88 / −102 / −80 dB (tt / ss_hot_low / ff_cold_high,
+     reference −118 / −116 / −104) at +30 % CPU. The residual in the record is 0.24 µV rms, in the
+     default-trtol window 22 µV; with trtol=1 in the window it is the model's error on the kick's
+     transient. Cancelling the tones' tail with the kicks as well changed nothing.
+
+## Dynamic range (`block.measure_dynamic_range`)
+After the same record, a tone at f0 whose amplitude ramps from zero to 1.8 V differential peak at
+the output over 12 cycles of f0 (`DR_VOUT_PK_MAX`, `DR_CYCLES`); THD and amplitude in every cycle,
+the identified model's linear response removed, so the ramp need not settle. The largest output at
+the spec's THD limit is interpolated in dB between the last cycle inside and the first outside
+(`spectrum.level_at_limit`, from 200 mVpp up). At tt: 3.33 Vpp on the schematic, 3.35 Vpp on the
+C-only view (THD −67 dB at 2.84 Vpp, −56 dB at 3.13 Vpp, −48 dB at 3.41 Vpp). One run costs about
+3× a block measurement (217 s of CPU on the schematic, 515 s on the C-only view).
 
 ## Results (short form against the reference)
 Held by `tests/test_characterisation.py` at every stored view and corner (schematic and C-only
