@@ -1,5 +1,5 @@
 * biquad_ref_ideal: IDEAL reference model of the welkin biquad (bench only, never sign-off).
-* Same topology as netlist/welkin_biquad.spice (/tmp/topology.md): fully differential LDI loop,
+* Same topology as netlist/welkin_biquad.spice (docs/hand_analysis.md): fully differential LDI loop,
 * stray-insensitive 4-switch branches, bottom plate (left) on the delayed phases. Ideal `sw`
 * switches, ideal clock pulses, ideal differential amplifiers (VCVS, gain ref_a0), ideal caps of the
 * design file's unit counts (caps_c_xx * cap_unit_c_f). Writes wave.txt: time, v(out), v(in) diff.

@@ -1,4 +1,4 @@
-* noise_static: the static case of the noise injection check (issue 4, Noise).
+* noise_static: the static case of the noise injection check.
 * Integrator 1 of the block frozen in its integrate phase (phi2): transistor welkin_ota, c_a from
 * each summing node to its output, the branch caps c_in, c_q, c_21 from the summing node to vcm
 * (their switches held closed, as fixed connections), c_12 loading each output (it samples v1 on

@@ -1,4 +1,4 @@
-"""Noise (issue 4): trnoise injection sized from .noise, checked on the static case, then the biquad's
+"""Noise: trnoise injection sized from .noise, checked on the static case, then the biquad's
 in-band output noise at the spec's short corners held against spec noise_out, with planted faults.
 
 Short form ~3 min on 2 cores. trnoise draws are not repeatable in ngspice 45 (welkin.biquadsim.noise),

@@ -10,7 +10,7 @@ from welkin.analysis.kitdata import kit, mim_sigma
 # Clock generator timing chosen here (the clock generator is built to these numbers).
 T_NONOVERLAP_NS = 3.0
 T_DELAY_NS = 1.5
-SETTLE_TOL = 1e-3   # 0.1 % settling, from the brief
+SETTLE_TOL = 1e-3   # 0.1 % settling per half period: the OTA settling budget (docs/hand_analysis.md)
 F0_QUANT_TOL = 1e-3  # f0 error the integer counts may leave (well under the 1 % limit)
 
 

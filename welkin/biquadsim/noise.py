@@ -1,4 +1,4 @@
-"""In-band output noise of the biquad by transient noise injection (issue 4, Noise).
+"""In-band output noise of the biquad by transient noise injection.
 
 1. bench/noise_static.spice, .noise (transistor welkin_ota, integrator 1 held in its integrate
    phase): the OTA's equivalent input noise density vn^2(f), fitted as white + K/f^alpha; the

@@ -18,7 +18,7 @@ from welkin.paths import ROOT
 FAULT_DIR = ROOT / "build" / "faults" / "clk"
 CLK_CELLS = ["welkin_clkgen.spice", "welkin_tgate.spice"]
 SW_CELLS = ["welkin_tgate.spice"]
-SIGNAL_SWING_V = 0.4  # signal range vcm +/- 0.4 V (the brief's switch range)
+SIGNAL_SWING_V = 0.4  # signal range vcm +/- 0.4 V: the switches must pass it (docs/clk_switch_report.md)
 
 
 def f_clk_range() -> tuple[float, float, float]:

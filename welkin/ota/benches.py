@@ -1,8 +1,8 @@
 """Run the OTA benches (bench/ota_*.spice) over corners and hold their figures against the limits.
 
 Limits: OTA GB from the spec file (ota_gbw); settling, DC gain, noise, current from the design file
-`ota:` section (hand analysis). Figures the brief gives without a file home are the LOCAL targets
-below (to move into the design file: see docs/ota_report.md). Running and checking are separate:
+`ota:` section (hand analysis). Figures without a home in either file are the LOCAL targets below
+(to move into the design file: see docs/ota_report.md). Running and checking are separate:
 `check()` is a pure function of the RESULT dictionaries.
 """
 from __future__ import annotations
