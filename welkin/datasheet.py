@@ -30,58 +30,42 @@ def _summary(prefer_full: bool = True) -> tuple[dict | None, str]:
     return None, "none"
 
 
-def _plots(summary: dict, img: Path) -> list[str]:
+def _plots(summary: dict, img: Path, thd_limit: float | None = None) -> list[str]:
     """Plots from figures the measurements left (lists of points); returns markdown lines."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    out = []
-    corners = summary.get("corners", {})
-    if any("biquad_transfer_f_hz" in r for r in corners.values()):
+    def lines(name, title, series, xlabel, ylabel, hline=None):
+        """One line plot of series [(label, x, y, style)], if any."""
+        if not series:
+            return []
         fig, ax = plt.subplots(figsize=(6, 3.5))
-        for tag, r in sorted(corners.items()):
-            if "biquad_transfer_f_hz" in r:
-                ax.plot([f / 1e3 for f in r["biquad_transfer_f_hz"]], r["biquad_transfer_db"], "o-", ms=3, label=tag)
-        ax.set_xlabel("f (kHz)")
-        ax.set_ylabel("gain (dB)")
+        for label, x, y, style in series:
+            ax.plot(x, y, style, ms=3, label=label)
+        if hline is not None:
+            ax.axhline(hline, color="k", lw=0.8)
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel(ylabel)
         ax.grid(True)
-        if len(corners) <= 8:
+        if len(series) <= 10:
             ax.legend(fontsize=6)
         fig.tight_layout()
-        fig.savefig(img / "ds_transfer_corners.png", dpi=90)
+        fig.savefig(img / f"{name}.png", dpi=90)
         plt.close(fig)
-        out.append("![transfer over corners](img/ds_transfer_corners.png)")
-    if any("tuning_f_clk_hz" in r for r in corners.values()):
-        fig, ax = plt.subplots(figsize=(6, 3.5))
-        for tag, r in sorted(corners.items()):
-            if "tuning_f_clk_hz" in r:
-                ax.plot([f / 1e6 for f in r["tuning_f_clk_hz"]], [f / 1e3 for f in r["tuning_f0_hz"]],
-                        "o-", label=tag)
-        ax.set_xlabel("f_CLK (MHz)")
-        ax.set_ylabel("f0 (kHz)")
-        ax.grid(True)
-        ax.legend(fontsize=6)
-        fig.tight_layout()
-        fig.savefig(img / "ds_f0_vs_fclk.png", dpi=90)
-        plt.close(fig)
-        out.append("![f0 vs f_CLK](img/ds_f0_vs_fclk.png)")
-    ramps = [(tag, pre, r) for tag, r in sorted(corners.items()) for pre in ("", "pex_")
-             if pre + "dr_vout_pp" in r]
-    if ramps:
-        fig, ax = plt.subplots(figsize=(6, 3.5))
-        for tag, pre, r in ramps:
-            ax.plot(r[pre + "dr_vout_pp"], r[pre + "dr_thd_db"], "o-" if not pre else "s--", ms=3,
-                    label=f"{tag}{' extracted' if pre else ''}")
-        ax.axhline(-50, color="k", lw=0.8)
-        ax.set_xlabel("differential output (Vpp)")
-        ax.set_ylabel("THD (dB)")
-        ax.grid(True)
-        ax.legend(fontsize=6)
-        fig.tight_layout()
-        fig.savefig(img / "ds_thd_vs_amplitude.png", dpi=90)
-        plt.close(fig)
-        out.append("![THD against output amplitude](img/ds_thd_vs_amplitude.png)")
+        return [f"![{title}](img/{name}.png)"]
+
+    c = sorted(summary.get("corners", {}).items())
+    out = lines("ds_transfer_corners", "transfer over corners",
+                [(t, [f / 1e3 for f in r["biquad_transfer_f_hz"]], r["biquad_transfer_db"], "o-")
+                 for t, r in c if "biquad_transfer_f_hz" in r], "f (kHz)", "gain (dB)")
+    out += lines("ds_f0_vs_fclk", "f0 vs f_CLK",
+                 [(t, [f / 1e6 for f in r["tuning_f_clk_hz"]], [f / 1e3 for f in r["tuning_f0_hz"]], "o-")
+                  for t, r in c if "tuning_f_clk_hz" in r], "f_CLK (MHz)", "f0 (kHz)")
+    out += lines("ds_thd_vs_amplitude", "THD against output amplitude",
+                 [(f"{t}{' extracted' if pre else ''}", r[pre + "dr_vout_pp"], r[pre + "dr_thd_db"],
+                   "s--" if pre else "o-") for t, r in c for pre in ("", "pex_") if pre + "dr_vout_pp" in r],
+                 "differential output (Vpp)", "THD (dB)", thd_limit)
     mc = summary.get("mc", [])
     for p, unit in (("f0", "kHz"), ("q", "")):
         vals = [r[p] for r in mc if p in r]
@@ -244,7 +228,7 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
         L += _other_figures(summary)
         img = DOCS / "img"
         img.mkdir(parents=True, exist_ok=True)
-        plots = _plots(summary, img)
+        plots = _plots(summary, img, spec.limits["thd"].maximum)
         if plots:
             L += ["## Plots", ""] + plots + [""]
     L += ["## Integration notes", "",
