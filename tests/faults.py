@@ -8,6 +8,11 @@ only read. Each returns the copy's folder, for welkin.layout.top.lvs.
     narrow_switches  every transmission-gate nFET 0.5 um narrower than the design file's width
     drop_spare_unit  one spare (dummy) unit taken out of the capacitor array
     shrink_ring_piece  one piece of the array's dummy ring 1 um shorter
+For the capacitor ratios of the extraction (welkin.layout.pex.ratio_gap), PEX_FAULTS return a flat
+C-only netlist instead:
+    cut_trims        the c_21/c_12 trims erased in the array of the copy, the copy extracted
+    couple_c21n_c12p the extraction with 9.3 fF from c_21_n's top plate to c_12_p's bottom plate
+                     (what the layout had before its tracks alternated, docs/layout_notes.md)
 """
 from __future__ import annotations
 
@@ -23,6 +28,7 @@ from welkin.paths import ROOT
 
 FAULTS = ROOT / "build" / "faults"
 ALL = ("open_s1p", "short", "narrow_switches", "drop_spare_unit", "shrink_ring_piece")
+PEX_FAULTS = ("cut_trims", "couple_c21n_c12p")
 
 
 def copy_build(name: str) -> Path:
@@ -116,3 +122,52 @@ def shrink_ring_piece() -> Path:
         x1, y1, x2, y2 = map(float, pieces[-1].split())
         return pieces[:-1] + [f"{x1} {y1} {x2 - 1.0:.3f} {y2}"]
     return _edit_array("shrink_ring_piece", "dummies", edit)
+
+
+def _extract_cx(d: Path) -> Path:
+    """Flat C-only extraction of the copy d (as welkin.layout.pex.extract does the build)."""
+    out = d / "pex"
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir()
+    run_magic("\n".join([f"addpath {{{d}}}", f"load {top.CELL}", "select top cell", "extract path ext",
+                         "extract do capacitance", "extract do coupling", "extract all",
+                         "ext2spice format ngspice", "ext2spice hierarchy off",
+                         "ext2spice subcircuit top on", "ext2spice cthresh 0",
+                         f"ext2spice -p ext -o {top.CELL}.mag.cx.spice"]), out, timeout=600)
+    return out / f"{top.CELL}.mag.cx.spice"
+
+
+def cut_trims() -> Path:
+    """The array as drawn without its trims: each trim (caparray geometry "trims") erased and the
+    avss shield it replaces painted back (joined to the shield above it)."""
+    d = copy_build("cut_trims")
+    design = caparray.load_design()
+    cu = design["cap_unit"]
+    trims = [t for p in caparray.plan(design).values()
+             for t in caparray.geometry(p, cu["w_um"], cu["l_um"])["trims"]]
+    if not trims:
+        raise RuntimeError("the array has no trims to cut")
+    box = lambda b: f"box {b[0]}um {b[1]}um {b[2]}um {b[3]}um\n"  # noqa: E731
+    run_magic("units microns\n" + f"load {caparray.CELL}\n" + "".join(
+        box(t["box"]) + "erase metal4\n" + box(t["shield"]) + "paint metal4\n" for t in trims)
+        + f"save {caparray.CELL}", d)
+    return _extract_cx(d)
+
+
+def couple_c21n_c12p(c_f: float = 9.3e-15) -> Path:
+    """A copy of the build's C-only extraction with c_f between c_21_n's top plate (net of its
+    s4 switch's a pin) and c_12_p's bottom plate (its s2 switch's a pin)."""
+    from welkin.layout import pex
+    src = pex.OUT_DIR / pex.VIEWS["cx"]
+    text = src.read_text()
+    a, b = "c_21_n_s4/a", "c_12_p_s2/a"
+    for n in (a, b):
+        if n not in text:
+            raise RuntimeError(f"{src}: no net {n}")
+    d = FAULTS / "couple_c21n_c12p"
+    d.mkdir(parents=True, exist_ok=True)
+    lines = text.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    dst = d / src.name
+    dst.write_text("\n".join(lines[:k] + [f"Cplanted {a} {b} {c_f:.4g}"] + lines[k:]) + "\n")
+    return dst

@@ -99,6 +99,25 @@ def test_placement_interleaves_halves(design):
         assert major.count("p") >= 2 and major.count("n") >= 2, major
 
 
+def test_no_top_plate_track_beside_another_bottom(design):
+    """In a channel, one half's top-plate track never runs beside another half's bottom-plate
+    track (every second run of a side has its tracks the other way round). Planted: those runs'
+    tracks put back the first way (top-plate track nearer the column), which the check must find."""
+    cu = design["cap_unit"]
+    for p in ca.plan(design).values():
+        g = ca.geometry(p, cu["w_um"], cu["l_um"])
+        assert ca.tracks_beside(g["tracks"]) == []
+        planted = [dict(t) for t in g["tracks"]]
+        runs: dict = {}
+        for t in planted:
+            if t["flip"] and t["kind"] in ("top", "bot") and not t["trim"]:
+                runs.setdefault(t["run"], {})[t["kind"]] = t
+        assert runs, "no run has its tracks the other way round"
+        for tb in runs.values():
+            tb["top"]["x"], tb["bot"]["x"] = tb["bot"]["x"], tb["top"]["x"]
+        assert ca.tracks_beside(planted), "un-alternated tracks not found"
+
+
 def test_drc_clean_full_deck(plans):
     res = v.drc([UNIT] + _cells(plans), BUILD)
     for cell, r in res.items():

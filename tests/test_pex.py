@@ -59,6 +59,25 @@ def test_extracted_capacitors_keep_f0(views, planted):
     assert q_bad < 0.7 * q, (q, q_bad)
 
 
+def test_extracted_ratios_on_schematic(views):
+    """The extracted capacitors (charge-path model) give f0, Q and centre gain within the open
+    figure's gap of the design file's counts (the schematic); the simulated gap is the runner's
+    pex_biquad against biquad."""
+    gap = lpex.ratio_gap(views["cx"])
+    for k, lim in lpex.GAP_LIMITS.items():
+        assert abs(gap[k]) < lim, (k, gap)
+
+
+def test_planted_ratio_faults_leave_the_gap(views):
+    """The trims cut from the array (f0 falls ~0.4 %) and the old 9.3 fF c_21_n/c_12_p coupling put
+    back (Q rises ~3 %) each fail the check above (tests/faults.py)."""
+    import faults
+    cut = lpex.ratio_gap(faults.cut_trims())
+    assert cut["f0_pct"] < -lpex.GAP_LIMITS["f0_pct"], cut
+    cpl = lpex.ratio_gap(faults.couple_c21n_c12p())
+    assert cpl["q_pct"] > lpex.GAP_LIMITS["q_pct"] and cpl["gain_db"] > lpex.GAP_LIMITS["gain_db"], cpl
+
+
 def test_ota_cell_view_for_benches(views):
     """The extracted OTA cell has the schematic's port order and the internal nets the OTA benches
     probe (labelled in the layout)."""

@@ -20,9 +20,11 @@ met4 top plate (capm 0.84 um apart, capm.2a); different runs and columns keep ca
 capm to unrelated met3). A column's top run goes straight up to the buses (top plate: met4 strap;
 bottom plate: via3 pad above the run, met4 strap). Every other run takes two met4 tracks in the
 channel beside its column (top plate: met4 stub at its top unit; bottom plate: via3 pad below the
-run), higher runs on nearer tracks so nothing crosses. All tracks and straps end on met3 buses
-above the array. The dummy ring is narrow (DUMMY_UM): plain MiM strips below and beside the array and
-one piece above each column, next to its straps; top plates tied to the ring's met3.
+run), higher runs on nearer tracks so nothing crosses; every second run of a side has its tracks the
+other way round (bottom-plate track nearer, its pad above the run), so neighbouring runs' tracks
+meet top to top or bottom to bottom. All tracks and straps end on met3 buses above the array. The
+dummy ring is narrow (DUMMY_UM): plain MiM strips below and beside the array and one piece above
+each column, next to its straps; top plates tied to the ring's met3.
 """
 from __future__ import annotations
 
@@ -50,11 +52,19 @@ DUMMY = "dummy"
 # Routed runs of these capacitors get an avss (ring) shield track between their top-plate and
 # bottom-plate tracks. A run's own two tracks side by side add a few fF between its plates: ~1.3 fF
 # per unit on c_12 and ~0.5 fF on c_21 (the outer columns, most routed runs), which moved the
-# extracted f0 by +1.27 %. Shielded, c_21/c_12 carry 6.2-6.3 fF of fringe per unit and c_a/c_b
-# (unshielded, bigger, fewer routed runs per unit) 7.0 fF; with the integrating caps' cross
-# coupling that leaves f0 within 0.3 % of the design (welkin.layout.pex.effective_units). Shielding
-# c_a/c_b too cost 13.6 um of array width.
+# extracted f0 by +1.27 %. Shielding c_a/c_b too cost 13.6 um of array width: they are trimmed
+# against instead (TRIM_UM_PER_UNIT).
 SHIELDED = ("c_in", "c_q", "c_21", "c_12")
+# Trim of c_21 and c_12, in um of track per unit of the capacitor. Net of their cross coupling,
+# c_a/c_b carry 0.3-0.5 fF per unit more between their plates than the shielded branch caps, mostly
+# from their runs' two tracks side by side: untrimmed, the extracted f0 sat 0.42 % low
+# (c_21*c_12/(c_a*c_b)). Each shielded routed run of c_21/c_12 widens its bottom-plate track into
+# its shield slot, 0.3 um from its top-plate track (~0.11 fF/um), over its share of (this x units
+# of the half); the shield starts above it. Set on the C-only extraction so that c_21*c_12 carries
+# the per-unit fringe of c_a*c_b (c_21 +0.56, c_12 +0.61 fF per unit; welkin.layout.pex.ratio_gap,
+# docs/layout_notes.md).
+TRIM_UM_PER_UNIT = {"c_21": 4.48, "c_12": 2.86}
+TRIM_GAP = 0.3    # trim to shield (met4.2)
 # Bus order: all top-plate buses (switched between vcm and a summing node: quiet), then all
 # bottom-plate buses (driven). The one top/bottom neighbour pair is this half's own plates, where
 # 0.6 um of bus coupling only adds ~0.5 % to a 51-unit integrating capacitor.
@@ -76,6 +86,10 @@ PIECE_X = 1.65    # top-ring piece starts this far into its column: straps pass 
 # and routing need the rest (block plan, not a spec limit).
 ARRAY_AREA_SHARE = 0.47
 BUS_W, BUS_P = 0.32, 0.62  # met3 bus as wide as a via3 (met3.1 0.3, met3.2 0.3)
+
+
+class TrimError(ValueError):
+    """A placement without the room its trims need (choose_layout skips it)."""
 
 
 def load_design(path: Path = DESIGN_FILE) -> dict:
@@ -188,6 +202,8 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
     vias: list[tuple] = []    # via3 centres (with met3 and met4 pads)
     bvias: list[tuple] = []   # via3 centres on a bus (met4 pad only: the bus is the met3)
     units: list[tuple] = []   # (instance, capm x1, capm y1)
+    tracks: list[dict] = []   # routed runs' channel tracks (tracks_beside checks them)
+    trims: list[dict] = []    # each trim: its box beside the bottom-plate track, the shield it replaces
 
     def rect(layer, x1, y1, x2, y2):
         rects.append((layer, _snap(min(x1, x2)), _snap(min(y1, y2)), _snap(max(x1, x2)), _snap(max(y1, y2))))
@@ -307,14 +323,43 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
         rect("metal4", x1, y_from, x1 + TW, bus[port] + PAD / 2)
         bvias.append((x1 + TW / 2, bus[port]))
 
+    # routed runs of a column per side, nearest (highest) first; every second one has its tracks
+    # the other way round (bottom plate nearer), so two runs' tracks meet bottom to bottom or top
+    # to top, never one half's top plate beside another's bottom plate
+    group = {}
+    for c, rs in enumerate(runs):
+        for s_ in "LR":
+            group[(c, s_)] = [i for i in range(len(rs) - 2, -1, -1) if side.get((c, i)) == s_]
+
+    def _flipped(c, i):
+        return group[(c, side[(c, i)])].index(i) % 2 == 1
+
+    def _trim_from(c, i):   # where a run's top- and bottom-plate tracks both start
+        r1 = runs[c][i][2]
+        return ypos[(c, r1)] + l + 0.25 if _flipped(c, i) else ypos[(c, r1)] + l / 2 - 0.2
+
+    # trims (see TRIM_UM_PER_UNIT): each half's length shared by its shielded routed runs in
+    # proportion to the room each has between its top-plate stub and the ring's top
+    trim_len = {}
+    for cap, um in TRIM_UM_PER_UNIT.items():
+        for half in ("p", "n"):
+            net = f"{cap}_{half}"
+            mine = [(c, i) for (c, i) in side if runs[c][i][0] == net and ntr(c, i) == 3]
+            if not mine or um <= 0:
+                continue
+            units_ = sum(r1 - r0 + 1 for rs in runs for n_, r0, r1 in rs if n_ == net)
+            # the shield above keeps its via on the ring's top met3 (pt + 0.25 .. pt + 0.65)
+            room = {(c, i): pt - TRIM_GAP - 0.45 - _trim_from(c, i) for c, i in mine}
+            need = um * units_
+            if need > sum(room.values()):
+                raise TrimError(f"no room for the {net} trim: {need:.1f} > {sum(room.values()):.1f} um")
+            for key, r in room.items():
+                trim_len[key] = _snap(need * r / sum(room.values()))
+
     # runs: shared plates, then connections
     for c, rs in enumerate(runs):
         cl, cr = xl[c], xl[c] + w
         cx = (cl + cr) / 2
-        side_runs = {"L": [], "R": []}
-        for i in range(len(rs) - 2, -1, -1):           # top to bottom: higher runs nearer
-            if (c, i) in side:
-                side_runs[side[(c, i)]].append(i)
         for i, (n, r0, r1) in enumerate(rs):
             yb, yt = ypos[(c, r0)], ypos[(c, r1)] + l
             for r in range(r0, r1):                      # bridge neighbouring units of the run
@@ -340,34 +385,76 @@ def geometry(p: dict, w: float, l: float, cut: float = 0.0) -> dict:
                 to_bus(bx, yt + 0.25, f"{n}_bot")
                 continue
             s = side[(c, i)]
-            k0 = sum(ntr(c, j) for j in side_runs[s][:side_runs[s].index(i)])
+            k0 = sum(ntr(c, j) for j in group[(c, s)][:group[(c, s)].index(i)])
             sign = 1 if s == "R" else -1
             edge = cr if s == "R" else cl
 
             def trk_x(idx):   # left edge of track idx on this side
                 e = edge + sign * (T0 + idx * TP)
                 return e if s == "R" else e - TW
-            t1, t2 = trk_x(k0), trk_x(k0 + ntr(c, i) - 1)
-            if ntr(c, i) == 3:   # shield: from above the bottom stub up to the ring's top met3
-                ts = trk_x(k0 + 1)
-                rect("metal4", ts, yb + 0.05, ts + TW, pt + 0.65)
-                vias.append((ts + TW / 2, pt + 0.45))
+            far = lambda t: t + TW if s == "R" else t  # noqa: E731
+            k_top, k_bot = k0, k0 + ntr(c, i) - 1
+            flip = _flipped(c, i)
+            if flip:
+                k_top, k_bot = k_bot, k_top
+            t1, t2 = trk_x(k_top), trk_x(k_bot)
             ys = ypos[(c, r1)] + l / 2                    # top plate stub at the top unit
-            far1 = t1 + TW if s == "R" else t1
-            rect("metal4", edge - sign * 0.5, ys - 0.2, far1, ys + 0.2)
+            px = edge - sign * 0.5                        # bottom plate pad below (above) the run
+            if ntr(c, i) == 3:   # shield: from above the lower stub up to the ring's top met3
+                ts = trk_x(k0 + 1)
+                y_sh = (yt if flip else yb) + 0.05
+                ln = trim_len.get((c, i), 0.0)
+                if ln > 0:   # trim: the bottom track widened into the shield slot, 0.3 from the top
+                    ya = _trim_from(c, i)
+                    xa, xb = sorted((ts, t2))
+                    rect("metal4", xa, ya, xb + TW, ya + ln)
+                    y_sh = ya + ln + TRIM_GAP
+                    tracks.append(_trk(c, s, ts, n, "bot", ya, ya + ln, (c, i), flip, True))
+                    trims.append({"net": n, "box": tuple(_snap(v) for v in (
+                        min(ts, t2 + TW), ya, max(ts + TW, t2), ya + ln)), "shield": tuple(
+                        _snap(v) for v in (ts, (yt if flip else yb) + 0.05, ts + TW, y_sh))})
+                rect("metal4", ts, y_sh, ts + TW, pt + 0.65)
+                vias.append((ts + TW / 2, pt + 0.45))
+                tracks.append(_trk(c, s, ts, "avss", "shield", y_sh, pt + 0.65, (c, i), flip))
+            rect("metal4", edge - sign * 0.5, ys - 0.2, far(t1), ys + 0.2)
             to_bus(t1, ys - 0.2, f"{n}_top")
-            px = edge - sign * 0.5                        # bottom plate pad below the run
-            rect("metal3", px - 0.2, yb - 0.65, px + 0.2, yb - 0.1)
-            vias.append((px, yb - 0.45))
-            far2 = t2 + TW if s == "R" else t2
-            rect("metal4", px - sign * 0.2, yb - 0.65, far2, yb - 0.25)
-            to_bus(t2, yb - 0.65, f"{n}_bot")
+            tracks.append(_trk(c, s, t1, n, "top", ys - 0.2, bus[f"{n}_top"], (c, i), flip))
+            yp = yt + 0.1 if flip else yb - 0.65
+            rect("metal3", px - 0.2, yp, px + 0.2, yp + 0.55)
+            vias.append((px, yp + 0.2 if not flip else yp + 0.35))
+            ym = yp + 0.15 if flip else yp
+            rect("metal4", px - sign * 0.2, ym, far(t2), ym + 0.4)
+            to_bus(t2, ym, f"{n}_bot")
+            tracks.append(_trk(c, s, t2, n, "bot", ym, bus[f"{n}_bot"], (c, i), flip))
 
     bbox = (-E3, _snap(bt - DUMMY_UM - E3), _snap(x_end + E3), _snap(y_bus0 + (len(ports) - 1) * BUS_P + BUS_W))
     return {"units": units, "rects": rects, "vias": [(_snap(a), _snap(b)) for a, b in vias],
             "bvias": [(_snap(a), _snap(b)) for a, b in bvias],
             "dummies": [tuple(_snap(v) for v in d) for d in dummies], "ports": ports, "bus": bus,
-            "bbox": bbox, "ntrk": ntrk, "runs": runs}
+            "bbox": bbox, "ntrk": ntrk, "runs": runs, "tracks": tracks,
+            "trims": trims}
+
+
+def _trk(c, s, x, net, kind, y1, y2, run, flip, trim=False) -> dict:
+    return {"channel": c if s == "L" else c + 1, "x": _snap(x), "net": net, "kind": kind,
+            "y1": _snap(y1), "y2": _snap(y2), "run": run, "flip": flip, "trim": trim}
+
+
+def tracks_beside(tracks: list[dict]) -> list[tuple]:
+    """Neighbouring tracks (one pitch apart in a channel, overlapping in y) where one half's top
+    plate runs beside another half's bottom plate: a charge path from the second's source into the
+    first's summing node (9.3 fF from c_12_p's bottom plate into c_21_n's top plate once moved the
+    extracted Q by +3 %). Returns [(top-plate net, bottom-plate net, overlap um)]."""
+    out = []
+    for a in tracks:
+        for b in tracks:
+            if (a["kind"], b["kind"]) != ("top", "bot") or a["net"] == b["net"] \
+                    or a["channel"] != b["channel"] or abs(abs(a["x"] - b["x"]) - TP) > 0.01:
+                continue
+            ov = min(a["y2"], b["y2"]) - max(a["y1"], b["y1"])
+            if ov > 0:
+                out.append((a["net"], b["net"], round(ov, 3)))
+    return out
 
 
 def _area(g: dict) -> float:
@@ -381,10 +468,15 @@ def choose_layout(counts: dict[str, int], w_um: float, l_um: float) -> tuple[int
     for large_first in (False, True):
         for r in range(4, 41, 2):
             ncols, grid = assign(counts, r, large_first)
-            g = geometry({"ncols": ncols, "nrows": r, "grid": grid}, w_um, l_um)
+            try:
+                g = geometry({"ncols": ncols, "nrows": r, "grid": grid}, w_um, l_um)
+            except TrimError:
+                continue
             x1, y1, x2, y2 = g["bbox"]
             if 0.5 <= (x2 - x1) / (y2 - y1) <= 2 and (best is None or _area(g) < best[0] - 1e-6):
                 best = (_area(g), r, large_first)
+    if best is None:
+        raise TrimError("no placement within aspect 1:2 has room for its trims")
     return best[1], best[2]
 
 

@@ -366,6 +366,29 @@ def effective_units(spice: Path) -> tuple[dict, dict]:
     return eff, {"unit_f": unit, "fringe_ff_per_unit": fringe, "coupled_ff": coupled * 1e15}
 
 
+# Open figure pex_vs_schematic_gap (spec/open_figures.yaml): extracted minus schematic within f0
+# 0.2 %, Q 1 %, centre gain 0.1 dB. ratio_gap is the fast check of the layout's share of it.
+GAP_LIMITS = {"f0_pct": 0.2, "q_pct": 1.0, "gain_db": 0.1}
+
+
+def ratio_gap(spice: Path) -> dict:
+    """f0 (%), Q (%) and centre gain (dB) of H(z) from the extracted capacitors (effective_units)
+    minus those from the design file's unit counts (what the schematic carries). Predicts the
+    simulated extracted-minus-schematic gap within ~0.05 %, ~1 % and ~0.09 dB
+    (docs/layout_notes.md)."""
+    import math
+
+    import yaml
+
+    from welkin.analysis.biquad import f0_q_gain
+    from welkin.layout.caparray import DESIGN_FILE
+    d = yaml.safe_load(Path(DESIGN_FILE).read_text())
+    f_e, q_e, g_e = f0_q_gain(effective_units(spice)[0], d["f_clk_hz"])
+    f_s, q_s, g_s = f0_q_gain({k: float(v) for k, v in d["caps"].items()}, d["f_clk_hz"])
+    return {"f0_pct": float(100 * (f_e / f_s - 1)), "q_pct": float(100 * (q_e / q_s - 1)),
+            "gain_db": float(20 * math.log10(g_e / g_s))}
+
+
 def plant_extra_unit(src: Path, dst: Path, role: str = "c_q") -> Path:
     """A copy of an extracted netlist with one more MiM unit in each half of `role` (a layout
     fault: the array with a unit too many), for the planted-fault tests."""

@@ -187,3 +187,81 @@ Every one fails LVS (`welkin/layout/lvs.py` fails on any "property error" in the
 old reference (dummies read from the layout's extraction) the last two passed. The narrowed switches
 replace the captured netgen report (`tests/cases/netgen/`, removed) as the proof that a subcell's
 property error fails LVS.
+
+## The extracted view on the schematic (issue #12, open figure `pex_vs_schematic_gap`)
+Target at every extracted condition: extracted minus schematic within f0 0.2 %, Q 1 %, centre gain
+0.1 dB, THD 3 dB. Layout only (`welkin/layout/caparray.py`); the design file's unit counts, the area
+(359.22 × 164.23 µm = 0.058995 mm²) and the LEF are unchanged. Fast loop: `make layout`, extract,
+`welkin.layout.pex.ratio_gap` (the charge-path model `effective_units` through
+`welkin.analysis.biquad.f0_q_gain`, against the design file's counts), 10-25 s per try.
+
+What each mechanism was, per unit of each capacitor the extracted C beyond its MiM (fF; from
+`effective_units`, cross coupling included):
+
+| layout | c_in | c_q | c_21 | c_12 | c_a | c_b | model f0 / Q / gain |
+|---|---|---|---|---|---|---|---|
+| before | 6.01 | 2.03 | 5.94 | 5.98 | 6.64 | 6.50 | −0.454 % / +2.98 % / +0.252 dB |
+| tracks alternated | 6.01 | 6.43 | 6.08 | 5.98 | 6.73 | 6.50 | −0.420 % / −0.20 % / −0.027 dB |
+| + c_21/c_12 trims | 6.01 | 6.43 | 6.64 | 6.59 | 6.73 | 6.50 | +0.001 % / +0.22 % / −0.026 dB |
+
+- **Q +3 %, gain +0.25 dB: a top-plate track beside another half's bottom-plate track.** In a
+  channel, the routed runs of one column on one side took their tracks in the same order (top
+  plate nearer the column, bottom plate farther), so a run's bottom-plate track sat 0.3 µm from the
+  next run's top-plate track. In column 18, c_12_p's bottom plate (outp while it samples) ran 81 µm
+  beside c_21_n's top plate (on s1n while it dumps): 9.3 fF of charge path from outp into s1n on
+  the other phase, which cancels 3.5 % of c_q (c_q carried 2.0 fF per unit where the others carry
+  6-6.7). Now every second run of a side has its tracks the other way round (bottom-plate track
+  nearer, its via pad above the run instead of below, so its top-plate stub crosses no track),
+  so runs meet bottom to bottom or top to top: 0.44 fF left between those two nets. No width is
+  added. `caparray.tracks_beside` lists any top-plate track one pitch from another half's
+  bottom-plate track (`tests/test_layout_caps.py`; planted: the same runs with their tracks put
+  back, which it finds, c_21_n/c_12_p over 81 µm).
+- **f0 −0.42 %: the branch capacitors lack the integrating ones' fringe.** A unit alone carries
+  ~6.2 fF between its plates in the extraction (any unit, runs of 1-4 measured). The shielded
+  c_21/c_12 runs add almost nothing to that; the unshielded c_a/c_b runs' two tracks side by side
+  (0.11 fF/µm at 0.3 µm) and the c_a_n bus junction add 0.3-0.5 fF per unit net of their cross
+  coupling, so c_21·c_12/(c_a·c_b) sat 0.9 % under the counts' ratio. Shielding c_a/c_b costs
+  13.6 µm of width (see above; 6.1 µm are left under the 0.06 mm²). Instead c_21 and c_12 are
+  trimmed up to the same fringe: each of their shielded routed runs widens its bottom-plate track
+  into its shield slot, 0.3 µm from its top-plate track, over a length of
+  `TRIM_UM_PER_UNIT` (c_21 4.48 µm, c_12 2.86 µm) × units of the half, shared among the half's
+  routed runs by the room each has below the ring; the avss shield starts 0.3 µm above it. Six
+  trims, 3.5-36 µm long. A placement without room for them is skipped by `choose_layout`. The
+  factors were set on the extraction: a first try sized from 0.108 fF/µm gave c_21 14 % and c_12
+  48 % more than asked (a run not flipped also loses its shield below its top unit, ~1 fF per run),
+  two more tries on the measured slope. The halves of c_21 differ by 1.5 fF (0.14 %) between their
+  plates: c_21_p's routed run is not flipped (it loses its lower shield), c_21_n's is.
+- `welkin.layout.pex.ratio_gap` holds the model's f0/Q/gain gap within the target
+  (`tests/test_pex.py`); planted (`tests/faults.py`, copies under `build/faults/`): the trims cut
+  and the shield painted back in a copy of the build (DRC and LVS clean; f0 −0.42 %), and the
+  9.3 fF coupling put back into a copy of the extraction (Q +3.7 %, gain +0.27 dB): both fail it.
+
+Simulated, C-only view, short form, `welkin.runner --short --only pex_biquad --rerun` per
+condition; extracted minus schematic (schematic figures of the same run set, unchanged):
+
+| condition | f0 before → after | Q before → after | gain before → after | THD before → after |
+|---|---|---|---|---|
+| tt | −0.424 % → +0.033 % | +2.43 % → −0.17 % | +0.210 → −0.058 dB | −0.5 → +0.7 dB |
+| ss_hot_low | −0.420 % → +0.032 % | +2.41 % → −0.21 % | +0.204 → −0.064 dB | −5.3 → −7.3 dB |
+| ff_cold_high | −0.465 % → −0.008 % | +2.92 % → +0.30 % | +0.270 → +0.004 dB | −2.0 → −2.1 dB |
+
+Extracted after: f0 100.065 / 100.059 / 100.007 kHz, Q 7.886 / 7.883 / 7.915, gain −0.066 / −0.077 /
+−0.013 dB, THD −76.6 / −78.5 / −73.1 dB (schematic 100.031 / 100.027 / 100.014 kHz, 7.899 / 7.900 /
+7.891, −0.008 / −0.013 / −0.017 dB, −77.3 / −71.2 / −71.1 dB). The model was within 0.04 % (f0),
+0.45 % (Q) and 0.04 dB (gain) of these.
+
+What remains:
+- THD at ss_hot_low: the extracted view reads 7.3 dB *lower* than the schematic (5.3 dB before
+  this change). Both are the short form's solver floor (README: a bound, −73 to −79 dB on the
+  schematic): the schematic reads −71.2 dB there, the extracted view −78.5 dB. Below that floor the
+  long reference form (`block.measure_thd`, form "reference", run on this layout's C-only view
+  outside `make reference`) reads −101.5 dB at tt and −91.7 dB at ss_hot_low, against −100.4 and
+  −91.6 dB for the old layout and −117.9 / −115.7 dB for the schematic
+  (`tests/cases/block_reference.yaml`): the extracted view's distortion is 16-24 dB above the
+  schematic's, far under the −50 dB limit, and the capacitor ratios changed here do not move it.
+  Not traced; the extracted switches carry drain junction area (ad/pd) that the schematic's do
+  not, one candidate. Closing THD to 3 dB needs that mechanism found, not these ratios.
+- Gain is the tightest: −0.064 dB at ss_hot_low. c_in carries 0.42 fF per unit less than c_q
+  (its n half's bottom-plate track runs beside c_q_p's top plate, 0.95 fF); a trim of c_in would
+  need a routed run in both halves (c_in_p is a column's top run).
+- The fs/sf corners and the other full-run conditions were not simulated here.
