@@ -47,11 +47,11 @@ rows:
     closes: a THD window that resolves the reference within 1 dB inside the speed budget
   - id: pex_vs_schematic_gap
     block: welkin_biquad
-    what: extracted minus schematic within f0 0.2 %, Q 1 %, gain 0.1 dB, THD 3 dB
+    what: extracted minus schematic within THD 3 dB (f0 0.2 %, Q 1 % and gain 0.1 dB are met at the short corners)
     view: cx
     condition: every extracted condition
-    why: at the short corners f0 -0.42..-0.46 %, Q +2.4..+2.9 %, gain +0.20..+0.28 dB (short form, confirmed by the long C-only reference); the charge-path model of the extracted capacitors predicts them (f0 0.05 %, Q 1 %, gain 0.09 dB), so they are the layout's capacitor ratios (c_21 and c_12 fringe; the 9.3 fF coupling from c_21_n to c_12_p), not an unexplained path
-    closes: the layout's ratio errors trimmed (unit counts or shielding) so the extracted view sits on the schematic
+    why: after the array's track order and trims (docs/layout_notes.md) f0 +0.033/+0.032/-0.008 %, Q -0.17/-0.21/+0.30 %, gain -0.058/-0.064/+0.004 dB at tt/ss_hot_low/ff_cold_high (short form); THD by the long reference reads -101.5/-91.7 dB on the C-only view against -117.9/-115.7 dB on the schematic (tt/ss_hot_low), 16-24 dB more distortion, far inside the -50 dB limit and not set by the capacitors (a candidate, the drain junction area of the extracted switches); the short form's THD is a bound and cannot resolve it
+    closes: the distortion mechanism of the extracted view found and fixed, or THD resolved by the short form and held within 3 dB
   - id: mc_offset_row
     block: welkin_biquad
     what: differential output offset over Monte Carlo (mean, sigma, worst) as a datasheet row; mean +- 3 sigma beside min/max for every MC row
