@@ -265,3 +265,26 @@ What remains:
   (its n half's bottom-plate track runs beside c_q_p's top plate, 0.95 fF); a trim of c_in would
   need a routed run in both halves (c_in_p is a column's top run).
 - The fs/sf corners and the other full-run conditions were not simulated here.
+
+## Why the R+C view carries 5.3 pF more than the C-only view
+Measured on the trimmed layout (`build/layout/pex/`; sums of the extracted capacitors, sub-nodes
+`net.nK` folded onto their net):
+
+| view | to avss | coupling between nets | total |
+|---|---|---|---|
+| C-only (`welkin_biquad.mag.cx.spice`) | 2455 fF | 4624 fF | 7079 fF |
+| R+C (`welkin_biquad.mag.rcx.spice`, hierarchical extraction, `extresist all`) | 7720 fF | 4624 fF | 12344 fF |
+| C-only of a flattened copy | 2176 fF | 4626 fF | 6803 fF |
+| R+C of a flattened copy | 12143 fF | 4506 fF | 16649 fF |
+
+The coupling capacitors are all still there; what grows is the capacitance to avss, by 5.27 pF
+hierarchically and by 9.97 pF on the flattened copy, about twice the coupling (9.25 pF) once every
+net is split. That is how Magic's `extresist` (8.3.629 here) reads the extraction: it adds each
+coupling capacitor of a net it splits into resistor sub-nodes to that net's capacitance to the
+substrate, at both ends, while `ext2spice` keeps the coupling capacitor as well (the behaviour
+reported upstream as Magic issue 550; upstream also advises flattening before `extresist`, issue
+184). Hierarchically only the top-level nets are split, hence the smaller excess. So the R+C view
+double counts the coupling of its split nets as grounded capacitance: its extra 5.3 pF is an
+artefact of the extraction, not of the layout, and its figures (settling, Q, noise bandwidth) are
+pessimistic by that much load on the routed nets. The C-only view, which has no split nets,
+carries every capacitor once.
