@@ -109,13 +109,25 @@ def cells():
 # f0, Q, gain, THD and current at the short corners are held in tests/test_characterisation.py.
 
 
-def test_block_fault_c21(cells):
-    m = block.measure(TT, params={"caps_c_21": int(common.units()["c_21"]) + 1}, tag="fault_c21",
-                      thd=False)
+@pytest.fixture(scope="module")
+def block_faults(cells):
+    """The planted block faults, run side by side (one ngspice each): an extra unit in c_21, and
+    phi1/phi2 swapped on integrator 2."""
+    from concurrent.futures import ThreadPoolExecutor
+    runs = {"c21": lambda: block.measure(TT, params={"caps_c_21": int(common.units()["c_21"]) + 1},
+                                         tag="fault_c21", thd=False),
+            "swap": lambda: block.measure(TT, dut=block.with_block(block.swapped_int2_netlist(), "fault_swap"),
+                                          tag="fault_swap", thd=False, allow_fit_error=True)}
+    with ThreadPoolExecutor(len(runs)) as ex:
+        futs = {k: ex.submit(f) for k, f in runs.items()}
+    return {k: f.result() for k, f in futs.items()}
+
+
+def test_block_fault_c21(block_faults):
+    m = block_faults["c21"]
     assert not SPEC["f0"].check(m["f0_khz"]), m
 
 
-def test_block_fault_swap_int2(cells):
-    m = block.measure(TT, dut=block.with_block(block.swapped_int2_netlist(), "fault_swap"), tag="fault_swap", thd=False,
-                      allow_fit_error=True)
+def test_block_fault_swap_int2(block_faults):
+    m = block_faults["swap"]
     assert not SPEC["q"].check(m["q"]), m

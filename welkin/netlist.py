@@ -6,7 +6,9 @@ netlist/ use these names; nothing retypes a design number.
 """
 from __future__ import annotations
 
+import os
 import re
+import threading
 from pathlib import Path
 
 import yaml
@@ -46,7 +48,10 @@ def params_spice(params: dict[str, float] | None = None) -> str:
 def write(out_dir: Path = OUT_DIR) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     p = out_dir / "welkin_params.spice"
-    p.write_text(params_spice())
+    # written whole then renamed: parallel runs call this at once
+    tmp = p.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(params_spice())
+    os.replace(tmp, p)
     return p
 
 
