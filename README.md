@@ -151,33 +151,27 @@ THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/s
   (0.016 % and 0.058 %, design file) in `tests/test_characterisation.py`.
 
 ## Run times
-- Block measurement benchmark (`make speedbench`, tt, CPU time of the ngspice runs, one thread
-  each, errors against the stored reference; `build/speedbench/<view>/report.md`), schematic:
+- Block measurement benchmark (`make speedbench VIEW=sch|cx`, tt, CPU time of the ngspice runs, one
+  thread each, errors against the stored reference; `build/speedbench/<view>/report.md`), both views
+  measured side by side in one session on 8 cores:
 
-  | form | CPU | vs naive | vs old bench | f0 err | Q err | gain err | THD |
-  |---|---|---|---|---|---|---|---|
-  | **short** (identified record, kicked THD tone; the runner's) | 152 s | 7.2× | 3.5× | −0.004 % | −0.01 % | −0.002 dB | −76.6 dB |
-  | windowed (the old bench: window after 4 τ, sparse, 10 ns) | 529 s | 2.1× | 1.0× | +0.078 % | +0.28 % | −0.075 dB | −68.3 dB |
-  | naive (ngspice defaults: KLU, 1 ns, windowed after 4 τ) | 1086 s | 1.0× | 0.5× | +0.073 % | +0.38 % | −0.079 dB | −68.2 dB |
-  | reference (reltol 1e-4, 1 ns, window after 10 τ) | ~2150 s wall | | | 0 | 0 | 0 | −117.9 dB |
+  | view | form | CPU | vs naive | vs windowed | f0 err | Q err | gain err | THD |
+  |---|---|---|---|---|---|---|---|---|
+  | schematic | **short** (one run: identified record, kicked THD tone; the runner's) | 61 s | 11.0× | 4.7× | −0.003 % | +0.04 % | +0.001 dB | −77.3 dB |
+  | schematic | windowed (the old bench: window after 4 τ, sparse, 10 ns) | 285 s | 2.3× | 1.0× | +0.078 % | +0.28 % | −0.075 dB | −68.3 dB |
+  | schematic | naive (ngspice defaults: KLU, 1 ns, windowed after 4 τ) | 669 s | 1.0× | 0.4× | +0.073 % | +0.38 % | −0.079 dB | −68.2 dB |
+  | schematic | reference (reltol 1e-4, 1 ns, window after 10 τ; stored) | ~2150 s wall | | | 0 | 0 | 0 | −117.9 dB |
+  | C-only | **short** | 161 s | 6.8× | 5.1× | −0.003 % | −0.01 % | −0.009 dB | −77.8 dB |
+  | C-only | windowed | 827 s | 1.3× | 1.0× | +0.416 % | +0.73 % | −0.415 dB | −58.7 dB |
+  | C-only | naive | 1103 s | 1.0× | 0.8× | +0.395 % | +0.62 % | −0.418 dB | −58.6 dB |
+  | C-only | reference (stored) | 7990 s | | | 0 | 0 | 0 | −100.4 dB |
 
-  This table was measured with the first short form (record from period 4, tones from 12, 72
-  tone periods). The final form (from 10, tones from 16, 88 tone periods: the C-only view's
-  gain needed it, `docs/speed.md`) runs 24 more periods, about 20 % more: 124 s of CPU on the
-  schematic and 276 s on the C-only view at tt on a quieter machine, so about 3× the old bench
-  on the schematic and about 4× on the C-only view, by periods.
-
-  C-only extracted view (parallel devices merged for every form), same run set-up: short 297 s of
-  CPU, the old windowed bench 1460 s (4.9×); naive's transfer run alone took 875 s wall against
-  the windowed one's 666 s. Figures: short f0 99.601 kHz, Q 8.080, gain +0.175 dB, THD −83.9 dB;
-  windowed 100.024 kHz, 8.151, −0.204 dB, −58.7 dB (its window still held the power-up's 80 mV
-  natural response; the long C-only reference is in `tests/cases/block_reference.yaml`).
-
-  Reading: the short form is 3.5× cheaper than the old bench and, unlike it, inside the accuracy
-  asked (f0 0.02 %, Q 0.3 %, gain 0.02 dB); the old bench was 4× outside in f0 and gain. The
-  5× asked is not reached: the transfer run needs `trtol=1` (2.3× the cost per period of the
-  default) to hold f0 and Q at ff_cold_high; with the default it was 5.5× cheaper and 0.022 %/0.43 %
-  off (`docs/speed.md`). The 8× against naive is not reached either (7.2×). Both are open figures.
+  (C-only figures: the layout before the array's trims; the stored C-only reference was rerun on
+  the trimmed layout.) Reading: the short form is inside the accuracy asked (f0 0.02 %, Q 0.3 %,
+  gain 0.02 dB; THD a bound) where the old bench was not, 4.7× and 5.1× cheaper than it, 11.0×
+  and 6.8× cheaper than naive. The 5× on the schematic and the 8× against naive on the C-only view
+  are not reached (open figure): the record needs `trtol=1` (2.3× the cost per period of the
+  default) to hold f0 and Q at ff_cold_high, and shorter records failed (`docs/speed.md`).
 - `make test` (CI form) on a fresh clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, the
   other cores busy with other runs), an earlier commit of this change: 45 min 53 s wall, set-up
   included, 232 tests, 4665 s of user CPU. On 8 cores the final code's short characterisation
