@@ -3,20 +3,13 @@
 # A row is closed by deleting it in the change that meets or runs what it names.
 # Fields: id, block, what, view, condition, why, closes.
 rows:
-  - id: rcx_block_transfer
-    block: welkin_biquad
-    what: block transfer (f0, Q, gain) and THD on the R+C extracted view
-    view: rcx
-    condition: tt and both extremes (full run), tt (CI)
-    why: not in the runner; the short form ran once at tt (f0 99.590 kHz, Q 8.064, gain +0.130 dB, THD bound -64.4 dB, 271.1 uA) in 3040 s of CPU, ~10x the C-only view
-    closes: a reduced R+C view (extresist tolerance, merged sub-fF couplings) checked against the full one, in the runner
   - id: rcx_reference
     block: welkin_biquad
     what: long reference run (reltol 1e-4, 1 ns, 10 tau) on the R+C view, so the short form is shown accurate there too
     view: rcx
     condition: tt
-    why: about 4 h of CPU per run at the present R+C cost
-    closes: make reference --views rcx after the R+C view is reduced; its row in tests/cases/block_reference.yaml
+    why: not run; the reduced R+C view (welkin/layout/rc_reduce.py) costs 1.5-2x the C-only view, whose reference takes about 8000 s of CPU per corner
+    closes: make reference --views rcx --corners tt; its row in tests/cases/block_reference.yaml
   - id: speed_5x_8x
     block: welkin_biquad
     what: short-form block measurement >= 5x cheaper than the old windowed bench and >= 8x than a naive ngspice set-up, at equal accuracy
@@ -87,10 +80,10 @@ rows:
     condition: '-'
     why: not done
     closes: a smaller OTA layout, DRC/LVS clean, with its extracted figures, and the area in the datasheet
-  - id: rcx_extra_capacitance
+  - id: rcx_coupling_double_count
     block: welkin_biquad
-    what: the R+C view carries 12.56 pF of parasitic capacitance against 7.12 pF in the C-only view (5.4 pF more, most on avss sub-nodes), explained or its extraction fixed
+    what: an R+C view that carries each extracted capacitor once
     view: rcx
     condition: '-'
-    why: not explained
-    closes: the difference traced to its nets in docs/layout_notes.md, or an extraction that does not make it
+    why: Magic's extresist (8.3.629) adds the coupling of every net it splits into resistor sub-nodes to that net's capacitance to avss as well, and ext2spice keeps the coupling capacitor; the R+C view carries 12.34 pF against 7.08 pF in the C-only view, the excess on avss (docs/layout_notes.md), so its figures (runner, rcx_*) are pessimistic
+    closes: an R+C netlist whose split nets carry the C-only view's capacitance to avss (or a Magic that does not double count), checked against the C-only view on the block bench

@@ -116,6 +116,14 @@ def test_extracted_view_spec_row_passing(short_run, row):
     assert rows[row]["n_corners"] == (1 if row == "noise_out" else len(spec.short_corners)), rows[row]
 
 
+@pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "supply_current", "thd"])
+def test_rcx_view_spec_row_passing(short_run, row):
+    """The R+C view (reduced for simulation, welkin/layout/rc_reduce.py) at tt in the short run."""
+    spec, corners, _, _ = short_run
+    rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners, "rcx_"))}
+    assert rows[row]["status"] == "pass" and rows[row]["n_corners"] == 1, rows[row]
+
+
 def test_extracted_ota_checks_pass(short_run):
     """GB, DC gain, loop phase margin, 0.1 % settling in the half period, CM, swing, noise density
     and current of the OTA as laid out, at every short corner."""

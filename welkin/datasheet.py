@@ -212,6 +212,18 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
         L += ["OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, "
               "current): " + ("all pass." if not bad else "FAIL: " + "; ".join(bad)), ""]
         rows = rows + [dict(r, name="extracted " + r["name"]) for r in rows_pex]
+    rcx = runner.extracted((summary or {}).get("corners", {}), "rcx_")
+    if rcx:
+        rows_rcx = [r for r in speccheck.summarise(spec, rcx) if r["passed"] is not None]
+        L += ["### Extracted layout view, R+C", "",
+              "The R+C extraction, reduced for simulation (`welkin/layout/rc_reduce.py`: resistors "
+              "below 10 ohm and on the supplies shorted, series chains merged; within f0 0.01 %, Q "
+              "0.1 %, gain 0.015 dB of the unreduced view), on the same block bench at "
+              + ", ".join(f"`{c}`" for c in rcx) + ". Magic's `extresist` adds the coupling of every net "
+              "it splits to that net's capacitance to avss as well (docs/layout_notes.md), so these "
+              "figures carry about 5 pF of extra load on the routed nets: a pessimistic view.", "",
+              speccheck.table(rows_rcx), ""]
+        rows = rows + [dict(r, name="R+C " + r["name"]) for r in rows_rcx]
     revs = [(n, lim.revision) for n, lim in spec.limits.items() if lim.revision]
     if revs:
         L += ["Revised limits (hand-analysis milestone):", ""]

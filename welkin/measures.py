@@ -104,6 +104,12 @@ def pex_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: 
     return pex.measure(corner, short=short, seed=seed, lib_suffix=lib_suffix, tag=tag)
 
 
+def rcx_biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
+    """pex_biquad on the R+C view, reduced for simulation (figures prefixed rcx_)."""
+    from welkin.biquadsim import pex
+    return pex.measure(corner, short=short, seed=seed, lib_suffix=lib_suffix, tag=tag, view="rcx")
+
+
 def pex_dynamic_range(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
     """dynamic_range on the extracted block."""
     from welkin.biquadsim import pex

@@ -47,7 +47,7 @@ def refusals(version: str, open_rows: list[dict], summary: dict | None, state: d
             out.append(f"the full run is of commit {summary.get('git', {}).get('commit', 'unknown')[:10]}"
                        f"{' (dirty)' if summary.get('git', {}).get('dirty', True) else ''}, not of "
                        f"{state['commit'][:10]}")
-        failed = [r["name"] for r in summary.get("rows", []) + summary.get("rows_pex", [])
+        failed = [r["name"] for r in summary.get("rows", []) + summary.get("rows_pex", []) + summary.get("rows_rcx", [])
                   if r.get("passed") is False]
         if failed:
             out.append(f"spec rows fail in the full run: {', '.join(failed)}")

@@ -40,6 +40,7 @@ MEASURES: dict[str, str] = {
     "mim_arrays": "welkin.measures:mim_arrays",
     "dynamic_range": "welkin.measures:dynamic_range",
     "pex_dynamic_range": "welkin.measures:pex_dynamic_range",
+    "rcx_biquad": "welkin.measures:rcx_biquad",
 }
 # Measurements whose figures depend on matching run under Monte Carlo too.
 MC_MEASURES: set[str] = {"biquad", "pex_biquad"}
@@ -50,6 +51,9 @@ NAMED_ONLY: set[str] = {"tuning", "alias", "noise", "dynamic_range"}
 # the full run; on the C-only view (about 500 s of CPU) in the full run only.
 TT_ONLY_SHORT: set[str] = {"tuning", "alias", "pex_noise", "dynamic_range"}
 FULL_ONLY: set[str] = {"pex_dynamic_range"}
+# The R+C view (reduced; 1.5-2x the C-only view's cost): at the spec's short corners in the full run.
+SHORT_CORNERS_ONLY: set[str] = {"rcx_biquad"}
+TT_ONLY_SHORT |= SHORT_CORNERS_ONLY
 # Condition-independent (layout): once, labelled with the typical corner.
 TT_ONLY: set[str] = {"area", "mim_arrays"}
 # CPU seconds of one job on one core (measured on this project's runs; docs/speed.md): the
@@ -57,11 +61,11 @@ TT_ONLY: set[str] = {"area", "mim_arrays"}
 # estimates the time left from them.
 COST_S: dict[str, float] = {"pex_biquad": 180, "biquad": 70, "tuning": 130, "alias": 65, "noise": 160,
                             "area": 6, "ota": 18, "clock": 27, "pex_noise": 170, "pex_ota": 40,
-                            "mim_arrays": 2, "dynamic_range": 200, "pex_dynamic_range": 500}
+                            "mim_arrays": 2, "dynamic_range": 200, "pex_dynamic_range": 500,
+                            "rcx_biquad": 350}
 MC_COST_FACTOR = 0.85            # an MC sample runs the transfer only (no THD)
 # The extracted view: at the spec's named corners (full), at its short corners (short run).
-PEX: set[str] = {m for m in MEASURES if m.startswith("pex_")}
-PREFIX = "pex_"
+PEX: set[str] = {m for m in MEASURES if m.startswith(("pex_", "rcx_"))}
 
 
 def conditions(spec: specmod.Spec, short: bool) -> list[dict]:
@@ -122,12 +126,14 @@ def plan(spec, short: bool, only: str | None = None, condition: str | None = Non
     mc = spec.monte_carlo
     tt = dict(spec.corner("tt"))
     names = {c["name"] for c in spec.corners}
+    short_names = {c["name"] for c in spec.short_corners}
     jobs = []
     for m in MEASURES:
         if (only and m not in only.split(",")) or (short and m in FULL_ONLY):
             continue
         for c in conditions(spec, short):
             if (m in NAMED_ONLY and c["name"] not in names) or (m in PEX and c["name"] not in names) or \
+                    (m in SHORT_CORNERS_ONLY and c["name"] not in short_names) or \
                     ((m in TT_ONLY or (short and m in TT_ONLY_SHORT)) and c["name"] != tt["name"]):
                 continue
             jobs.append((m, c, short, None, "", c["name"]))
@@ -162,7 +168,6 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
             print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
     def new(j) -> bool:
         return rerun or not (CHAR / j[0] / j[5] / "result.json").exists()
-    left = sum(cost(j) for j in todo if new(j))
     ran_wall, ran_cost = 0.0, 0.0
     # cached results first (no work), then the rest longest first, one job per free worker: the
     # parent starts each job, so its start line carries the elapsed time and the time left
@@ -171,9 +176,12 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     k = 0
 
     def eta() -> float:
+        # a running job's work left: its cost less the time it has run, at the pace so far
         pace = ran_wall / ran_cost if ran_cost else 1.0
-        longest = max([cost(j) for j in [*running.values(), *queue] if new(j)], default=0.0)
-        return _eta(pace, left, longest, n_jobs)
+        now = time.time()
+        rest = [max(cost(j) - (now - t0) / pace, 0.05 * cost(j)) for j, t0 in running.values() if new(j)]
+        waiting = [cost(j) for j in queue if new(j)]
+        return _eta(pace, sum(rest) + sum(waiting), max(rest + waiting, default=0.0), n_jobs)
 
     def say(text: str):
         if not quiet:
@@ -183,7 +191,7 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
         while queue or running:
             while queue and len(running) < n_jobs:
                 j = queue.pop(0)
-                running[ex.submit(_job, *j, rerun)] = j
+                running[ex.submit(_job, *j, rerun)] = (j, time.time())
                 if new(j):
                     say(f"start {j[0]} {j[5]}")
             # a line at least every HEARTBEAT_S while jobs run, so a long run never goes quiet
@@ -191,24 +199,24 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
             if not finished:
                 say(f"running: {len(running)} jobs, {len(queue)} waiting")
             for f in finished:
-                j = running.pop(f)
+                j = running.pop(f)[0]
                 k += 1
                 measure, tag, data, dt, cached = f.result()
                 target = mc_results if tag.startswith("mc") else corner_results
                 target.setdefault(tag, {}).update(data["figures"])
                 if not cached:
-                    left -= cost(j)
                     ran_wall, ran_cost = ran_wall + dt, ran_cost + cost(j)
                 say(f"[{k}/{len(todo)}] done {measure} {tag} {'(cached)' if cached else f'{dt:.0f} s'}")
     return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
 
 
-def extracted(corner_results: dict[str, dict]) -> dict[str, dict]:
-    """The extracted view's figures under the spec's names ({tag: {param: value}}), for the spec
-    check: pex_f0 -> f0, pex_ota_gbw -> ota_gbw, pex_noise_out -> noise_out."""
+def extracted(corner_results: dict[str, dict], prefix: str = "pex_") -> dict[str, dict]:
+    """An extracted view's figures under the spec's names ({tag: {param: value}}), for the spec
+    check: pex_f0 -> f0, pex_ota_gbw -> ota_gbw, pex_noise_out -> noise_out (prefix rcx_: the
+    R+C view)."""
     out = {}
     for tag, f in corner_results.items():
-        d = {k[len(PREFIX):]: v for k, v in f.items() if k.startswith(PREFIX)}
+        d = {k[len(prefix):]: v for k, v in f.items() if k.startswith(prefix)}
         if d:
             out[tag] = d
     return out
@@ -241,12 +249,14 @@ def main(argv=None) -> int:
     pex_corners = extracted(corners)
     rows_pex = speccheck.summarise(spec, pex_corners, list(extracted(dict(enumerate(mc))).values())) \
         if pex_corners else []
+    rcx_corners = extracted(corners, "rcx_")
+    rows_rcx = speccheck.summarise(spec, rcx_corners) if rcx_corners else []
     ota_bad = [f"{tag}: {r[0]}" for tag, f in corners.items() for r in f.get("pex_ota_check", []) if not r[3]]
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     n_planned = len(plan(spec, a.short, a.only, a.condition))
     from welkin.release import git_state
-    out.write_text(json.dumps({"git": git_state(), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex,
+    out.write_text(json.dumps({"git": git_state(), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex, "rows_rcx": rows_rcx,
                                "pex_ota_failed": ota_bad, "planned_runs": n_planned,
                                "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
                               indent=1, default=str))
@@ -256,6 +266,10 @@ def main(argv=None) -> int:
         print("\nExtracted layout view (C-only):")
         print(speccheck.table([r for r in rows_pex if r["passed"] is not None]))
         bad += [f"extracted {n}" for n in speccheck.failed(rows_pex)] + [f"extracted OTA {n}" for n in ota_bad]
+    if rows_rcx:
+        print("\nExtracted layout view (R+C, reduced for simulation):")
+        print(speccheck.table([r for r in rows_rcx if r["passed"] is not None]))
+        bad += [f"R+C {n}" for n in speccheck.failed(rows_rcx)]
     if bad:
         print(f"FAIL: {', '.join(bad)}")
         return 1

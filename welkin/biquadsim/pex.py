@@ -4,7 +4,7 @@ measure(corner, short, ...) -> the figures of welkin.measures.biquad with a pex_
 pex_q, pex_gain_center, pex_supply_current, pex_thd, ...). The DUT is the flat C-only extraction
 (build/layout/pex/welkin_biquad.mag.cx.spice, written by welkin.layout.pex from the one layout
 build, build/layout/top/): leaf cells are flattened into it, so it is the only cell file the deck
-includes. WELKIN_PEX_VIEW=rcx selects the R+C view.
+includes. view="rcx": the R+C view reduced for simulation (welkin.layout.rc_reduce), prefix rcx_.
 Same tones, windows and fit as welkin.biquadsim.block (its module constants), so the two views
 differ only by the DUT netlist.
 """
@@ -17,22 +17,35 @@ from welkin.biquadsim import block
 
 PINS = ["inp", "inn", "outp", "outn", "clk", "vcm", "ibias_10u", "avdd", "avss"]
 VIEW = os.environ.get("WELKIN_PEX_VIEW", "cx")
+# figure names of each view in the runner's results: pex_f0 (C-only), rcx_f0 (R+C, reduced)
+PREFIX = {"cx": "pex_", "rcx": "rcx_"}
 
 
-def dut_netlist(view: str = VIEW, extract: bool | None = None) -> Path:
-    """Bench-ready extracted netlist under build/layout/pex/ (extracting first when missing)."""
+def dut_netlist(view: str = VIEW, extract: bool | None = None, reduce: bool = True) -> Path:
+    """Bench-ready extracted netlist under build/layout/pex/ (extracting first when missing).
+    The R+C view is reduced for simulation (welkin.layout.rc_reduce.SIM: its cost and accuracy
+    against the unreduced view in that module's docstring) unless reduce=False
+    (welkin_biquad.rcx_full.sim.spice)."""
     from welkin.layout import pex as lpex
     src = lpex.OUT_DIR / lpex.VIEWS[view]
     if extract or (extract is None and not src.exists()):
-        lpex.extract(rc=view == "rcx")
-    return lpex.sim_netlist(src, lpex.OUT_DIR / f"welkin_biquad.{view}.sim.spice", PINS)
+        # both views at once (seconds): extracting one view removes the other's file
+        lpex.extract(rc=True)
+    name = view
+    if view == "rcx" and reduce:
+        from welkin.layout import rc_reduce
+        src = rc_reduce.write_reduced(src, lpex.OUT_DIR / "welkin_biquad.rcx.reduced.spice")
+    elif view == "rcx":
+        name = "rcx_full"
+    return lpex.sim_netlist(src, lpex.OUT_DIR / f"welkin_biquad.{name}.sim.spice", PINS)
 
 
-def prepare(view: str = VIEW) -> dict:
+def prepare() -> dict:
     """Extract the one layout build (building it when missing) and write every bench-ready
-    extracted netlist once (before parallel runs): {"block": the block's view, "ota": the OTA
-    cell's C-only view}."""
-    return {"block": dut_netlist(view, extract=True), "ota": ota_netlist(extract=True)}
+    extracted netlist once (before parallel runs): {"cx", "rcx": the block's views, "ota": the
+    OTA cell's C-only view}."""
+    return {"cx": dut_netlist("cx", extract=True), "rcx": dut_netlist("rcx", extract=False),
+            "ota": ota_netlist(extract=True)}
 
 
 def ota_netlist(extract: bool | None = None) -> Path:
@@ -71,10 +84,11 @@ def dut(view: str = VIEW) -> "block.Dut":
 def measure(corner: dict, short: bool = True, seed=None, lib_suffix: str = "", tag: str = "",
             thd: bool | None = None, view: str = VIEW, dut_: "block.Dut | None" = None) -> dict:
     """Runner adapter: the block bench (welkin.biquadsim.block.measure, same code as the
-    schematic's) on the extracted view, figures named as the spec names them and prefixed pex_.
-    THD only without a MC seed. dut_: another DUT (a planted fault), else the extracted view."""
+    schematic's) on the extracted view, figures named as the spec names them and prefixed with
+    the view's PREFIX. THD only without a MC seed. dut_: another DUT (a planted fault), else the
+    extracted view."""
     from welkin import measures
     m = block.measure(corner, dut=dut_ or dut(view), tag=tag or None, seed=seed,
                       lib_suffix=lib_suffix, thd=seed is None if thd is None else thd,
                       allow_fit_error=True)
-    return {f"pex_{k}": v for k, v in measures.spec_figures(m).items()}
+    return {f"{PREFIX[view]}{k}": v for k, v in measures.spec_figures(m).items()}
