@@ -102,7 +102,13 @@ does not need it.
 C-only view: the block at the short corners (tt and the two extremes; the five named corners in the
 full run) and over Monte Carlo (4 samples short, 20 full: `samples_*_extracted` in the spec), the
 OTA cell as laid out at the same corners, the in-band noise with the extracted OTA (tt) and, in the
-full run, the dynamic range at the named corners. The block bench takes any view as its device
+full run, the dynamic range at the named corners. The R+C view runs the same block bench at tt (the short corners
+in the full run), reduced for simulation by `welkin/layout/rc_reduce.py` (resistors below 10 Ω
+and on the supplies shorted, series chains merged, no coupling lumped: 3612 nodes became 712, the
+cost 1.5–2.1× the C-only view's, f0/Q/gain within 0.01 %/0.1 %/0.015 dB of the unreduced view at
+the three short corners; lumping sub-fF couplings to ground cost Q 0.34 % and was left out). Magic's
+`extresist` counts the coupling of every net it splits twice, once more to avss, so the R+C view
+carries 5.3 pF too much (docs/layout_notes.md, open figure). The block bench takes any view as its device
 under test (`welkin.biquadsim.block.Dut`: the schematic cells, or a flat extraction): one driver
 for the schematic, C-only and R+C views. For simulation the extracted netlist's parallel devices
 (fingers, capacitor units, drawn one by one) are merged into one instance with `m=N`
