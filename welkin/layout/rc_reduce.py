@@ -1,4 +1,4 @@
-"""Reduction of the flat R+C extraction of the block for simulation (issues #11, #12).
+"""Reduction of the flat R+C extraction of the block for simulation.
 
 Magic's R+C view (welkin.layout.pex, `extresist`) splits nets into many nodes joined by resistors,
 most of them a few ohms on wide metal, and lists thousands of sub-fF couplings: 7.4x the C-only
