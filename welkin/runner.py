@@ -166,6 +166,7 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
         pex.prepare()
         if not quiet:
             print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
+
     def new(j) -> bool:
         return rerun or not (CHAR / j[0] / j[5] / "result.json").exists()
     ran_wall, ran_cost = 0.0, 0.0
