@@ -40,6 +40,8 @@ bdrive x9 0 v = ((time < {tone_t1}) ? v(x8) : 0)
 einp inp vcm x9 0 0.5
 einn inn vcm x9 0 -0.5
 xdut inp inn outp outn clk vcm ibias_10u avdd avss welkin_biquad
+* only what the control block reads: a long reference run held every node and ran out of memory
+.save v(outp) v(outn) v(inp) v(inn) i(vdd)
 .csparam t_win0={t_win0} tstop={tstop} t_tight0={t_tight0} t_tight1={t_tight1} tight_trtol={tight_trtol} t_win1={t_win1}
 * KLU took ~7x more Newton iterations per step than the sparse solver on this block (measured).
 .options sparse
