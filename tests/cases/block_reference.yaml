@@ -14,47 +14,47 @@ form:
 views:
   cx:
     ff_cold_high:
-      commit: e4370a16ca46395279be3ace17b436db815b7222
+      commit: 33845c6558cd410f9c396764d5a6f9a89ea6f0b6
       conditions:
         lib: ff
         temperature: -40
         vdd: 1.89
-      cpu_s_tf: 3981.107802
-      cpu_s_thd: 4238.469719
-      f0_khz: 99.554271
-      gain_db: 0.25141
-      i_avdd_ua: 271.035
-      offset_mv: -0.209061
-      q: 8.117781
-      thd_db: -103.093008
+      cpu_s_tf: 2547.270185
+      cpu_s_thd: 2555.077549
+      f0_khz: 100.011015
+      gain_db: -0.022046
+      i_avdd_ua: 271.036
+      offset_mv: -0.197464
+      q: 7.910896
+      thd_db: -101.710273
     ss_hot_low:
-      commit: e4370a16ca46395279be3ace17b436db815b7222
+      commit: 33845c6558cd410f9c396764d5a6f9a89ea6f0b6
       conditions:
         lib: ss
         temperature: 85
         vdd: 1.71
-      cpu_s_tf: 3879.644991
-      cpu_s_thd: 4072.209529
-      f0_khz: 99.611188
-      gain_db: 0.202887
-      i_avdd_ua: 266.84
-      offset_mv: -0.118449
-      q: 8.093097
-      thd_db: -91.567094
+      cpu_s_tf: 2453.516751
+      cpu_s_thd: 2459.971862
+      f0_khz: 100.06574
+      gain_db: -0.068743
+      i_avdd_ua: 266.837
+      offset_mv: -0.105326
+      q: 7.88771
+      thd_db: -91.695852
     tt:
-      commit: e4370a16ca46395279be3ace17b436db815b7222
+      commit: 60bb801feedfdcb0bf582fe817233dbd82827f61
       conditions:
         lib: tt
         temperature: 27
         vdd: 1.8
-      cpu_s_tf: 3867.291948
-      cpu_s_thd: 4122.949649
-      f0_khz: 99.60977
-      gain_db: 0.211013
+      cpu_s_tf: 2633.601541
+      cpu_s_thd: 2460.104714
+      f0_khz: 100.067882
+      gain_db: -0.060529
       i_avdd_ua: 270.627
-      offset_mv: -0.238634
-      q: 8.091774
-      thd_db: -100.36291
+      offset_mv: -0.225939
+      q: 7.886719
+      thd_db: -101.831874
   sch:
     ff_cold_high:
       commit: 1cf9d898fc807e5596ffdce7faba07e23e119452
