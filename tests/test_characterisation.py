@@ -43,20 +43,21 @@ def test_planted_spec_fault_is_caught(short_run):
     assert "f0" in speccheck.failed(speccheck.summarise(bad, corners, mc))
 
 
-def test_mc_spread_of_f0_and_q_against_hand_analysis(short_run):
-    """The Monte Carlo sample sigma of f0 and Q against the hand analysis' MiM-only estimate (design
-    file): inside the chi-square interval of that many samples (1e-3 outside). A spread of one unit
-    per array (the m=-only netlist, tests/test_mim_mc.py) is 3.6x the f0 estimate: outside."""
+def test_mc_spread_of_f0_against_hand_analysis(short_run):
+    """The Monte Carlo sample sigma of f0 against the hand analysis' MiM estimate (design file;
+    f0 is set by capacitor ratios): inside the chi-square interval of that many samples (1e-3
+    outside). A spread of one unit per array (the m=-only netlist, tests/test_mim_mc.py) is 5x the
+    estimate: outside. Q is not held so: the OTAs' gain, which device mismatch moves, sets part of
+    it (20 samples: sigma 0.11 % against 0.041 % from the MiM alone, docs/datasheet.md)."""
     import numpy as np
     from welkin.biquadsim import common, mim_mc
     _, _, mc, _ = short_run
-    pred = common.design()["predicted"]
+    pred = common.design()["predicted"]["sigma_f0_rel"]
     lo, hi = mim_mc.ratio_bounds(1, len(mc))
-    for key, hand in (("f0", "sigma_f0_rel"), ("q", "sigma_q_rel")):
-        v = np.array([r[key] for r in mc])
-        ratio = v.std(ddof=1) / v.mean() / pred[hand]
-        assert lo < ratio < hi, (key, ratio, lo, hi)
-    assert not lo < 3.6 < hi
+    v = np.array([r["f0"] for r in mc])
+    ratio = v.std(ddof=1) / v.mean() / pred
+    assert lo < ratio < hi, (ratio, lo, hi)
+    assert not lo < 5.0 < hi
 
 
 def test_noise_measurement_agrees_with_hand_analysis(short_run):

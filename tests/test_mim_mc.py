@@ -10,10 +10,10 @@ from welkin.biquadsim import mim_mc
 from welkin.paths import BUILD, ROOT
 
 
-def _run(cells=None, tag=""):
+def _run(cells=None, tag="", caps=None):
     sp = specmod.load()
     mc = sp.monte_carlo
-    return mim_mc.measure(sp.corner("tt"), mc["seed"], mc["lib_suffix"], cells=cells, tag=tag)
+    return mim_mc.measure(sp.corner("tt"), mc["seed"], mc["lib_suffix"], cells=cells, tag=tag, caps=caps)
 
 
 def test_arrays_draw_the_spread_of_their_units():
@@ -53,3 +53,21 @@ def test_spread_and_pooled_ratio_on_synthetic_draws():
         rows = mim_mc.spread(caps, res)
         lo, hi = mim_mc.ratio_bounds(len(rows))
         assert (lo < mim_mc.pooled_ratio(rows) < hi) == inside, (scale, mim_mc.pooled_ratio(rows))
+
+
+def test_extracted_view_arrays_draw_the_spread_of_their_units():
+    """The C-only view for simulation merges the units the layout draws one by one into one
+    instance (welkin.layout.pex.merge_parallel): with mult=N it draws their spread; planted, the
+    same netlist with mult dropped (the merge before this check) draws one unit's spread."""
+    from welkin.biquadsim import pex
+    sim = pex.dut_netlist("cx")
+    caps = mim_mc.caps_of_netlist(sim)
+    assert max(c["m"] for c in caps) >= 45 and all(c["mult"] == c["m"] for c in caps), caps[:3]
+    r = _run(tag="extracted", caps=caps)
+    lo, hi = r["mim_ratio_bounds"]
+    assert lo < r["mim_sigma_ratio"] < hi, (r["mim_sigma_ratio"], lo, hi)
+    bad = BUILD / "faults" / "cx_no_mult.spice"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(re.sub(r" mult=\d+", "", sim.read_text()))
+    r = _run(tag="extracted_fault", caps=mim_mc.caps_of_netlist(bad))
+    assert r["mim_sigma_ratio"] > r["mim_ratio_bounds"][1], r["mim_sigma_ratio"]

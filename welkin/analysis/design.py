@@ -62,10 +62,11 @@ def analyse(sw_meas: dict | None = None) -> tuple[dict, dict]:
         eps[fc] = math.exp(-(1 - budgets.SLEW_SHARE) * s["t_avail_s"] / tau)
     ota_err = {fc: budgets.error_from_ota(units, x0, q, a0=10 ** (a_db / 20), eps=e, c_unit_f=cu)
                for fc, e in eps.items()}
-    # random mismatch of f0: f0 ~ sqrt(c_21 c_12 / (c_a c_b)), each cap of n units sigma/sqrt(n)
+    # random mismatch of f0: f0 ~ sqrt(c_21 c_12 / (c_a c_b)), each cap of n units sigma/sqrt(n);
+    # the differential response averages the p and n halves' independent draws: 1/sqrt(2)
     s_u = mim_sigma(unit["w_um"], unit["l_um"])
-    sigma_f0 = 0.5 * s_u * math.sqrt(sum(1 / units[k] for k in ("c_21", "c_12", "c_a", "c_b")))
-    sigma_q = s_u * math.sqrt(1 / units["c_q"] + 1 / units["c_a"])  # Q ~ c_a/c_q to first order
+    sigma_f0 = 0.5 * s_u * math.sqrt(sum(1 / units[k] for k in ("c_21", "c_12", "c_a", "c_b")) / 2)
+    sigma_q = s_u * math.sqrt((1 / units["c_q"] + 1 / units["c_a"]) / 2)  # Q ~ c_a/c_q to first order
 
     design = {
         "f_clk_hz": f_clk, "f0_hz": f0, "q": q, "gain_center": gain,

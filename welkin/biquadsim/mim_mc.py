@@ -61,10 +61,25 @@ def ratio_bounds(n_rows: int, copies: int = COPIES, p: float = 1e-3) -> tuple[fl
     return math.sqrt(chi2.ppf(p / 2, dof) / dof), math.sqrt(chi2.ppf(1 - p / 2, dof) / dof)
 
 
-def measure(corner: dict, seed: int, lib_suffix: str, cells: Path | None = None, tag: str = "") -> dict:
-    """cells: a folder with copies of the cell files (a planted fault); else netlist/."""
+def caps_of_netlist(path: Path) -> list[dict]:
+    """The MiM instances of a flat netlist (an extracted view for simulation) as flatten lists them."""
+    from welkin.layout.lvs import _kv
+    out = []
+    for ln in Path(path).read_text().splitlines():
+        t = ln.split()
+        if t and t[0][:1] in "Xx" and any(w.endswith("cap_mim_m3_1") for w in t):
+            pos, kv = _kv(t[1:])
+            out.append({"name": t[0].lower(), "model": pos[-1], "w": float(kv["w"]), "l": float(kv["l"]),
+                        "m": int(kv.get("m", 1)), "mult": int(kv.get("mult", 1))})
+    return out
+
+
+def measure(corner: dict, seed: int, lib_suffix: str, cells: Path | None = None, tag: str = "",
+            caps: list[dict] | None = None) -> dict:
+    """cells: a folder with copies of the cell files (a planted fault); else netlist/. caps: other
+    instances (caps_of_netlist of an extracted view) in place of the block's netlisted ones."""
     from welkin.layout.lvs import flatten
-    caps = flatten("welkin_biquad", cells)["caps"]
+    caps = caps if caps is not None else flatten("welkin_biquad", cells)["caps"]
     r = run_deck(deck(caps, corner, seed, lib_suffix), Path("bench") / "mim_mc" / (tag or corner["name"]),
                  name="mim_mc", threads=1)
     rows = spread(caps, r.results)

@@ -160,8 +160,9 @@ def ports(spice: Path, cell: str = CELL) -> list[str]:
 
 def merge_parallel(lines: list[str]) -> list[str]:
     """Devices that are the same instance line but for their name (same nodes, model, sizes: the
-    fingers and units the layout draws one by one) as one instance with m=N. Exact for
-    simulation at a corner; it cut the extracted block's device count from 621 to 263."""
+    fingers and units the layout draws one by one) as one instance with mult=N m=N: m multiplies,
+    mult divides the kit's mismatch as N devices drawn apart would spread. It cut the extracted
+    block's device count from 621 to 263."""
     seen: dict[tuple, list] = {}
     out = []
     for ln in lines:
@@ -175,7 +176,7 @@ def merge_parallel(lines: list[str]) -> list[str]:
         out.append(ln)
     for key, (i, n) in seen.items():
         if n > 1:
-            out[i] = f"{out[i]} m={n}"
+            out[i] = f"{out[i]} mult={n} m={n}"
     return out
 
 

@@ -38,7 +38,7 @@ Exact ratios on |H(e^jwT)| (peak at f0 = f_CLK/40, Q = f0/BW_3dB = 8, 0 dB): c_q
 | c_b | 45 | 5.976 |
 
 Unit: 8.0 x 8.0 um cap_mim_m3_1 = 132.8 fF, the smallest square whose kT/C noise at 85 C takes at most half the noise power; mismatch 0.058 % per unit (libs.tech/combined/continuous/models_global.spice:73: 0.0047/sqrt(area)).
-From the counts: f0 = 100.041 kHz (+0.041 %), Q = 7.935, centre gain +0.027 dB; v2/v1 swing at f0 0.99. One extra unit in c_21 or c_12 (the C1 of each resistor block) moves f0 by about +6 to +7 %; in c_a by about -1.0 %. f0 mismatch 1 sigma 0.016 %, Q 0.058 %.
+From the counts: f0 = 100.041 kHz (+0.041 %), Q = 7.935, centre gain +0.027 dB; v2/v1 swing at f0 0.99. One extra unit in c_21 or c_12 (the C1 of each resistor block) moves f0 by about +6 to +7 %; in c_a by about -1.0 %. f0 mismatch 1 sigma 0.011 %, Q 0.041 %.
 f0 tracks f_CLK exactly (f0/f_CLK set by ratios): 25-150 kHz needs f_CLK = 1.0-6.0 MHz.
 
 ![img/ha_response.png](img/ha_response.png)
@@ -58,8 +58,8 @@ f0 tracks f_CLK exactly (f0/f_CLK set by ratios): 25-150 kHz needs f_CLK = 1.0-6
 
 | row | decision | reason |
 |---|---|---|
-| f0, f0_error | confirmed | integer counts leave 0.041 % f0 error, MiM mismatch 3 sigma 0.048 %, OTA (A=65 dB, GB=40 MHz) 0.16 % at 6 MHz: all well inside 1 % |
-| q | confirmed | counts give Q = 7.935 (-0.8 %); finite gain -1.0 %; mismatch 3 sigma 0.17 %: inside +/-10 % |
+| f0, f0_error | confirmed | integer counts leave 0.041 % f0 error, MiM mismatch 3 sigma 0.034 %, OTA (A=65 dB, GB=40 MHz) 0.16 % at 6 MHz: all well inside 1 % |
+| q | confirmed | counts give Q = 7.935 (-0.8 %); finite gain -1.0 %; mismatch 3 sigma 0.12 %: inside +/-10 % |
 | gain_center | confirmed | +0.027 dB from the counts (c_in = c_q) |
 | ota_gbw | confirmed | 0.1 % settling at 6 MHz needs only 22.7 MHz; the brief's 40 MHz is kept: it leaves the switch time constants room and the tuning range margin |
 | supply_current | confirmed (tight) | OTA for 40 MHz into 2.24 pF needs ~113 uA (gm/Id 20, folded cascode) against 117 uA allowed each: the OTA must be current-efficient |
