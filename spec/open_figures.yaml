@@ -22,15 +22,15 @@ rows:
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
     view: all
     condition: CI form
-    why: measured 45 min 53 s (232 tests, 4665 s of CPU); about 3900 s of CPU in the short characterisation plus ~15 min of serial tests (README, run times)
-    closes: the cheaper transfer run above, the serial tests run beside the characterisation, a measured 2-core time in the README
+    why: not measured this session; on 8 cores (shared) make test took 22 min 29 s with 4,490 s of CPU, so at least 38 min on 2 cores; the short characterisation alone is about 3,500 s of CPU (37 jobs, with the extracted Monte Carlo, R+C at tt and the dynamic range added this session) and the serial tests about 7 min
+    closes: a cheaper characterisation or serial tests beside it, and a measured 2-core time in the README
   - id: full_run_time
     block: welkin_biquad
     what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores
     view: all
     condition: full
-    why: not timed since the short form replaced the windowed bench
-    closes: a timed full run, figures in the README
+    why: the full run of this session ran in parts (the layout changed under it); its last part took 37 min 42 s wall on 8 cores with a long reference run beside it (15,640 s of CPU, 200 of its 220 jobs); the whole plan is about 21,000 s of CPU, so about 45 min on 8 idle cores and about 3 h on 2, not measured in one piece
+    closes: one uninterrupted make on 8 cores and one on 2 cores, times in the README
   - id: short_thd_resolution
     block: welkin_biquad
     what: THD of the short form within 1 dB of the long reference
@@ -45,20 +45,6 @@ rows:
     condition: every extracted condition
     why: after the array's track order and trims (docs/layout_notes.md) f0 +0.033/+0.032/-0.008 %, Q -0.17/-0.21/+0.30 %, gain -0.058/-0.064/+0.004 dB at tt/ss_hot_low/ff_cold_high (short form); THD by the long reference reads -101.5/-91.7 dB on the C-only view against -117.9/-115.7 dB on the schematic (tt/ss_hot_low), 16-24 dB more distortion, far inside the -50 dB limit and not set by the capacitors (a candidate, the drain junction area of the extracted switches); the short form's THD is a bound and cannot resolve it
     closes: the distortion mechanism of the extracted view found and fixed, or THD resolved by the short form and held within 3 dB
-  - id: mc_offset_row
-    block: welkin_biquad
-    what: differential output offset over Monte Carlo (mean, sigma, worst) as a datasheet row; mean +- 3 sigma beside min/max for every MC row
-    view: sch
-    condition: Monte Carlo, full sample count
-    why: the datasheet's Monte Carlo table (mean, sigma, min/max, mean +- 3 sigma, offset included) comes from the short run's 8 samples; no full run (20) of this code yet
-    closes: the same table from a full run
-  - id: dynamic_range
-    block: welkin_biquad
-    what: largest differential output at THD = -50 dB (amplitude sweep at f0) and the dynamic range over the in-band noise
-    view: sch, cx
-    condition: tt and both extremes
-    why: not measured
-    closes: an amplitude-sweep bench and datasheet rows
   - id: full_run_datasheet
     block: welkin_biquad
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
