@@ -22,11 +22,12 @@ SUMMARY = BUILD / "char" / "summary_full.json"
 
 
 def git_state(root=ROOT) -> dict:
-    """The commit the work tree is on and whether tracked files differ from it."""
+    """The commit the work tree is on and whether tracked files outside docs/ differ from it (a
+    run rewrites docs/datasheet.md and its plots; nothing under docs/ changes a figure)."""
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return {"commit": head or "unknown", "dirty": bool(dirty)}
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True).stdout.splitlines()
+    return {"commit": head or "unknown", "dirty": any(not ln[3:].startswith("docs/") for ln in changed)}
 
 
 def refusals(version: str, open_rows: list[dict], summary: dict | None, state: dict) -> list[str]:
