@@ -25,7 +25,8 @@ def test_release_refusals_name_each_reason():
     (open row, incomplete run, other commit, dirty tree, failing row, bad version) refuses."""
     from welkin.release import changelog_entry, refusals
     state = {"commit": "abc123", "dirty": False}
-    good = {"complete": True, "git": {"commit": "abc123", "dirty": False}, "corners": {"tt": {}}, "mc": [],
+    good = {"complete": True, "git": {"commit": "abc123", "dirty": False}, "job_commits": ["abc123"],
+            "corners": {"tt": {}}, "mc": [],
             "rows": [{"name": "f0", "passed": True}], "rows_pex": []}
     assert refusals("1.0.0", [], good, state) == []
     assert "1.0.0" in changelog_entry("1.0.0", "abc123", "2026-12-16", good)
@@ -33,6 +34,7 @@ def test_release_refusals_name_each_reason():
         "open rows": refusals("1.0.0", [{"id": "x"}], good, state),
         "not complete": refusals("1.0.0", [], {**good, "complete": False}, state),
         "of commit": refusals("1.0.0", [], {**good, "git": {"commit": "def", "dirty": False}}, state),
+        "jobs ran at": refusals("1.0.0", [], {**good, "job_commits": ["abc123", "def"]}, state),
         "work tree": refusals("1.0.0", [], good, {**state, "dirty": True}),
         "fail in the full run": refusals("1.0.0", [], {**good, "rows_pex": [{"name": "q", "passed": False}]}, state),
         "MAJOR.MINOR.PATCH": refusals("1.0", [], good, state),

@@ -44,7 +44,10 @@ def refusals(version: str, open_rows: list[dict], summary: dict | None, state: d
     else:
         if not summary.get("complete"):
             out.append("the full run is not complete")
-        if summary.get("git", {}).get("commit") != state["commit"] or summary.get("git", {}).get("dirty", True):
+        jobs = summary.get("job_commits", ["unrecorded"])
+        if jobs != [state["commit"][:10]]:
+            out.append(f"the full run's jobs ran at {', '.join(jobs)}, not all at {state['commit'][:10]}")
+        elif summary.get("git", {}).get("commit") != state["commit"] or summary.get("git", {}).get("dirty", True):
             out.append(f"the full run is of commit {summary.get('git', {}).get('commit', 'unknown')[:10]}"
                        f"{' (dirty)' if summary.get('git', {}).get('dirty', True) else ''}, not of "
                        f"{state['commit'][:10]}")

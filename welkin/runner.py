@@ -112,7 +112,9 @@ def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: st
     res = getattr(importlib.import_module(mod), fn)(corner, short=short, seed=seed,
                                                      lib_suffix=lib_suffix, tag=tag)
     folder.mkdir(parents=True, exist_ok=True)
-    res_file.write_text(json.dumps({"corner": corner, "seed": seed, "figures": res}, indent=1))
+    from welkin.release import git_state
+    res_file.write_text(json.dumps({"corner": corner, "seed": seed, "git": git_state(), "figures": res},
+                                   indent=1))
     return measure, tag, json.loads(res_file.read_text()), time.time() - t0, False
 
 
@@ -223,6 +225,18 @@ def extracted(corner_results: dict[str, dict], prefix: str = "pex_") -> dict[str
     return out
 
 
+def job_commits(spec, short: bool) -> list[str]:
+    """The commits the plan's finished jobs ran at ("unrecorded" before jobs recorded it; "+dirty"
+    with changes outside docs/)."""
+    out = set()
+    for j in plan(spec, short):
+        f = CHAR / j[0] / j[5] / "result.json"
+        if f.exists():
+            g = json.loads(f.read_text()).get("git", {})
+            out.add(g.get("commit", "unrecorded")[:10] + ("+dirty" if g.get("dirty") else ""))
+    return sorted(out)
+
+
 def _n_cached(spec, short: bool) -> int:
     return sum((CHAR / j[0] / j[5] / "result.json").exists() for j in plan(spec, short))
 
@@ -257,7 +271,7 @@ def main(argv=None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     n_planned = len(plan(spec, a.short, a.only, a.condition))
     from welkin.release import git_state
-    out.write_text(json.dumps({"git": git_state(), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex, "rows_rcx": rows_rcx,
+    out.write_text(json.dumps({"git": git_state(), "job_commits": job_commits(spec, a.short), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex, "rows_rcx": rows_rcx,
                                "pex_ota_failed": ota_bad, "planned_runs": n_planned,
                                "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
                               indent=1, default=str))
