@@ -20,8 +20,8 @@ non-overlapping clock generator, one 10 µA reference-current input.
 |---|---|
 | `spec/welkin_biquad.yaml` | the specification (CACE 5.x datasheet shape): the only place limits are written |
 | `spec/open_figures.yaml` | every figure, view or check not yet met or not yet run; CI prints it at the end of every run, `make release` refuses while it holds a row |
-| `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
-| `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers), `post/` (FFT, fit, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check), `model/`, `runner.py`, `speccheck.py`, `datasheet.py`, `release.py` |
+| `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes, MiM mismatch sigma of f0 and Q); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
+| `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers; `mim_mc.py` the MiM arrays' spread), `post/` (FFT, fit, identification, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check, extraction, `rc_reduce.py` the R+C view for simulation), `model/`, `runner.py`, `speccheck.py`, `datasheet.py`, `release.py` |
 | `netlist/` | cell netlists in SPICE (sky130 devices only): `welkin_ota`, `welkin_bias`, `welkin_clkgen`, `welkin_tgate`, top `welkin_biquad` |
 | `bench/` | ngspice benches, one per figure; `*@CONDITIONS` is replaced by corner, temperature, supply, seed and design parameters |
 | `layout/` | Magic Tcl generators (capacitor arrays, transistor cells, OTA, whole block) |
@@ -29,7 +29,7 @@ non-overlapping clock generator, one 10 µA reference-current input.
 | `model/` | Verilog-A behavioural model |
 | `xschem/` | symbol of the top cell |
 | `docs/` | generated reports: `hand_analysis.md`, `ota_report.md`, `clk_switch_report.md`, `datasheet.md`, `layout_notes.md` |
-| `tests/` | pytest; `cases/` inputs we wrote |
+| `tests/` | pytest; `cases/` inputs we wrote (the long reference figures); `faults.py` plants layout faults in copies under build/faults/ |
 
 Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) goes to `build/`.
 
