@@ -29,7 +29,7 @@ rows:
     what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores
     view: all
     condition: full
-    why: the full run of this session ran in parts (the layout changed under it); its last part took 37 min 42 s wall on 8 cores with a long reference run beside it (15,640 s of CPU, 200 of its 220 jobs); the whole plan is about 21,000 s of CPU, so about 45 min on 8 idle cores and about 3 h on 2, not measured in one piece
+    why: the full run of this session ran in parts (the layout changed under it); its last part took 37 min 42 s wall on 8 cores with a long reference run beside it (15,640 s of CPU, 200 of its 220 jobs); the whole plan is about 22,700 s of CPU by the runner's cost table, so about 47 min on 8 idle cores and about 3 h on 2, not measured in one piece
     closes: one uninterrupted make on 8 cores and one on 2 cores, times in the README
   - id: short_thd_resolution
     block: welkin_biquad

@@ -98,8 +98,13 @@ def _eta(pace: float, left: float, longest: float, n_jobs: int) -> float:
     return pace * max(left / n_jobs, longest)
 
 
+# The full form's noise runs twice the runs (welkin.biquadsim.noise): about 630 s a job, measured.
+FULL_NOISE_FACTOR = 4.0
+
+
 def cost(job) -> float:
-    return COST_S[job[0]] * (MC_COST_FACTOR if job[3] is not None else 1.0)
+    full_noise = not job[2] and job[0] in ("noise", "pex_noise")
+    return COST_S[job[0]] * (MC_COST_FACTOR if job[3] is not None else 1.0) * (FULL_NOISE_FACTOR if full_noise else 1.0)
 
 
 def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
