@@ -22,8 +22,8 @@ rows:
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
     view: all
     condition: CI form
-    why: not measured this session; on 8 cores (shared) make test took 22 min 29 s with 4,490 s of CPU, so at least 38 min on 2 cores; the short characterisation alone is about 3,500 s of CPU (37 jobs, with the extracted Monte Carlo, R+C at tt and the dynamic range added this session) and the serial tests about 7 min
-    closes: a cheaper characterisation or serial tests beside it, and a measured 2-core time in the README
+    why: measured 50 min 58 s on 2 cores (265 passed, 5720 s of CPU) - the characterisation 1789 s of it, and 925 s lost to the planted block faults running side by side at two ngspice threads each; the tests now run one thread per ngspice (tests/conftest.py), about 37 min expected, not measured; on 6 cores 17 min 42 s
+    closes: a cheaper characterisation (about 3500 s of CPU) or the serial tests beside it, and a measured 2-core time in the README
   - id: full_run_time
     block: welkin_biquad
     what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores

@@ -178,18 +178,20 @@ THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/s
   and 6.8× cheaper than naive. The 5× on the schematic and the 8× against naive on the C-only view
   are not reached (open figure): the record needs `trtol=1` (2.3× the cost per period of the
   default) to hold f0 and Q at ff_cold_high, and shorter records failed (`docs/speed.md`).
-- `make test` (CI form) on a fresh clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, the
-  other cores busy with other runs), an earlier commit of this change: 45 min 53 s wall, set-up
-  included, 232 tests, 4665 s of user CPU. On 8 cores the final code's short characterisation
-  took 602 s wall and the suite after it 13 min 26 s (233 tests). Its short characterisation (30 jobs: block at the three short corners, extracted block at
-  the same three, 8 MC samples, tuning ends, alias, OTA and extracted OTA, noise, clock, area)
-  took 17 min 43 s wall with 4 jobs in parallel on 8 cores, 3856 s of CPU; the other tests run
-  serially. The 30 minutes asked are not reached (open figure). The extracted block at one
-  corner costs ~300–420 s of CPU (2–2.8× the schematic's 150 s, parallel devices merged); the OTA
-  benches and the noise runs another ~900 s together. Time scales as (CPU of the jobs) / cores
-  plus the serial tests (~15 min).
-- `make` (full): not timed in this state (open figure). It scales as (45 conditions × 150 s + 20
-  MC × 100 s + 5 extracted corners × 420 s + OTA, clock, noise) / cores.
+- `make test` (CI form) on a fresh clone, this session's final code: 17 min 42 s wall on 6 cores
+  (`taskset -c 2-7`, another CI run on the other two), set-up included, 265 tests, 4334 s of user
+  CPU; the short characterisation (37 jobs: block at the three short corners, C-only block at the
+  same three, R+C block at tt, 8 + 4 MC samples, tuning ends, alias, dynamic range, OTA and
+  extracted OTA, noise, clock, MiM arrays, area) took 653 s of it, the serial tests about 6 min
+  (the 25 longest are printed at the end). On 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of the same commit, beside the 6-core run): 50 min 58 s, 265 passed, 5720 s of CPU; the characterisation 1789 s of it, and 925 s went to the two planted block faults running side by side at two ngspice threads each (48 s on 6 cores). The tests now run ngspice at one thread (`tests/conftest.py`), which should bring the 2-core time to about 37 min (not measured). Time scales as (CPU of the
+  jobs, about 3500 s) / cores plus the serial tests (~7 min); the 30 minutes asked on 2 cores are
+  not reached (open figure).
+- `make` (full): 220 jobs (45 conditions, 20 MC samples on the schematic and on the C-only view,
+  the C-only view at the five named corners, R+C at the short corners, dynamic range at the named
+  corners). This session's run went in parts while the layout changed under it: its last part, 200
+  jobs, took 37 min 42 s wall on 8 cores beside a long reference run (15,640 s of CPU); the whole
+  plan is about 22,700 s of CPU by the runner's cost table, about 47 min on 8 idle cores and 3 h on 2 (not measured in one
+  piece: open figure). The noise jobs dominate the full form (8 runs of 8000 periods, ~630 s each).
 - One ngspice thread per run and one run per core: a second thread gained ~10 % on the block, a
   second parallel run ~100 %. KLU took ~7× more Newton iterations per time step than the sparse
   solver on this block; the kit's `libs.tech/ngspice` library cannot run it (no model bin for the
