@@ -178,7 +178,8 @@ THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/s
   and 6.8× cheaper than naive. The 5× on the schematic and the 8× against naive on the C-only view
   are not reached (open figure): the record needs `trtol=1` (2.3× the cost per period of the
   default) to hold f0 and Q at ff_cold_high, and shorter records failed (`docs/speed.md`).
-- `make test` (CI form) on a fresh clone, this session's final code: 17 min 42 s wall on 6 cores
+- `make test` (CI form) on a fresh clone of the final commit, 8 idle cores: 13 min 49 s wall, 265 passed,
+  3657 s of CPU (the characterisation 421 s). Earlier in the session: 17 min 42 s wall on 6 cores
   (`taskset -c 2-7`, another CI run on the other two), set-up included, 265 tests, 4334 s of user
   CPU; the short characterisation (37 jobs: block at the three short corners, C-only block at the
   same three, R+C block at tt, 8 + 4 MC samples, tuning ends, alias, dynamic range, OTA and
