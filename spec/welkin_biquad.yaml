@@ -136,6 +136,8 @@ parameters:
       maximum: {value: 101.0, fail: true}
     brief: "f0 = 100 kHz, error <= 1 % over corners and Monte Carlo"
     revisions: []
+    resolution: 0.001
+    runs: [corner, grid, mc, cx, cx_mc, rcx]
   f0_error:
     description: Centre-frequency error against 100 kHz over corners and MC
     display: f0 error
@@ -144,6 +146,8 @@ parameters:
       maximum: {value: 1.0, fail: true}
     brief: "<= 1 %"
     revisions: []
+    resolution: 0.001
+    runs: [corner, grid, mc, cx, cx_mc, rcx, tuning]
   q:
     description: Quality factor of the bandpass
     display: Q
@@ -154,6 +158,8 @@ parameters:
       maximum: {value: 8.8, fail: true}
     brief: "Q = 8 +/- 10 %"
     revisions: []
+    resolution: 0.001
+    runs: [corner, grid, mc, cx, cx_mc, rcx, tuning]
   gain_center:
     description: Differential gain at f0
     display: Centre gain
@@ -164,6 +170,8 @@ parameters:
       maximum: {value: 0.5, fail: true}
     brief: "0 dB +/- 0.5 dB"
     revisions: []
+    resolution: 0.001
+    runs: [corner, grid, mc, cx, cx_mc, rcx, tuning]
   ota_gbw:
     description: OTA unity-gain bandwidth (open loop, with its load)
     display: OTA GB
@@ -172,6 +180,8 @@ parameters:
       minimum: {value: 40.0, fail: true}
     brief: ">= 40 MHz"
     revisions: []
+    resolution: 0.01
+    runs: [corner, grid, cx]
   supply_current:
     description: Total supply current of the block, clock running
     display: I(AVDD)
@@ -180,6 +190,8 @@ parameters:
       maximum: {value: 300.0, fail: true}
     brief: "<= 300 uA"
     revisions: []
+    resolution: 0.1
+    runs: [corner, grid, mc, cx, cx_mc, rcx]
   noise_out:
     description: In-band output noise, differential, integrated over f0 +/- f0/(2Q)*pi/2 (noise bandwidth)
     display: Output noise
@@ -188,6 +200,8 @@ parameters:
       maximum: {value: 200.0, fail: true}
     brief: "<= 200 uVrms"
     revisions: []
+    resolution: 0.1
+    runs: [corner, cx]
   thd:
     description: Total harmonic distortion at 200 mVpp differential output, tone at f0
     display: THD
@@ -196,6 +210,8 @@ parameters:
       maximum: {value: -50.0, fail: true}
     brief: "<= -50 dB at 200 mVpp"
     revisions: []
+    resolution: 0.1
+    runs: [corner, grid, cx, rcx]
   area:
     description: Layout bounding-box area of the block
     display: Area
@@ -204,19 +220,55 @@ parameters:
       maximum: {value: 0.06, fail: true}
     brief: "<= 0.06 mm2"
     revisions: []
+    resolution: 0.0001
+    runs: [corner]
   f0_tuning_min:
-    description: Lowest f0 reached by sweeping f_CLK with f0/f_CLK within the f0 error limit
-    display: f0 tuning, low end
+    description: >-
+      f0 at the low tuning end, f_CLK = 25 kHz over the design ratio (1 MHz), held within the f0
+      error limit of 25 kHz (Q and centre gain there are held by their own rows, run kind tuning)
+    display: f0 at the low tuning end
     unit: kHz
     spec:
-      maximum: {value: 25.0, fail: true}
+      typical: {value: 25.0}
+    # limits in force: typical -/+ the f0_error maximum (%), derived by the loader. The same bound
+    # as "f0 <= 25 kHz at f_CLK 1 % below 1 MHz", now taken at the end itself, with its lower side.
+    within: f0_error
     brief: "f0 tunes 25-150 kHz as f_CLK is swept"
     revisions: []
+    resolution: 0.001
+    runs: [tuning]
   f0_tuning_max:
-    description: Highest f0 reached by sweeping f_CLK with f0/f_CLK within the f0 error limit
-    display: f0 tuning, high end
+    description: >-
+      f0 at the high tuning end, f_CLK = 150 kHz over the design ratio (6 MHz), held within the f0
+      error limit of 150 kHz (Q and centre gain there are held by their own rows, run kind tuning)
+    display: f0 at the high tuning end
     unit: kHz
     spec:
-      minimum: {value: 150.0, fail: true}
+      typical: {value: 150.0}
+    # limits in force: typical -/+ the f0_error maximum (%), derived by the loader. The same bound
+    # as "f0 >= 150 kHz at f_CLK 1 % above 6 MHz", now taken at the end itself, with its upper side.
+    within: f0_error
     brief: "f0 tunes 25-150 kHz as f_CLK is swept"
     revisions: []
+    resolution: 0.001
+    runs: [tuning]
+
+# How each extracted view is made and reduced (welkin.layout.pex, welkin.layout.rc_reduce): the
+# only place these settings are written. Capacitance in fF, resistance in ohm.
+extraction:
+  cx:
+    description: flat C-only extraction, every capacitor to substrate and every coupling kept
+    cthresh_ff: 0
+    rthresh_ohm: 0
+    coupling: true
+  rcx:
+    description: flat R+C extraction (extresist), reduced for simulation
+    cthresh_ff: 0
+    rthresh_ohm: 0
+    coupling: true
+    extresist_tolerance: 10
+    reduce:
+      r_short_ohm: 10.0
+      short_nets: [avss, avdd]
+      series: true
+      c_lump_ff: 0

@@ -59,7 +59,7 @@ def test_counts_meet_spec():
 def test_f0_scales_with_clock_over_tuning_range():
     s = wspec.load()
     x0 = biquad.f0_q_gain(UNITS, F_CLK)[0] / F_CLK
-    for fc in (s["f0_tuning_min"].maximum * 1e3 / x0, s["f0_tuning_max"].minimum * 1e3 / x0):
+    for fc in (s["f0_tuning_min"].typical * 1e3 / x0, s["f0_tuning_max"].typical * 1e3 / x0):
         assert biquad.f0_q_gain(UNITS, fc)[0] / fc == pytest.approx(x0, rel=1e-6)
 
 

@@ -12,9 +12,10 @@ from welkin import spec as specmod
 @pytest.fixture(scope="module")
 def short_run():
     spec, corners, mc = runner.characterise(short=True, quiet=False)
-    rows = speccheck.summarise(spec, corners, mc)
-    print("\n" + speccheck.table(rows))
-    return spec, corners, mc, rows
+    tables, _ = runner.verdict(spec, corners, mc)
+    for name, rows in tables.items():
+        print(f"\n{speccheck.TABLES[name][0]}:\n{speccheck.table(rows)}")
+    return spec, corners, mc, tables
 
 
 def test_short_run_covers_corners_and_mc(short_run):
@@ -26,11 +27,25 @@ def test_short_run_covers_corners_and_mc(short_run):
     assert sum("pex_f0" in r for r in mc) == spec.monte_carlo["samples_short_extracted"]
 
 
-@pytest.mark.parametrize("row", ["f0", "f0_error", "q", "gain_center", "ota_gbw", "supply_current",
-                                 "thd", "noise_out", "area", "f0_tuning_min", "f0_tuning_max"])
+# The kinds of run the short plan runs (the full grid runs in the full plan only), and the table of
+# the runner's verdict each is held in.
+SHORT_KINDS = {"corner": "schematic", "mc": "schematic", "cx": "cx", "cx_mc": "cx", "rcx": "rcx",
+               "tuning": ("tune_lo", "tune_hi")}
+
+
+@pytest.mark.parametrize("row", list(specmod.load().limits))
 def test_spec_row_measured_and_passing(short_run, row):
-    rows = {r["name"]: r for r in short_run[3]}
-    assert rows[row]["status"] == "pass", rows[row]
+    """Every spec row is measured in every kind of run it declares that the short plan runs, and
+    passes there (the kinds with values are counted, so a kind never run fails)."""
+    spec, _, _, tables = short_run
+    kinds = [k for k in spec[row].runs if k != "grid"]
+    assert kinds, row
+    for kind in kinds:
+        names = SHORT_KINDS[kind] if isinstance(SHORT_KINDS[kind], tuple) else (SHORT_KINDS[kind],)
+        got = [r for t in names for r in tables.get(t, []) if r["name"] == row and kind in r["runs"]]
+        assert got, f"{row}: no value in a run of kind {kind}"
+        for r in got:
+            assert r["status"] == "pass", r
 
 
 def test_planted_spec_fault_is_caught(short_run):
@@ -40,7 +55,7 @@ def test_planted_spec_fault_is_caught(short_run):
     text = specmod.SPEC_FILE.read_text().replace(
         "maximum: {value: 101.0, fail: true}", f"maximum: {{value: {f0_typ - 0.01:.3f}, fail: true}}", 1)
     bad = specmod.parse(text)
-    assert "f0" in speccheck.failed(speccheck.summarise(bad, corners, mc))
+    assert "schematic f0" in runner.verdict(bad, corners, mc)[1]
 
 
 def test_mc_spread_of_f0_against_hand_analysis(short_run):
@@ -111,7 +126,7 @@ F0_TOL, Q_TOL, GAIN_TOL_DB = 0.003, 0.03, 0.25
                                  "ota_gbw", "noise_out"])
 def test_extracted_view_spec_row_passing(short_run, row):
     spec, corners, _, _ = short_run
-    rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners))}
+    rows = {r["name"]: r for r in short_run[3]["cx"]}
     assert rows[row]["status"] == "pass", rows[row]
     # the short run holds the extracted block and OTA cell at every short corner, its noise at tt
     assert rows[row]["n_corners"] == (1 if row == "noise_out" else len(spec.short_corners)), rows[row]
@@ -121,8 +136,19 @@ def test_extracted_view_spec_row_passing(short_run, row):
 def test_rcx_view_spec_row_passing(short_run, row):
     """The R+C view (reduced for simulation, welkin/layout/rc_reduce.py) at tt in the short run."""
     spec, corners, _, _ = short_run
-    rows = {r["name"]: r for r in speccheck.summarise(spec, runner.extracted(corners, "rcx_"))}
+    rows = {r["name"]: r for r in short_run[3]["rcx"]}
     assert rows[row]["status"] == "pass" and rows[row]["n_corners"] == 1, rows[row]
+
+
+def test_extracted_minus_schematic_within_the_gap(short_run):
+    """f0, Q and centre gain of the extracted block against the schematic's at every short corner,
+    within the gap of welkin.biquadsim.pex.gap_failures (each side held in tests/test_gates_sim.py);
+    THD's gap is an open figure (spec/open_figures.yaml pex_vs_schematic_gap)."""
+    from welkin.biquadsim import pex
+    spec, corners, _, _ = short_run
+    for c in spec.short_corners:
+        bad = pex.gap_failures(corners[c["name"]], "cx", figures=("f0_pct", "q_pct", "gain_db"))
+        assert bad == [], (c["name"], bad, pex.schematic_gap(corners[c["name"]], "cx"))
 
 
 def test_extracted_ota_checks_pass(short_run):
@@ -137,12 +163,11 @@ def test_extracted_ota_checks_pass(short_run):
 
 def test_planted_extracted_fault_is_caught(short_run):
     """The extracted figures against a spec whose Q window excludes them must fail."""
-    spec, corners, _, _ = short_run
-    pex = runner.extracted(corners)
-    q_typ = pex["tt"]["q"]
+    spec, corners, mc, _ = short_run
+    q_typ = corners["tt"]["pex_q"]
     text = specmod.SPEC_FILE.read_text().replace(
         "minimum: {value: 7.2, fail: true}", f"minimum: {{value: {q_typ + 0.01:.3f}, fail: true}}", 1)
-    assert "q" in speccheck.failed(speccheck.summarise(specmod.parse(text), pex))
+    assert "cx q" in runner.verdict(specmod.parse(text), corners, mc)[1]
 
 
 def test_extracted_view_matches_h_z_of_layout_ratios(short_run):

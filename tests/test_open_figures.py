@@ -27,7 +27,7 @@ def test_release_refusals_name_each_reason():
     state = {"commit": "abc123", "dirty": False}
     good = {"complete": True, "git": {"commit": "abc123", "dirty": False}, "job_commits": ["abc123"],
             "corners": {"tt": {}}, "mc": [],
-            "rows": [{"name": "f0", "passed": True}], "rows_pex": []}
+            "tables": {"schematic": [{"name": "f0", "passed": True}], "cx": []}}
     assert refusals("1.0.0", [], good, state) == []
     assert "1.0.0" in changelog_entry("1.0.0", "abc123", "2026-12-16", good)
     cases = {
@@ -36,7 +36,9 @@ def test_release_refusals_name_each_reason():
         "of commit": refusals("1.0.0", [], {**good, "git": {"commit": "def", "dirty": False}}, state),
         "jobs ran at": refusals("1.0.0", [], {**good, "job_commits": ["abc123", "def"]}, state),
         "work tree": refusals("1.0.0", [], good, {**state, "dirty": True}),
-        "fail in the full run": refusals("1.0.0", [], {**good, "rows_pex": [{"name": "q", "passed": False}]}, state),
+        "fail in the full run": refusals("1.0.0", [], {**good, "tables": {**good["tables"], "cx": [
+            {"name": "q", "passed": False}]}}, state),
+        "no spec table": refusals("1.0.0", [], {**good, "tables": {}}, state),
         "MAJOR.MINOR.PATCH": refusals("1.0", [], good, state),
         "no full run": refusals("1.0.0", [], None, state),
     }

@@ -64,8 +64,7 @@ def test_extracted_ratios_on_schematic(views):
     figure's gap of the design file's counts (the schematic); the simulated gap is the runner's
     pex_biquad against biquad."""
     gap = lpex.ratio_gap(views["cx"])
-    for k, lim in lpex.GAP_LIMITS.items():
-        assert abs(gap[k]) < lim, (k, gap)
+    assert not lpex.gap_failures(gap), (lpex.gap_failures(gap), gap)
 
 
 def test_planted_ratio_faults_leave_the_gap(views):
@@ -73,9 +72,10 @@ def test_planted_ratio_faults_leave_the_gap(views):
     back (Q rises ~3 %) each fail the check above (tests/faults.py)."""
     import faults
     cut = lpex.ratio_gap(faults.cut_trims())
-    assert cut["f0_pct"] < -lpex.GAP_LIMITS["f0_pct"], cut
+    assert "f0_pct" in lpex.gap_failures(cut) and cut["f0_pct"] < 0, cut
     cpl = lpex.ratio_gap(faults.couple_c21n_c12p())
-    assert cpl["q_pct"] > lpex.GAP_LIMITS["q_pct"] and cpl["gain_db"] > lpex.GAP_LIMITS["gain_db"], cpl
+    assert {"q_pct", "gain_db"} <= set(lpex.gap_failures(cpl)), cpl
+    assert cpl["q_pct"] > 0 and cpl["gain_db"] > 0, cpl
 
 
 def test_ota_cell_view_for_benches(views):

@@ -122,3 +122,30 @@ def test_limit_check_and_margin():
     q = wspec.load()["q"]
     assert q.check(q.typical) and not q.check(q.maximum * 1.01) and not q.check(float("nan"))
     assert q.margin(q.typical) > 0 > q.margin(q.minimum - 0.1)
+
+
+def test_missing_or_bad_resolution():
+    blk = param_block("thd")
+    _fails(TEXT.replace(blk, re.sub(r"    resolution: .*\n", "", blk)), "'thd'", "'resolution'", "missing")
+    _fails(TEXT.replace(blk, re.sub(r"    resolution: .*\n", "    resolution: 0\n", blk)), "'thd'", "positive")
+
+
+def test_runs_name_known_kinds():
+    blk = param_block("thd")
+    _fails(TEXT.replace(blk, re.sub(r"    runs: .*\n", "", blk)), "'thd'", "'runs'", "missing")
+    _fails(TEXT.replace(blk, re.sub(r"    runs: .*\n", "    runs: [corner, nokind]\n", blk)), "'thd'", "'runs'")
+    _fails(TEXT.replace(blk, re.sub(r"    runs: .*\n", "    runs: []\n", blk)), "'thd'", "'runs'")
+    _fails(TEXT.replace(blk, re.sub(r"    runs: .*\n", "    runs: [corner, corner]\n", blk)), "'thd'", "'runs'")
+
+
+def test_within_needs_a_typical_alone_and_a_percent_row():
+    blk = param_block("f0_tuning_min")
+    _fails(TEXT.replace(blk, blk.replace("      typical: {value: 25.0}\n",
+                                         "      typical: {value: 25.0}\n      maximum: {value: 25.0}\n")),
+           "'f0_tuning_min'", "'within'")
+    _fails(TEXT.replace(blk, blk.replace("within: f0_error", "within: q")), "'f0_tuning_min'", "'within'")
+
+
+def test_extraction_settings_required():
+    _fails(TEXT.replace("    extresist_tolerance: 10\n", ""), "extraction.rcx", "'extresist_tolerance'")
+    _fails(TEXT.replace("      r_short_ohm: 10.0\n", ""), "extraction.rcx.reduce", "'r_short_ohm'")

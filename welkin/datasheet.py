@@ -90,8 +90,6 @@ OTHER = [("ota_loop_pm_deg", "OTA loop phase margin (probe, SC loop)", "deg"),
          ("biquad_offset_mv", "Differential output offset", "mV"),
          ("alias_gain_db", "Tone at f_CLK - f0 folded onto f0: gain", "dB"),
          ("noise_pred_uv", "Output noise, hand analysis with measured OTA noise", "uVrms"),
-         ("f0_tuning_min_ratio_error_pct", "f0/f_CLK error at the low tuning end", "%"),
-         ("f0_tuning_max_ratio_error_pct", "f0/f_CLK error at the high tuning end", "%"),
          ("dr_vout_pp_max", "Largest differential output at the THD limit (amplitude ramp at f0)", "Vpp"),
          ("dynamic_range_db", "Dynamic range: that output (rms) over the in-band output noise", "dB"),
          ("pex_dr_vout_pp_max", "Extracted view: largest differential output at the THD limit", "Vpp"),
@@ -171,7 +169,8 @@ def _mc_table(summary: dict, design: dict) -> list[str]:
 
 
 def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
-           version: str | None = None) -> tuple[str, list[dict]]:
+           version: str | None = None, img: Path = DOCS / "img") -> tuple[str, list[str]]:
+    """The datasheet's text and the spec check's failures; plots are written into img."""
     git = (summary or {}).get("git", {})
     jobs = (summary or {}).get("job_commits", ["unrecorded"])
     run = (f"from the {kind} run summarised at commit {git.get('commit', 'unknown')[:10]}"
@@ -194,39 +193,38 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
     mc = cond["monte_carlo"]
     L += ["", f"Monte Carlo: kit `*{mc['lib_suffix']}` sections (device and MiM mismatch), seed {mc['seed']}, "
           f"{mc['samples_full']} samples full, {mc['samples_short']} short.", ""]
-    rows = speccheck.summarise(spec, (summary or {}).get("corners", {}), (summary or {}).get("mc", []))
+    corners, mc = (summary or {}).get("corners", {}), (summary or {}).get("mc", [])
+    tables, bad = runner.verdict(spec, corners, mc)
     L += [f"## Specification and measured figures ({kind} run)", ""]
     if summary and not summary.get("complete", True):
-        n_c, n_mc = len(summary.get("corners", {})), len(summary.get("mc", []))
-        L += [f"_Partial run: {n_c} conditions and {n_mc} MC samples had finished when it was "
-              "summarised; a figure is held over the conditions it was measured at._", ""]
-    L += [speccheck.table(rows), ""]
-    pex = runner.extracted((summary or {}).get("corners", {}))
-    if pex:
-        pex_mc = list(runner.extracted(dict(enumerate((summary or {}).get("mc", [])))).values())
-        rows_pex = [r for r in speccheck.summarise(spec, pex, pex_mc) if r["passed"] is not None]
+        L += [f"_Partial run: {len(corners)} conditions and {len(mc)} MC samples had finished when it "
+              "was summarised; a figure is held over the conditions it was measured at._", ""]
+    L += [speccheck.table(tables["schematic"]), ""]
+    if "cx" in tables:
         L += ["### Extracted layout view", "",
               "The C-only extraction of the whole block (Magic, `make pex`) on the same benches, at "
-              + ", ".join(f"`{c}`" for c in pex) + ": f0, Q, gain, current and THD of the block, "
-              "GB of the OTA cell as laid out, noise with the extracted OTA (tt).", "",
-              speccheck.table(rows_pex), ""]
-        bad = [f"{t}: {r[0]} = {r[1]:.4g} (limit {r[2]})" for t, f in (summary or {})["corners"].items()
-               for r in f.get("pex_ota_check", []) if not r[3]]
+              + ", ".join(f"`{c}`" for c in runner.extracted(corners)) + ": f0, Q, gain, current and "
+              "THD of the block, GB of the OTA cell as laid out, noise with the extracted OTA (tt).", "",
+              speccheck.table(tables["cx"]), ""]
+        ota_bad = runner.ota_failures(corners)
         L += ["OTA as laid out, other checks (settling, DC gain, phase margin, swing, noise density, "
-              "current): " + ("all pass." if not bad else "FAIL: " + "; ".join(bad)), ""]
-        rows = rows + [dict(r, name="extracted " + r["name"]) for r in rows_pex]
-    rcx = runner.extracted((summary or {}).get("corners", {}), "rcx_")
-    if rcx:
-        rows_rcx = [r for r in speccheck.summarise(spec, rcx) if r["passed"] is not None]
+              "current): " + ("all pass." if not ota_bad else "FAIL: " + "; ".join(ota_bad)), ""]
+    if "rcx" in tables:
         L += ["### Extracted layout view, R+C", "",
               "The R+C extraction, reduced for simulation (`welkin/layout/rc_reduce.py`: resistors "
               "below 10 ohm and on the supplies shorted, series chains merged; within f0 0.01 %, Q "
               "0.1 %, gain 0.015 dB of the unreduced view), on the same block bench at "
-              + ", ".join(f"`{c}`" for c in rcx) + ". Magic's `extresist` adds the coupling of every net "
-              "it splits to that net's capacitance to avss as well (docs/layout_notes.md), so these "
-              "figures carry about 5 pF of extra load on the routed nets: a pessimistic view.", "",
-              speccheck.table(rows_rcx), ""]
-        rows = rows + [dict(r, name="R+C " + r["name"]) for r in rows_rcx]
+              + ", ".join(f"`{c}`" for c in runner.extracted(corners, "rcx_")) + ". Magic's `extresist` "
+              "adds the coupling of every net it splits to that net's capacitance to avss as well "
+              "(docs/layout_notes.md), so these figures carry about 5 pF of extra load on the routed "
+              "nets: a pessimistic view.", "", speccheck.table(tables["rcx"]), ""]
+    for t in ("tune_lo", "tune_hi"):
+        if t in tables:
+            f_clk = sorted({r.get(f"{t}_f_clk_hz") for r in corners.values() if f"{t}_f_clk_hz" in r})
+            L += [f"### {speccheck.TABLES[t][0]}", "",
+                  f"f_CLK = {', '.join(f'{f / 1e6:.4g}' for f in f_clk)} MHz: f0 there, its error "
+                  "against that end's own f0 (f_CLK times the design ratio), Q and centre gain, each "
+                  "held against its row.", "", speccheck.table(tables[t]), ""]
     revs = [(n, lim.revision) for n, lim in spec.limits.items() if lim.revision]
     if revs:
         L += ["Revised limits (hand-analysis milestone):", ""]
@@ -241,7 +239,6 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
     if summary:
         L += _mc_table(summary, design)
         L += _other_figures(summary)
-        img = DOCS / "img"
         img.mkdir(parents=True, exist_ok=True)
         plots = _plots(summary, img, spec.limits["thd"].maximum)
         if plots:
@@ -254,7 +251,7 @@ def render(spec: specmod.Spec, design: dict, summary: dict | None, kind: str,
           "around it, outputs sit at it.",
           "- Output: sampled-and-held; read it late in phi1 or follow with a continuous-time stage. "
           "Anti-alias: tones near f_CLK ± f0 alias into the band.", ""]
-    return "\n".join(L), rows
+    return "\n".join(L), bad
 
 
 def main(argv=None) -> int:
@@ -265,11 +262,11 @@ def main(argv=None) -> int:
     spec = specmod.load()
     design = yaml.safe_load(DESIGN.read_text())
     summary, kind = _summary()
-    text, rows = render(spec, design, summary, kind, a.version)
+    text, bad = render(spec, design, summary, kind, a.version)
     DOCS.mkdir(exist_ok=True)
     (DOCS / "datasheet.md").write_text(text)
     print(f"wrote {DOCS / 'datasheet.md'} ({kind} run)")
-    return 1 if speccheck.failed(rows) else 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -42,27 +42,24 @@ def biquad(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str 
 
 
 def tuning(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
-    """f0 at the ends of the f_CLK range that should tune f0 over 25-150 kHz. The clock is taken
-    past each end by the f0 error limit, so the range is shown with that margin; an end counts as
-    reached only when f0/f_CLK there stays within the spec's f0 error of the design ratio."""
+    """f0, Q and centre gain at each end of the tuning range, f_CLK = the spec's end f0 over the
+    design ratio (1 and 6 MHz): under tune_lo_ / tune_hi_, with the f0 error taken against that
+    end's own f0, so each end is held against the f0 error, Q and gain rows by value."""
     from welkin import spec as specmod
     from welkin.biquadsim import block, common
     s = specmod.load()
     d = common.design()
     ratio = d["f0_hz"] / d["f_clk_hz"]
     out = {"tuning_f_clk_hz": [], "tuning_f0_hz": []}
-    margin = s["f0_error"].maximum / 100
-    for key, f0_end_khz, beyond in (("f0_tuning_min", s["f0_tuning_min"].maximum, 1 - margin),
-                                    ("f0_tuning_max", s["f0_tuning_max"].minimum, 1 + margin)):
-        f_clk = f0_end_khz * 1e3 / ratio * beyond
+    for pre, row in (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max")):
+        f0_end_khz = s[row].typical
+        f_clk = f0_end_khz * 1e3 / ratio
         m = block.measure(corner, tag=f"char_{tag}_fclk{f_clk / 1e6:g}M", thd=False,
                           allow_fit_error=True, f_clk=f_clk)
-        f0 = m["f0_khz"] * 1e3
-        err = 100 * abs(f0 / f_clk / ratio - 1)
-        out[key] = f0 / 1e3 if err <= s["f0_error"].maximum else float("nan")
-        out[f"{key}_ratio_error_pct"] = err
+        out.update({pre + row: m["f0_khz"], pre + "f0_error": 100 * abs(m["f0_khz"] / f0_end_khz - 1),
+                    pre + "q": m["q"], pre + "gain_center": m["gain_db"], pre + "f_clk_hz": f_clk})
         out["tuning_f_clk_hz"].append(f_clk)
-        out["tuning_f0_hz"].append(f0)
+        out["tuning_f0_hz"].append(m["f0_khz"] * 1e3)
     return out
 
 

@@ -51,8 +51,10 @@ def refusals(version: str, open_rows: list[dict], summary: dict | None, state: d
             out.append(f"the full run is of commit {summary.get('git', {}).get('commit', 'unknown')[:10]}"
                        f"{' (dirty)' if summary.get('git', {}).get('dirty', True) else ''}, not of "
                        f"{state['commit'][:10]}")
-        failed = [r["name"] for r in summary.get("rows", []) + summary.get("rows_pex", []) + summary.get("rows_rcx", [])
+        failed = [f"{t} {r['name']}" for t, rows in summary.get("tables", {}).items() for r in rows
                   if r.get("passed") is False]
+        if not summary.get("tables", {}).get("schematic"):
+            failed.append("no spec table in the run summary")
         if failed:
             out.append(f"spec rows fail in the full run: {', '.join(failed)}")
     return out

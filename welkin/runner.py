@@ -230,6 +230,19 @@ def extracted(corner_results: dict[str, dict], prefix: str = "pex_") -> dict[str
     return out
 
 
+def ota_failures(corners: dict[str, dict]) -> list[str]:
+    """The OTA cell-as-laid-out checks (settling, DC gain, ...) that failed, as 'tag: check'."""
+    return [f"{tag}: {r[0]}" for tag, f in corners.items() for r in f.get("pex_ota_check", []) if not r[3]]
+
+
+def verdict(spec, corners: dict[str, dict], mc: list[dict]) -> tuple[dict, list[str]]:
+    """The spec check of a run, as the runner prints it and the datasheet and release read it:
+    ({table: rows}, the failures named 'table parameter')."""
+    tables = speccheck.check(spec, corners, mc)
+    mim = [f"MiM array spread at {t}" for t, f in corners.items() if f.get("mim_spread_pass") is False]
+    return tables, speccheck.failed(tables) + [f"extracted OTA {n}" for n in ota_failures(corners)] + mim
+
+
 def job_commits(spec, short: bool) -> list[str]:
     """The commits the plan's finished jobs ran at ("unrecorded" before jobs recorded it; "+dirty"
     with changes outside docs/)."""
@@ -265,31 +278,19 @@ def main(argv=None) -> int:
     except SetupError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    rows = speccheck.summarise(spec, corners, mc)
-    pex_corners = extracted(corners)
-    rows_pex = speccheck.summarise(spec, pex_corners, list(extracted(dict(enumerate(mc))).values())) \
-        if pex_corners else []
-    rcx_corners = extracted(corners, "rcx_")
-    rows_rcx = speccheck.summarise(spec, rcx_corners) if rcx_corners else []
-    ota_bad = [f"{tag}: {r[0]}" for tag, f in corners.items() for r in f.get("pex_ota_check", []) if not r[3]]
+    tables, bad = verdict(spec, corners, mc)
     out = CHAR / ("summary_short.json" if a.short else "summary_full.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     n_planned = len(plan(spec, a.short, a.only, a.condition))
     from welkin.release import git_state
-    out.write_text(json.dumps({"git": git_state(), "job_commits": job_commits(spec, a.short), "corners": corners, "mc": mc, "rows": rows, "rows_pex": rows_pex, "rows_rcx": rows_rcx,
-                               "pex_ota_failed": ota_bad, "planned_runs": n_planned,
+    out.write_text(json.dumps({"git": git_state(), "job_commits": job_commits(spec, a.short), "corners": corners, "mc": mc,
+                               "tables": tables, "pex_ota_failed": ota_failures(corners),
+                               "planned_runs": n_planned,
                                "complete": not a.cached_only or _n_cached(spec, a.short) == n_planned},
                               indent=1, default=str))
-    print(speccheck.table(rows))
-    bad = speccheck.failed(rows)
-    if rows_pex:
-        print("\nExtracted layout view (C-only):")
-        print(speccheck.table([r for r in rows_pex if r["passed"] is not None]))
-        bad += [f"extracted {n}" for n in speccheck.failed(rows_pex)] + [f"extracted OTA {n}" for n in ota_bad]
-    if rows_rcx:
-        print("\nExtracted layout view (R+C, reduced for simulation):")
-        print(speccheck.table([r for r in rows_rcx if r["passed"] is not None]))
-        bad += [f"R+C {n}" for n in speccheck.failed(rows_rcx)]
+    for name, rows in tables.items():
+        print(f"\n{speccheck.TABLES[name][0]}:")
+        print(speccheck.table(rows))
     if bad:
         print(f"FAIL: {', '.join(bad)}")
         return 1

@@ -18,8 +18,15 @@ SPEC_FILE = ROOT / "spec" / "welkin_biquad.yaml"
 KNOWN_UNITS = {"", "%", "Hz", "kHz", "MHz", "dB", "deg", "V", "mV", "uV", "uVrms", "mVrms",
                "A", "uA", "nA", "mm2", "um2", "ns", "us", "s", "F", "pF", "fF", "degC"}
 LIMIT_KEYS = ("minimum", "typical", "maximum")
+# The kinds of run a row can be held in (welkin.speccheck.VIEWS places each): the spec's named
+# corners, the full condition grid, schematic Monte Carlo, the extracted C-only view at named
+# corners and over Monte Carlo, the R+C view, the tuning ends (f_CLK at each end of the range).
+KINDS = ("corner", "grid", "mc", "cx", "cx_mc", "rcx", "tuning")
 REQUIRED_TOP = ("name", "PDK", "cace_format", "pins", "default_conditions", "conditions", "parameters")
-REQUIRED_PARAM = ("description", "unit", "spec", "brief", "revisions")
+REQUIRED_PARAM = ("description", "unit", "spec", "brief", "revisions", "resolution", "runs")
+EXTRACTION_VIEWS = {"cx": ("cthresh_ff", "rthresh_ohm", "coupling"),
+                    "rcx": ("cthresh_ff", "rthresh_ohm", "coupling", "extresist_tolerance", "reduce")}
+REDUCE_KEYS = ("r_short_ohm", "short_nets", "series", "c_lump_ff")
 
 
 class SpecError(ValueError):
@@ -53,6 +60,9 @@ class Limit:
     brief: str
     revision: dict | None
     description: str = ""
+    resolution: float = math.nan    # one step of the gate table's cases, in the row's unit
+    runs: tuple[str, ...] = ()      # the kinds of run (KINDS) the row is held in
+    within: str | None = None       # limits derived as typical -/+ that row's maximum (%)
 
     def check(self, value: float) -> bool:
         """True when value lies within the limit in force."""
@@ -100,6 +110,10 @@ class Spec:
     def monte_carlo(self) -> dict:
         return self.raw["conditions"]["monte_carlo"]
 
+    def extraction(self, view: str) -> dict:
+        """The settings of one extracted view ('cx', 'rcx')."""
+        return self.raw["extraction"][view]
+
     def default(self, name: str):
         return self.raw["default_conditions"][name]["typical"]
 
@@ -132,6 +146,9 @@ def _parse_param(name: str, p) -> Limit:
     unknown = set(spec) - set(LIMIT_KEYS)
     if unknown:
         raise SpecError(f"parameter '{name}', field 'spec': unknown key(s) {sorted(unknown)}")
+    within = p.get("within")
+    if within is not None and ("typical" not in vals or "minimum" in vals or "maximum" in vals):
+        raise SpecError(f"parameter '{name}', field 'within': needs a typical and no minimum or maximum")
     if "minimum" in vals and "maximum" in vals and vals["minimum"] > vals["maximum"]:
         raise SpecError(f"parameter '{name}', field 'spec': minimum above maximum")
     if not isinstance(p["brief"], str) or not p["brief"].strip():
@@ -151,8 +168,46 @@ def _parse_param(name: str, p) -> Limit:
         if rev["milestone"] != "hand-analysis":
             raise SpecError(f"parameter '{name}', field 'revisions[0].milestone': limits are revised "
                             "only at the hand-analysis milestone")
+    res = _number(name, "resolution", p["resolution"])
+    if res <= 0:
+        raise SpecError(f"parameter '{name}', field 'resolution': must be positive")
+    runs = p["runs"]
+    if not isinstance(runs, list) or not runs or any(k not in KINDS for k in runs) or \
+            len(set(runs)) != len(runs):
+        raise SpecError(f"parameter '{name}', field 'runs': a list of distinct kinds from {list(KINDS)}")
     return Limit(name, unit, vals.get("minimum"), vals.get("typical"), vals.get("maximum"),
-                 p["brief"], rev, p["description"])
+                 p["brief"], rev, p["description"], res, tuple(runs), within)
+
+
+def _derive_within(limits: dict[str, "Limit"]) -> None:
+    """Rows given as typical within another row's relative maximum (%): their limits in force."""
+    import dataclasses
+    for name, lim in list(limits.items()):
+        if lim.within is None:
+            continue
+        ref = limits.get(lim.within)
+        if ref is None or ref.maximum is None or ref.unit != "%":
+            raise SpecError(f"parameter '{name}', field 'within': '{lim.within}' is no row with a "
+                            "maximum in %")
+        tol = ref.maximum / 100
+        limits[name] = dataclasses.replace(lim, minimum=lim.typical * (1 - tol),
+                                           maximum=lim.typical * (1 + tol))
+
+
+def _check_extraction(ext) -> None:
+    if not isinstance(ext, dict):
+        raise SpecError("spec: top-level field 'extraction' missing or not a mapping")
+    for view, keys in EXTRACTION_VIEWS.items():
+        v = ext.get(view)
+        if not isinstance(v, dict):
+            raise SpecError(f"extraction: view '{view}' missing")
+        for k in keys:
+            if k not in v:
+                raise SpecError(f"extraction.{view}, field '{k}': missing")
+    red = ext["rcx"]["reduce"]
+    for k in REDUCE_KEYS:
+        if not isinstance(red, dict) or k not in red:
+            raise SpecError(f"extraction.rcx.reduce, field '{k}': missing")
 
 
 def parse(text: str) -> Spec:
@@ -172,6 +227,8 @@ def parse(text: str) -> Spec:
     spec = Spec(raw)
     for name, p in params.items():
         spec.limits[name] = _parse_param(name, p)
+    _derive_within(spec.limits)
+    _check_extraction(raw.get("extraction"))
     cond = raw["conditions"]
     for k in ("corners", "short_corners", "monte_carlo"):
         if k not in cond:

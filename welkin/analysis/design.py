@@ -21,7 +21,7 @@ def analyse(sw_meas: dict | None = None) -> tuple[dict, dict]:
     q = sp["q"].typical
     gain = 10 ** (sp["gain_center"].typical / 20)
     x0 = f0 / f_clk
-    f_clk_tune = (sp["f0_tuning_min"].maximum * 1e3 / x0, sp["f0_tuning_max"].minimum * 1e3 / x0)
+    f_clk_tune = (sp["f0_tuning_min"].typical * 1e3 / x0, sp["f0_tuning_max"].typical * 1e3 / x0)
 
     units, search = biquad.search_units(x0, q, gain, f0_tol=F0_QUANT_TOL)
     band = budgets.noise_band(x0, q)

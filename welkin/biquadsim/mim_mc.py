@@ -7,7 +7,8 @@ instance over its copies is held against the spread of the array the layout draw
 W x L, sigma_unit/sqrt(m) (welkin.analysis.kitdata.mim_sigma). The kit model divides its mismatch
 by `mult`, not `m`: an array netlisted with m= alone draws the spread of one unit.
 
-measure(corner, seed, lib_suffix) -> {"mim_sigma_ratio": pooled (sigma measured / expected), ...}
+measure(corner, seed, lib_suffix) -> {"mim_sigma_ratio": pooled (sigma measured / expected),
+"mim_spread_pass": within the chi-square bounds (spread_check), ...}; evaluate() is its pure part.
 """
 from __future__ import annotations
 
@@ -61,6 +62,22 @@ def ratio_bounds(n_rows: int, copies: int = COPIES, p: float = 1e-3) -> tuple[fl
     return math.sqrt(chi2.ppf(p / 2, dof) / dof), math.sqrt(chi2.ppf(1 - p / 2, dof) / dof)
 
 
+def spread_check(rows: list[dict], copies: int = COPIES, p: float = 1e-3) -> tuple[bool, float, tuple[float, float]]:
+    """Pure gate on the pooled spread: (passed, pooled_ratio, (lo, hi)); passed when the ratio lies
+    strictly inside ratio_bounds (a spread too narrow fails as well as one too wide)."""
+    r = pooled_ratio(rows)
+    lo, hi = ratio_bounds(len(rows), copies, p)
+    return lo < r < hi, r, (lo, hi)
+
+
+def evaluate(caps: list[dict], results: dict, copies: int = COPIES) -> dict:
+    """Pure: the measure's figures from the deck's results (RESULT c<i>_<k> values)."""
+    rows = spread(caps, results, copies)
+    ok, ratio, (lo, hi) = spread_check(rows, copies)
+    return {"mim_sigma_ratio": ratio, "mim_ratio_bounds": [lo, hi], "mim_spread_pass": ok,
+            "mim_rows": rows, "mim_copies": copies}
+
+
 def caps_of_netlist(path: Path) -> list[dict]:
     """The MiM instances of a flat netlist (an extracted view for simulation) as flatten lists them."""
     from welkin.layout.lvs import _kv
@@ -82,7 +99,4 @@ def measure(corner: dict, seed: int, lib_suffix: str, cells: Path | None = None,
     caps = caps if caps is not None else flatten("welkin_biquad", cells)["caps"]
     r = run_deck(deck(caps, corner, seed, lib_suffix), Path("bench") / "mim_mc" / (tag or corner["name"]),
                  name="mim_mc", threads=1)
-    rows = spread(caps, r.results)
-    lo, hi = ratio_bounds(len(rows))
-    return {"mim_sigma_ratio": pooled_ratio(rows), "mim_ratio_bounds": [lo, hi], "mim_rows": rows,
-            "mim_copies": COPIES}
+    return evaluate(caps, r.results)

@@ -25,8 +25,8 @@ def f_clk_range() -> tuple[float, float, float]:
     """(low, design, high) f_CLK in Hz."""
     sp, d = spec.load(), netlist.design_params()
     ratio = d["f_clk_hz"] / d["f0_hz"]
-    return (ratio * sp["f0_tuning_min"].maximum * 1e3, d["f_clk_hz"],
-            ratio * sp["f0_tuning_max"].minimum * 1e3)
+    return (ratio * sp["f0_tuning_min"].typical * 1e3, d["f_clk_hz"],
+            ratio * sp["f0_tuning_max"].typical * 1e3)
 
 
 def f_clk_values(short: bool) -> list[float]:

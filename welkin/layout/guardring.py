@@ -1,14 +1,22 @@
 """Guard-ring check: a layout check that fails if a cell's tap ring is missing or broken.
 
-The cell is flattened in Magic (flatten -> <cell>_flat.mag) and the .mag rectangles are read.
-Rings are tested on a 0.05 um raster (a pixel belongs to a layer if its centre is inside one of
-its rectangles, so any gap >= 0.05 um stays open):
+The cell is flattened in Magic (flatten -> <cell>_flat.mag, in a work folder of its own when the
+cell's folder is only read) and the .mag rectangles are read. Rings are tested exactly: the plane
+is cut along every rectangle edge, so each cell of that grid lies wholly inside or outside each
+rectangle, and a gap of one drawing-grid step (0.005 um) stays open:
 - "p": the p+ substrate tap (psubdiff + psubdiffcont) must separate every device layer of the
   cell (MOS diffusion, gates, poly, MiM) from the outside; and so must its contact strip alone
   (psubdiffcont, i.e. licon with li), so a ring of bare diffusion does not pass;
 - "n": if the cell has pMOS, the n+ tap (nsubdiff + nsubdiffcont) in the n-well must likewise
   enclose every pMOS diffusion, and its contacts too.
-A flood fill from the frame around the cell over the non-ring pixels must reach no device pixel.
+A flood fill (4-connected) from the frame around the cell over the non-ring cells of that grid
+must reach no device cell.
+
+check_build(folder): `make drc` (welkin.layout.verify) on the one layout build, build/layout/top:
+every cell there that draws a ring. RING_CELLS are held to both rings in full (a ring missing
+altogether fails); every other cell that draws tap paint of its own (the kit devices' rings in
+the switches and the clock generator) is held to the kind(s) it draws, as a closed tap diffusion
+(the kit draws their contacts on some sides only).
 """
 from __future__ import annotations
 
@@ -21,12 +29,13 @@ from scipy import ndimage
 
 from welkin.layout.caparray import run_magic
 
-RES = 0.05
+RING_CELLS = ("welkin_ota", "welkin_bias")   # drawn with both rings (welkin.layout.ota_layout)
 DEVICE_LAYERS = {"p": ("nmos", "pmos", "ndiff", "pdiff", "ndiffc", "pdiffc", "poly", "polycont",
                        "mimcap", "mimcapcontact"),
                  "n": ("pmos", "pdiff", "pdiffc")}
 RING_LAYERS = {"p": (("psubdiff", "psubdiffcont"), ("psubdiffcont",)),
                "n": (("nsubdiff", "nsubdiffcont"), ("nsubdiffcont",))}
+TAP_LAYERS = {k: v[0] for k, v in RING_LAYERS.items()}   # the tap paint of each kind
 
 
 def read_mag(path: Path) -> dict[str, list[tuple[float, float, float, float]]]:
@@ -45,9 +54,32 @@ def read_mag(path: Path) -> dict[str, list[tuple[float, float, float, float]]]:
     return out
 
 
-def flatten(cell: str, cwd: Path) -> Path:
-    run_magic(f"load {cell}\nflatten {cell}_flat\nload {cell}_flat\nsave {cell}_flat", Path(cwd))
-    return Path(cwd) / f"{cell}_flat.mag"
+def flatten(cell: str, cwd: Path, work: Path | None = None) -> Path:
+    """<cell>_flat.mag of cwd's <cell>, written in work (default: cwd itself)."""
+    return flatten_all([cell], cwd, work)[cell]
+
+
+def flatten_all(cells: list[str], cwd: Path, work: Path | None = None) -> dict[str, Path]:
+    """One Magic run: {cell: <cell>_flat.mag}. With work (a folder of its own), cwd is only read:
+    Magic runs in work with cwd on its search path, and work's own .mag files are removed first
+    (one there would shadow cwd's)."""
+    cwd = Path(cwd).resolve()
+    work = Path(work).resolve() if work else cwd
+    work.mkdir(parents=True, exist_ok=True)
+    head = ""
+    if work != cwd:
+        for f in work.glob("*.mag"):
+            f.unlink()
+        head = f"addpath {{{cwd}}}\n"
+    out = {c: work / f"{c}_flat.mag" for c in cells}
+    for f in out.values():
+        f.unlink(missing_ok=True)
+    run_magic(head + "\n".join(f"load {c}\nflatten {c}_flat\nload {c}_flat\nsave {{{out[c]}}}"
+                                for c in cells), work)
+    missing = [str(f) for f in out.values() if not f.exists()]
+    if missing:
+        raise RuntimeError(f"Magic wrote no flat view: {missing}")
+    return out
 
 
 def ring_encloses(rects: dict, ring_layers, dev_layers) -> tuple[bool, str]:
@@ -58,17 +90,19 @@ def ring_encloses(rects: dict, ring_layers, dev_layers) -> tuple[bool, str]:
     if not ring:
         return False, f"no {'/'.join(ring_layers)} at all"
     allr = devs + ring
-    x0 = min(r[0] for r in allr) - 2 * RES
-    y0 = min(r[1] for r in allr) - 2 * RES
-    nx = int((max(r[2] for r in allr) - x0) / RES) + 3
-    ny = int((max(r[3] for r in allr) - y0) / RES) + 3
+    # the grid of every rectangle edge (um, rounded far below the 0.005 um drawing grid), with one
+    # free cell around it: the outside
+    def edges(k):
+        v = np.unique(np.round([r[i] for r in allr for i in k], 4))
+        return np.concatenate(([v[0] - 1.0], v, [v[-1] + 1.0]))
+    xs, ys = edges((0, 2)), edges((1, 3))
 
     def raster(rs):
-        g = np.zeros((ny, nx), bool)
-        for x1, y1, x2, y2 in rs:   # pixels whose centre lies inside
-            i1, i2 = int(np.ceil((x1 - x0) / RES - 0.5)), int(np.floor((x2 - x0) / RES - 0.5))
-            j1, j2 = int(np.ceil((y1 - y0) / RES - 0.5)), int(np.floor((y2 - y0) / RES - 0.5))
-            g[j1:j2 + 1, i1:i2 + 1] = True
+        g = np.zeros((len(ys) - 1, len(xs) - 1), bool)
+        for x1, y1, x2, y2 in rs:
+            i1, i2 = np.searchsorted(xs, [round(x1, 4), round(x2, 4)])
+            j1, j2 = np.searchsorted(ys, [round(y1, 4), round(y2, 4)])
+            g[j1:j2, i1:i2] = True
         return g
     barrier, dev = raster(ring), raster(devs)
     lab, _ = ndimage.label(~barrier)
@@ -76,21 +110,50 @@ def ring_encloses(rects: dict, ring_layers, dev_layers) -> tuple[bool, str]:
     leak = dev & (lab == outside)
     if leak.any():
         j, i = np.argwhere(leak)[0]
-        return False, f"open: device layer reachable from outside at ({x0 + i * RES:.2f}, {y0 + j * RES:.2f}) um"
+        return False, (f"open: device layer reachable from outside at "
+                       f"({(xs[i] + xs[i + 1]) / 2:.3f}, {(ys[j] + ys[j + 1]) / 2:.3f}) um")
     return True, "closed"
 
 
-def check_ring(cell: str, cwd: Path) -> dict:
-    """{"ok": bool, "p": msg, "n": msg, ...} for <cell>.mag in cwd."""
-    rects = read_mag(flatten(cell, cwd))
+def _check_rects(rects: dict, kinds=("p", "n"), contacted: bool = True) -> dict:
     res = {"ok": True}
-    for kind in ("p", "n"):
+    for kind in kinds:
         tap, cont = RING_LAYERS[kind]
-        for name, layers in ((kind, tap), (f"{kind}_contacted", cont)):
+        for name, layers in ((kind, tap), (f"{kind}_contacted", cont))[:2 if contacted else 1]:
             ok, msg = ring_encloses(rects, layers, DEVICE_LAYERS[kind])
             res[name] = msg
             res["ok"] &= ok
     return res
+
+
+def check_ring(cell: str, cwd: Path, work: Path | None = None, kinds=("p", "n")) -> dict:
+    """{"ok": bool, "p": msg, "n": msg, ...} for <cell>.mag in cwd (flattened in work, if given)."""
+    return _check_rects(read_mag(flatten(cell, cwd, work)), kinds)
+
+
+def drawn_taps(mag: Path) -> tuple[str, ...]:
+    """The kinds ("p", "n") of tap a .mag paints itself (its subcells not counted)."""
+    heads = set(re.findall(r"^<< (\S+) >>$", Path(mag).read_text(), re.M))
+    return tuple(k for k, layers in TAP_LAYERS.items() if heads & set(layers))
+
+
+def check_build(folder: Path, work: Path) -> dict[str, dict]:
+    """Every ring of the build in folder (only read; flat views go to work): {cell: check_ring
+    result}, RING_CELLS in full, any other cell that paints tap held to the kinds it paints, its
+    tap diffusion only (the kit's device rings are contacted on some sides, not all round)."""
+    folder = Path(folder).resolve()
+    kinds = {}
+    for mag in sorted(folder.glob("*.mag")):
+        if mag.stem.endswith("_flat"):
+            continue
+        k = ("p", "n") if mag.stem in RING_CELLS else drawn_taps(mag)
+        if k:
+            kinds[mag.stem] = k
+    missing = [c for c in RING_CELLS if c not in kinds]
+    if missing:
+        raise FileNotFoundError(f"guard ring: no {missing} in {folder}")
+    flat = flatten_all(list(kinds), folder, work)
+    return {c: _check_rects(read_mag(flat[c]), k, contacted=c in RING_CELLS) for c, k in kinds.items()}
 
 
 if __name__ == "__main__":

@@ -5,7 +5,9 @@ The schematic netlist is flattened to kit devices with every .param expression e
 parameters from welkin.netlist.design_params(), subckt defaults, instance overrides), written to
 build/netlist/<cell>.lvs.spice. cells.py uses the same flattening for the layout generator, so
 layout and LVS netlist take each size from one evaluation. netgen's exit code is 0 on mismatch:
-the report is parsed (pass = "Circuits match uniquely." and no property errors / "do not match").
+the report is parsed by the pure lvs_passed (pass = a last final result "Circuits match uniquely."
+and no property error, pin mismatch or "do not match" anywhere; tests/test_gates_layout.py holds it
+against netgen reports in tests/cases/netgen_*.txt).
 """
 from __future__ import annotations
 
@@ -130,16 +132,41 @@ def write_lvs_netlist(cell: str, out_dir: Path = NET_OUT, flat: dict | None = No
     return p
 
 
-def parse_report(text: str) -> dict:
+def lvs_passed(text: str) -> tuple[bool, str]:
+    """Pure verdict on a netgen (1.5) LVS report, with netgen's stdout appended (run_netgen):
+    (passed, reason). Pass only when the last "Final result:" reads "Circuits match uniquely." and
+    nothing else in the text contradicts it:
+    - "Netlists do not match" anywhere (a subcell or the top) fails;
+    - pin matching: "failed pin matching" (the top's final result) or a "**Mismatch**" row in a
+      pin table fails, even where the netlists match: pins matter to the user of the block;
+    - a property error anywhere fails: a size error inside a subcell shows only as "Netlists match
+      uniquely with property errors." there and "The following cells had property errors:" after
+      a last "Final result: Circuits match uniquely."."""
     final = re.findall(r"Final result:\s*(.*)", text)
-    # Pins matter to the user of the block: a pin-matching failure fails LVS even under "match".
-    # A size error inside a subcell shows only as "... had property errors" while the last line
-    # still reads "Circuits match uniquely.": any property error anywhere fails.
-    prop = re.search(r"property error", text, re.I) is not None
-    ok = ("Circuits match uniquely." in text and not prop
-          and "do not match" not in text and "failed pin matching" not in text)
-    return {"pass": ok, "final": final[-1].strip() if final else "no final result",
-            "property_errors": prop, "mismatch": "do not match" in text}
+    last = final[-1].strip() if final else ""
+    if not final:
+        return False, "no final result (netgen did not finish)"
+    if re.search(r"Netlists do not match", text):
+        return False, f"netlists do not match (final result: {last})"
+    if "failed pin matching" in text or "**Mismatch**" in text:
+        return False, f"pin matching failed (final result: {last})"
+    m = re.search(r"following cells had property errors:\s*\n((?:[ \t]+\S+[ \t]*\n?)+)", text)
+    if m or re.search(r"property error", text, re.I):
+        cells = " ".join(m.group(1).split()) if m else "?"
+        return False, f"property errors (cells: {cells}; final result: {last})"
+    if last != "Circuits match uniquely.":
+        return False, f"final result: {last}"
+    return True, last
+
+
+def parse_report(text: str) -> dict:
+    """{"pass", "reason", "final", "property_errors", "mismatch"} of a netgen report (lvs_passed
+    decides "pass"; the other keys name what the tests and summaries look for)."""
+    final = re.findall(r"Final result:\s*(.*)", text)
+    ok, reason = lvs_passed(text)
+    return {"pass": ok, "reason": reason, "final": final[-1].strip() if final else "no final result",
+            "property_errors": re.search(r"property error", text, re.I) is not None,
+            "mismatch": "do not match" in text}
 
 
 def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, report: Path) -> dict:

@@ -73,19 +73,32 @@ def mim_units(spice: Path, cell: str) -> tuple[list[str], Counter]:
     return ports, count
 
 
+def ring_check(folder: Path | None = None, work: Path | None = None) -> tuple[bool, dict]:
+    """The guard-ring gate of `make drc`: every ring of the build in folder (default the one
+    layout build, build/layout/top; only read, flat views in work, default build/guardring/<name>)
+    through welkin.layout.guardring.check_build. (all closed, {cell: result})."""
+    from welkin.layout import guardring, top
+    folder = Path(folder or top.OUT_DIR).resolve()
+    work = Path(work or ROOT / "build" / "guardring" / folder.name)
+    res = guardring.check_build(folder, work)
+    return all(r["ok"] for r in res.values()), res
+
+
 def main() -> int:
     """`make drc`: full-deck DRC of every generated cell under build/layout/ (planted-fault and
-    what-if copies excepted); non-zero on any error."""
+    what-if copies and flat views excepted), and the guard-ring check of every ring of the one
+    layout build (ring_check); non-zero on any DRC error or open ring."""
     import json
+    from welkin.layout import top
     from welkin.layout.caparray import OUT_DIR
     groups: dict[Path, list[str]] = {}
     for p in sorted(Path(OUT_DIR).rglob("welkin_*.mag")):
         rel = p.relative_to(OUT_DIR).parts[:-1]
-        if any("fault" in d or d in ("extra_unit", "ext") for d in rel):
+        if any("fault" in d or d in ("extra_unit", "ext") for d in rel) or p.stem.endswith("_flat"):
             continue
         groups.setdefault(p.parent, []).append(p.stem)
-    if not groups:
-        print(f"error: no generated cells in {OUT_DIR}: run make layout first")
+    if not groups or not (top.OUT_DIR / f"{top.CELL}.mag").exists():
+        print(f"error: no generated cells or no {top.CELL}.mag in {OUT_DIR}: run make layout first")
         return 2
     res = {}   # by folder/cell: a leaf sits in its own folder and again in build/layout/top
     for folder, cells_ in groups.items():
@@ -93,8 +106,13 @@ def main() -> int:
             res[(folder / c).relative_to(OUT_DIR).as_posix()] = r
     for c, r in res.items():
         print(f"{c}: {r['total']} DRC errors {r['why'] or ''}")
-    (Path(OUT_DIR) / "drc_summary.json").write_text(json.dumps(res, indent=1))
-    return 0 if all(drc_clean(r) for r in res.values()) else 1
+    rings_ok, rings = ring_check()
+    for c, r in rings.items():
+        print(f"guard ring {top.OUT_DIR.name}/{c}: {'closed' if r['ok'] else 'OPEN'} "
+              f"{ {k: v for k, v in r.items() if k != 'ok'} }")
+    (Path(OUT_DIR) / "drc_summary.json").write_text(json.dumps(
+        {**res, "guard_rings": {f"{top.OUT_DIR.name}/{c}": r for c, r in rings.items()}}, indent=1))
+    return 0 if all(drc_clean(r) for r in res.values()) and rings_ok else 1
 
 
 # ---- LVS of transistor-level cells (welkin.layout.cells / welkin.layout.lvs) --------------------
