@@ -129,11 +129,9 @@ def _extract_cx(d: Path) -> Path:
     out = d / "pex"
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir()
-    run_magic("\n".join([f"addpath {{{d}}}", f"load {top.CELL}", "select top cell", "extract path ext",
-                         "extract do capacitance", "extract do coupling", "extract all",
-                         "ext2spice format ngspice", "ext2spice hierarchy off",
-                         "ext2spice subcircuit top on", "ext2spice cthresh 0",
-                         f"ext2spice -p ext -o {top.CELL}.mag.cx.spice"]), out, timeout=600)
+    from welkin.layout.pex import extraction_commands
+    cmds = extraction_commands("cx", top.CELL, f"{top.CELL}.mag.cx.spice")
+    run_magic("\n".join([f"addpath {{{d}}}"] + cmds), out, timeout=600)
     return out / f"{top.CELL}.mag.cx.spice"
 
 
@@ -171,3 +169,24 @@ def couple_c21n_c12p(c_f: float = 9.3e-15) -> Path:
     dst = d / src.name
     dst.write_text("\n".join(lines[:k] + [f"Cplanted {a} {b} {c_f:.4g}"] + lines[k:]) + "\n")
     return dst
+
+
+# ---- guard-ring faults (welkin.layout.verify.ring_check, the ring gate of `make drc`) -------------
+RING_FAULTS = ("ring_gap",)
+
+
+def ring_gap(cell: str = "welkin_ota", gap_um: float = top.U) -> Path:
+    """A gap of gap_um (default one drawing-grid step, 0.005 um) cut across the left side of the
+    outer p+ tap ring of `cell`, in the copy: tap diffusion and its contacts erased in a strip
+    gap_um tall spanning the ring's width, at the side's mid-height. Returns the copy's folder."""
+    d = copy_build(f"ring_gap_{cell}")
+    r = top.read_cell(d / f"{cell}.mag")["rects"]
+    tap = r.get("psubdiff", []) + r.get("psubdiffcont", [])
+    x_out = min(t[0] for t in tap)
+    side = max((t for t in tap if abs(t[0] - x_out) < 1e-6), key=lambda t: t[3] - t[1])
+    y = top.snap((side[1] + side[3]) / 2)
+    across = [t for t in tap if t[0] < x_out + 1.0 and t[1] <= y and t[3] >= y + gap_um]
+    x_in = max(t[2] for t in across)
+    run_magic(f"units microns\nload {cell}\nbox {x_out}um {y}um {top.snap(x_in)}um {y + gap_um:.3f}um\n"
+              f"erase psubdiffcont\nerase psubdiff\nsave {cell}", d)
+    return d

@@ -77,6 +77,35 @@ def measure_noise(corner: dict, short: bool = True, tag: str = "") -> dict:
     return noise.measure(corner, short=short, tag=t, st=st)
 
 
+# Open figure pex_vs_schematic_gap (spec/open_figures.yaml): at each condition, the extracted view's
+# figures minus the schematic's within welkin.layout.pex.GAP_LIMITS (f0 0.2 %, Q 1 %, centre gain
+# 0.1 dB) and THD 3 dB, either way.
+THD_GAP_DB = 3.0
+# schematic_gap's figures: (runner figure, relative in %?)
+GAP_FIGURES = {"f0_pct": ("f0", True), "q_pct": ("q", True), "gain_db": ("gain_center", False),
+               "thd_db": ("thd", False)}
+
+
+def schematic_gap(r: dict, view: str = VIEW) -> dict:
+    """Extracted minus schematic of one condition's runner figures (r holds f0, q, gain_center,
+    thd and the view's PREFIX-ed ones): f0 and Q in %, gain and THD in dB; a figure either view
+    lacks is left out."""
+    out = {}
+    for k, (fig, rel) in GAP_FIGURES.items():
+        if fig in r and PREFIX[view] + fig in r:
+            e, s = r[PREFIX[view] + fig], r[fig]
+            out[k] = 100 * (e / s - 1) if rel else e - s
+    return out
+
+
+def gap_failures(r: dict, view: str = VIEW, figures=tuple(GAP_FIGURES)) -> list[str]:
+    """The figures (schematic_gap's names) of one condition outside the open figure's gap; one
+    missing from either view fails. figures: those the condition ran (no THD per MC sample)."""
+    from welkin.layout import pex as lpex
+    lim = {**lpex.GAP_LIMITS, "thd_db": THD_GAP_DB}
+    return lpex.gap_failures(schematic_gap(r, view), {k: lim[k] for k in figures})
+
+
 def dut(view: str = VIEW) -> "block.Dut":
     return block.extracted(dut_netlist(view), view)
 

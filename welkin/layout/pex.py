@@ -5,8 +5,10 @@
 Reads the one layout build, build/layout/top/ (`make layout`; built by welkin.layout.top.build
 when missing, never rebuilt here), and writes into build/layout/pex/:
   welkin_biquad.mag.lvs.spice  ext2spice lvs (hierarchical, no parasitics): the LVS view
-  welkin_biquad.mag.cx.spice   flat, C-only (cthresh 0): every extracted cap to substrate/coupling
-  welkin_biquad.mag.rcx.spice  flat, R+C (extresist tolerance 10; extresist all; extresist on)
+  welkin_biquad.mag.cx.spice   flat, C-only: every extracted cap to substrate/coupling
+  welkin_biquad.mag.rcx.spice  flat, R+C (extresist all; extresist on)
+Every threshold of each view (cthresh, rthresh, coupling, extresist tolerance) is the spec file's
+`extraction` entry (extraction_commands).
 The parasitic views are LVS-checked too: parasitic C/R elements are removed in Python (strip_parasitics:
 every C line; every R line whose nodes are merged back into one net, i.e. the split node names
 "net.n" of extresist folded onto their net) and netgen compares the rest with the schematic LVS
@@ -27,21 +29,38 @@ CELL = top.CELL
 VIEWS = {"lvs": f"{CELL}.mag.lvs.spice", "cx": f"{CELL}.mag.cx.spice", "rcx": f"{CELL}.mag.rcx.spice"}
 
 
+def extraction_commands(view: str, cell: str, out_name: str, settings: dict | None = None) -> list[str]:
+    """The Magic commands that extract `cell` flat and write its `view` netlist ('cx' C-only,
+    'rcx' R+C) to out_name under the extraction path ext, every threshold from the view's
+    settings (spec extraction.<view>, read here unless given). Magic's units: `ext2spice cthresh`
+    in fF (Magic 8.3: default 2.0; cthresh 1 dropped every capacitor below 1 fF of the block),
+    `ext2spice rthresh` in ohms (default infinite)."""
+    if settings is None:
+        from welkin import spec as specmod
+        settings = specmod.load().extraction(view)
+    rc = view == "rcx"
+    s = [f"load {cell}", "select top cell", "extract path ext", "extract do capacitance",
+         f"extract {'do' if settings['coupling'] else 'no'} coupling",
+         f"extract {'do' if rc else 'no'} resistance", "extract all"]
+    if rc:
+        s += [f"extresist tolerance {float(settings['extresist_tolerance']):g}", "extresist all"]
+    # flat: hierarchy off so each net carries one name (top port or cell path)
+    return s + ["ext2spice format ngspice", "ext2spice hierarchy off", "ext2spice subcircuit top on",
+                f"ext2spice extresist {'on' if rc else 'off'}",
+                f"ext2spice cthresh {float(settings['cthresh_ff']):g}",
+                f"ext2spice rthresh {float(settings['rthresh_ohm']):g}", f"ext2spice -p ext -o {out_name}"]
+
+
 def extract(rc: bool = True) -> dict[str, Path]:
     """Write the extracted views of the one build into OUT_DIR; {view: path}."""
     out = OUT_DIR
     for v in VIEWS.values():
         (out / v).unlink(missing_ok=True)
-    # flat parasitic views: hierarchy off so each net carries one name (top port or cell path)
-    s = [f"load {CELL}", "select top cell", "extract path ext", "extract do capacitance",
-         "extract do coupling", "extract all",
-         "ext2spice lvs", f"ext2spice -p ext -o {VIEWS['lvs']}",
-         "ext2spice format ngspice", "ext2spice hierarchy off", "ext2spice subcircuit top on",
-         "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -p ext -o {VIEWS['cx']}"]
+    # the LVS view from the C-only view's .ext files (`ext2spice lvs` sets its own settings)
+    s = extraction_commands("cx", CELL, VIEWS["cx"]) + ["ext2spice lvs",
+                                                         f"ext2spice -p ext -o {VIEWS['lvs']}"]
     if rc:
-        s += ["extract do resistance", "extract all", "extresist tolerance 10", "extresist all",
-              "ext2spice extresist on", "ext2spice cthresh 0", "ext2spice rthresh 0",
-              f"ext2spice -p ext -o {VIEWS['rcx']}"]
+        s += extraction_commands("rcx", CELL, VIEWS["rcx"])
     top.magic_on_build("\n".join(s), out, timeout=1200)
     res = {k: out / v for k, v in VIEWS.items() if (out / v).exists()}
     missing = set(VIEWS) - set(res) - (set() if rc else {"rcx"})
@@ -56,11 +75,7 @@ def extract_cell(cell: str) -> Path:
     out = OUT_DIR
     dst = out / f"{cell}.mag.cx.spice"
     dst.unlink(missing_ok=True)
-    top.magic_on_build("\n".join([
-        f"load {cell}", "select top cell", "extract path ext", "extract do capacitance",
-        "extract do coupling", "extract all", "ext2spice format ngspice", "ext2spice hierarchy off",
-        "ext2spice subcircuit top on", "ext2spice cthresh 0", f"ext2spice -p ext -o {dst.name}"]),
-        out, timeout=600)
+    top.magic_on_build("\n".join(extraction_commands("cx", cell, dst.name)), out, timeout=600)
     if not dst.exists():
         raise RuntimeError(f"extraction wrote no {dst}")
     return dst
@@ -388,6 +403,12 @@ def ratio_gap(spice: Path) -> dict:
     f_s, q_s, g_s = f0_q_gain({k: float(v) for k, v in d["caps"].items()}, d["f_clk_hz"])
     return {"f0_pct": float(100 * (f_e / f_s - 1)), "q_pct": float(100 * (q_e / q_s - 1)),
             "gain_db": float(20 * math.log10(g_e / g_s))}
+
+
+def gap_failures(gap: dict, limits: dict = GAP_LIMITS) -> list[str]:
+    """The figures of limits whose gap (ratio_gap's, or welkin.biquadsim.pex.schematic_gap's) is
+    outside it either way; at the limit passes; a figure missing or not a number fails."""
+    return [k for k, lim in limits.items() if not abs(gap.get(k, float("nan"))) <= lim]
 
 
 def plant_extra_unit(src: Path, dst: Path, role: str = "c_q") -> Path:

@@ -459,10 +459,20 @@ def net_capacitance(nl: Netlist, ground: str = "avss") -> dict[str, float]:
     return out
 
 
-# The reduction the block bench runs on the R+C view (welkin.biquadsim.pex.dut_netlist): the
-# cheapest one measured within f0 0.02 %, Q 0.3 %, gain 0.02 dB of the unreduced view (the table
-# in this module's docstring).
-SIM = dict(r_short=10.0, series=True, short_nets=("avss", "avdd"))
+def sim_settings(red: dict | None = None) -> dict:
+    """reduce()'s keywords from the spec's extraction.rcx.reduce (read here unless given; ohm, and
+    fF to F)."""
+    if red is None:
+        from welkin import spec as specmod
+        red = specmod.load().extraction("rcx")["reduce"]
+    return dict(r_short=float(red["r_short_ohm"]), series=bool(red["series"]),
+                short_nets=tuple(red["short_nets"]), c_lump=float(red["c_lump_ff"]) * 1e-15)
+
+
+# The reduction the block bench runs on the R+C view (welkin.biquadsim.pex.dut_netlist), from the
+# spec: the cheapest one measured within f0 0.02 %, Q 0.3 %, gain 0.02 dB of the unreduced view
+# (the table in this module's docstring).
+SIM = sim_settings()
 
 
 def write_reduced(src: Path, dst: Path, **kw) -> Path:

@@ -58,6 +58,22 @@ against the models; the kit's `fs`/`sf` header comments are reversed): `tt` 27 �
 Carlo samples (kit `tt_mm`, device and MiM mismatch, `.option seed`), seed 20261216. Short run (CI):
 tt and the two extremes, 8 MC samples, f0 tuning at tt only.
 
+## Gates
+Each spec row names the kinds of run it is held in (`runs:` — `corner` named corners, `grid` the
+full condition grid, `mc`, `cx` and `cx_mc` the extracted C-only view and its Monte Carlo, `rcx`
+the R+C view, `tuning` the ends of the f_CLK range) and one `resolution` step. One verdict,
+`welkin.runner.verdict` (through `welkin.speccheck.check`), holds every figure in the table of its
+view (schematic, C-only, R+C, tuning low end, tuning high end) only where its row declares that
+kind; the runner, the datasheet and `make release` read it. `tests/test_speccheck.py` derives the
+gate table from the spec: every limit × side × declared kind, one step past (fails), at the limit
+and one step inside (pass), NaN and a missing reading (fail, naming where); a row, side or kind with
+no case fails. The tuning rows measure f0, Q and gain at f_CLK = 1 and 6 MHz and hold f0 within
+the f0 error limit of 25 and 150 kHz (`within: f0_error`). The layout and simulation gates
+(netgen reports, DRC one grid step either side of a rule, guard rings in `make drc`, MiM spread,
+area, short form against the long reference, charge-path and extracted-minus-schematic gaps) are
+in `tests/test_gates_layout.py` and `tests/test_gates_sim.py`; `tests/test_datasheet.py` checks
+every cell of a datasheet rendered from a synthetic run.
+
 ## Hand-over views
 | view | where | made by |
 |---|---|---|
