@@ -98,7 +98,6 @@ run
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata wave.txt vout vin
-let vmax = 0
 meas tran vmax max vout
 print vmax
 echo "RESULT ref_done 1"

@@ -66,11 +66,15 @@ rusage all
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata wave.txt vout vin
-let i_avdd = -1
-meas tran i_avdd_avg avg i(vdd) from=$&t_win0 to=$&t_win1
+* No value is set before a meas (welkin/ngspice.py): a failed one prints no number, read as NaN.
+* ngspice does not fail an avg whose window runs past the end of the run: it clamps the window
+* there (reading 0 when the whole window is past it). So the window is held to the run first.
+let tend = time[length(time)-1]
+if t_win0 >= 0 & t_win1 <= tend * 1.000001 & t_win0 < t_win1
+  meas tran i_avdd_avg avg i(vdd) from=$&t_win0 to=$&t_win1
+  meas tran vcm_out_avg avg v(outp) from=$&t_win0 to=$&t_win1
+end
 let i_avdd = -i_avdd_avg * 1e6
-let vcm_out = -1
-meas tran vcm_out_avg avg v(outp) from=$&t_win0 to=$&t_win1
 echo "RESULT i_avdd_ua $&i_avdd"
 echo "RESULT v_outp_avg $&vcm_out_avg"
 .endc

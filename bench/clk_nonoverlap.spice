@@ -48,11 +48,13 @@ tran 0.1n $&tstop
 let vh = v(avdd)[0]/2
 let tp = v(per)[0]*1e9
 echo RESULT period_ns $&tp
-* one window per clock edge (0.5, 1.0, 1.5 periods): every signal crosses vh once in each
+* one window per clock edge (0.5, 1.0, 1.5 periods): every signal crosses vh once in each.
+* No value is set before a meas, and each pass unsets the last pass's (a failed meas keeps it):
+* a crossing not found prints no number (welkin/ngspice.py).
 foreach w 1 2 3
   let td = (0.5*$w - 0.25)*v(per)[0]
   foreach s phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b
-    let tx = -1
+    unlet tx txn
     meas tran tx when v($s)=$&vh cross=1 td=$&td
     let txn = tx*1e9
     echo RESULT t{$w}_$s $&txn
@@ -63,8 +65,7 @@ let v10 = 0.1*v(avdd)[0]
 let v90 = 0.9*v(avdd)[0]
 let td = 0.75*v(per)[0]
 foreach s phi1 phi1d phi1_b
-  let ta = -1
-  let tb = -1
+  unlet ta tb tt
   meas tran ta when v($s)=$&v90 cross=1 td=$&td
   meas tran tb when v($s)=$&v10 cross=1 td=$&td
   let tt = abs(tb - ta)*1e9

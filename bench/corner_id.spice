@@ -7,8 +7,6 @@ VN dn 0 0.9
 VDD vdd_n 0 1.8
 VP dp 0 0.6
 .control
-let idn = 0
-let idp = 0
 op
 let idn = -i(VN)
 let idp = i(VP)

@@ -48,8 +48,7 @@ eas os vcm vcm ss {int_a0}
 .tran 2n {(int_k1+1)*tper} 0 2n
 .control
 run
-let gain_ps = 0
-let gain_si = 0
+* no value set before a meas: a failed one prints no number (welkin/ngspice.py)
 meas tran p0 find v(op) at=$&t_k0
 meas tran p1 find v(op) at=$&t_k1
 meas tran s0 find v(os) at=$&t_k0

@@ -13,16 +13,16 @@ VP dp 0 0.9
 VGP gp 0 1.1
 VC c1 0 dc 0 ac 1
 .control
-let idn = 0
-let idp = 0
-let cmim = 0
+* Each figure is printed from its own analysis' plot (a vector lives in the plot it was made in),
+* with no value set before: a failed analysis prints no number (welkin/ngspice.py).
 op
 let idn = -i(VN)
 let idp = i(VP)
-ac lin 1 1meg 1meg
-let cmim = abs(imag(i(VC)))/(2*pi*1e6)
 echo RESULT id_n $&idn
 echo RESULT id_p $&idp
+setplot new
+ac lin 1 1meg 1meg
+let cmim = abs(imag(i(VC)))/(2*pi*1e6)
 echo RESULT c_mim $&cmim
 .endc
 .end

@@ -60,23 +60,25 @@ if $&do_tran < 0.5
   noise v(outp,outn) vn_src dec 20 $&f_lo 1e9
   setplot noise1
   wrdata noise_ota.txt onoise_spectrum inoise_spectrum
-  let kt = 0
+* each kT/C from its own run's integrated-noise plot (the current plot after a noise run); an
+* empty plot is made current first, so a run that fails leaves no onoise_total to read and its
+* result prints no number (welkin/ngspice.py)
+  setplot new
   noise v(k1) vn_src dec 10 1e3 1e12
-  setplot noise4
-  let kt = onoise_total
-  echo RESULT kt_vrms_c_in $&kt
+  let kt_c_in = onoise_total
+  echo RESULT kt_vrms_c_in $&kt_c_in
+  setplot new
   noise v(k21) vn_src dec 10 1e3 1e12
-  setplot noise6
-  let kt = onoise_total
-  echo RESULT kt_vrms_c_21 $&kt
+  let kt_c_21 = onoise_total
+  echo RESULT kt_vrms_c_21 $&kt_c_21
+  setplot new
   noise v(k12) vn_src dec 10 1e3 1e12
-  setplot noise8
-  let kt = onoise_total
-  echo RESULT kt_vrms_c_12 $&kt
+  let kt_c_12 = onoise_total
+  echo RESULT kt_vrms_c_12 $&kt_c_12
+  setplot new
   noise v(kq) vn_src dec 10 1e3 1e12
-  setplot noise10
-  let kt = onoise_total
-  echo RESULT kt_vrms_c_q $&kt
+  let kt_c_q = onoise_total
+  echo RESULT kt_vrms_c_q $&kt_c_q
 else
   tran $&tmax $&tstop 0 $&tmax
   let vout = v(outp) - v(outn)

@@ -46,25 +46,32 @@ C_ideal_xn outn 0 {cx}
 tran 0.2n $&t_end 0 1n
 * CM sampled at the end of each phi2 (what the next stage samples); settled = within 1 mV of the
 * last sample from that cycle on
+* No value is set before a meas (welkin/ngspice.py): a failed one prints no number.
 let cm = (v(outp) + v(outn)) / 2 - v(vcm)
-let cmf = 1
 meas tran cmf find cm at=$&t_fin
-let cm0 = 0
 let tt = tper - 8n
 meas tran cm0 find cm at=$&tt
 echo RESULT cmfb_cm_start_v $&cm0
 echo RESULT cmfb_cm_error_v $&cmf
+* The settling time needs every sample and the final value: nread counts the samples read (its
+* let fails on a missing one) and the time is set only when all were, so a missing sample or final
+* value prints no number rather than a time from the samples that were read.
 let lastbad = ncyc
+let nread = 0
 let k = 1
 while k < ncyc
   let tt = k * tper - 8n
+  unlet cc
   meas tran cc find cm at=$&tt
+  let nread = nread + 1 + 0 * cc
   if abs(cc - cmf) > 1m
     let lastbad = k
   end
   let k = k + 1
 end
-let tsu = lastbad * tper * 1e6
+if nread = ncyc - 1
+  let tsu = lastbad * tper * 1e6 + 0 * cmf
+end
 echo RESULT cmfb_settle_us $&tsu
 .endc
 .end

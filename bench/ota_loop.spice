@@ -40,24 +40,28 @@ C_ideal_xp outp 0 {cx}
 C_ideal_xn outn 0 {cx}
 .control
 op
+* an empty plot is made current before each ac, so a failed run leaves nothing of an earlier
+* plot to read: its figures print no number (welkin/ngspice.py), as does a failed meas (no value
+* is set before one)
+setplot new
 ac dec 20 10 1e9
 let tv = -(v(outp) - v(outn)) / (v(bp) - v(bn))
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
 alter @iip[acmag] = 0.5
 alter @iin[acmag] = 0.5
+setplot new
 ac dec 20 10 1e9
 let ixd = -(i(vip) - i(vin))
 let ti = 1 / ixd - 1
 let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180 / pi * cph(tl)
-let ugf = 0
-let phu = -180
-let t0 = 0
 meas ac t0 find tdb at=10
-meas ac ugf when tdb=0
-meas ac phu find tph when tdb=0
+* cross=1 on every when: without rise/fall/cross, ngspice 45 reads 0 (not a failure) when the
+* vector is missing (welkin/ngspice.py)
+meas ac ugf when tdb=0 cross=1
+meas ac phu find tph when tdb=0 cross=1
 let pm = 180 + phu
 echo RESULT loop_dc_db $&t0
 echo RESULT loop_ugf_hz $&ugf

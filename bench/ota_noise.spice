@@ -37,6 +37,9 @@ C_ideal_ln outn 0 {ota_c_load_f}
 noise v(outp,outn) vid lin 1 $&fz $&fz
 let a = inoise_spectrum
 echo RESULT noise_in_f0_v_rthz $&a
+* an empty plot first, so a failed second run leaves the first one's density unread: its result
+* prints no number (welkin/ngspice.py)
+setplot new
 noise v(outp,outn) vid lin 1 1e6 1e6
 let b = inoise_spectrum
 echo RESULT noise_in_1meg_v_rthz $&b

@@ -39,16 +39,18 @@ echo RESULT op_tail $&v(xota.tail)
 echo RESULT op_fold $&v(xota.foldp)
 echo RESULT op_src $&v(xota.srcp)
 echo RESULT op_cmfb $&v(xota.cmfb)
+* an empty plot first, so a failed ac leaves nothing of the op plot to read; no value is set
+* before a meas: a failed one prints no number (welkin/ngspice.py)
+setplot new
 ac dec 20 1 1e10
 let vd = v(outp) - v(outn)
 let gdb = db(vd)
 let ph = 180/pi*cph(vd)
-let a0 = 0
-let gb = 0
-let pm = 0
 meas ac a0 find gdb at=10
-meas ac gb when gdb=0
-meas ac phgb find ph when gdb=0
+* cross=1 on every when: without rise/fall/cross, ngspice 45 reads 0 (not a failure) when the
+* vector is missing (welkin/ngspice.py)
+meas ac gb when gdb=0 cross=1
+meas ac phgb find ph when gdb=0 cross=1
 let pm = 180 + phgb
 echo RESULT dc_gain_db $&a0
 echo RESULT gbw_hz $&gb

@@ -60,9 +60,8 @@ C_ideal_xn outn 0 {cx}
 tran 0.1n $&t_end 0 0.5n
 let vd = v(outp) - v(outn)
 let t_pre = t_step - 1n
-let v0 = 0
-let vs = 0
-let vf = 0
+* no value is set before a meas: a failed one prints no number, as does every figure made from it
+* (welkin/ngspice.py)
 meas tran v0 find vd at=$&t_pre
 meas tran vs find vd at=$&t_set
 meas tran vf find vd at=$&t_end
@@ -72,7 +71,6 @@ echo RESULT settle_step_v $&dv
 echo RESULT settle_err $&err
 * time to 0.1 %: last time the error leaves the band
 let band = abs(vd - vf) - tol * abs(dv)
-let ts = 1
 meas tran ts when band=0 fall=last
 let tsn = (ts - t_step) * 1e9
 echo RESULT settle_ns $&tsn

@@ -25,8 +25,9 @@ R_ideal_n inn vcm 1
 .control
 op
 let iota = -i(vdd)
-let ibias = -i(vddb)
+* i_bias, not ibias: that is a node of this deck, and a failed let would print the node
+let i_bias = -i(vddb)
 echo RESULT i_ota_a $&iota
-echo RESULT i_bias_a $&ibias
+echo RESULT i_bias_a $&i_bias
 .endc
 .end

@@ -35,14 +35,14 @@ C_ideal_ln outn 0 {ota_c_load_f}
 dc vid -1.6 1.6 0.005
 let vod = v(outp) - v(outn)
 let g = deriv(vod)
-let lo = 0
-let hi = 0
+* no value is set before a meas: a failed one prints no number (welkin/ngspice.py)
 * outn feeds back to inp, so vod = +vid in band; the sweep rises through the band
 meas dc lo find vod when g=0.99 rise=1
 meas dc hi find vod when g=0.99 fall=last
-let sp = hi / 2
-let sn = -lo / 2
-echo RESULT swing_pos_v $&sp
-echo RESULT swing_neg_v $&sn
+* swing_p/swing_n, not sp/sn: those are nodes of this deck, and a failed let would print the node
+let swing_p = hi / 2
+let swing_n = -lo / 2
+echo RESULT swing_pos_v $&swing_p
+echo RESULT swing_neg_v $&swing_n
 .endc
 .end

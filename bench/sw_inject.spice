@@ -35,9 +35,10 @@ foreach vv $v1 $v2 $v3
   let k = $k + 1
   set k = "$&k"
   alter vin $vv
+* an empty plot before each run, so a failed run leaves nothing of the last pass to read, and no
+* value set before a meas: a failed one prints no number (welkin/ngspice.py)
+  setplot new
   tran 0.01n 60n 0 0.02n
-  let vbef = -1
-  let vaft = 1e3
   meas tran vbef find v(b) at=39.5n
   meas tran vaft find v(b) at=58n
   let dmv = (vaft - vbef)*1e3

@@ -16,7 +16,13 @@ op
 let vlo = v(lo)
 let vhi = v(hi)
 let vstep = (vhi - vlo)/80
-dc vsig $&vlo $&vhi $&vstep
+* the sweep's bounds as variables, then an empty plot: a failed dc leaves nothing of the op plot to
+* read, and its figures print no number (welkin/ngspice.py)
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+set vstep = "$&vstep"
+setplot new
+dc vsig $vlo $vhi $vstep
 let ron = 1e-3/abs(i(vdiff))
 let rmax = vecmax(ron)
 echo RESULT ron_max_ohm $&rmax

@@ -37,14 +37,15 @@ foreach n 1 2 3
   echo RESULT fclk_$n $&fcx
 end
 * 1 kHz .. 1 MHz covers f0 for f_clk 1..6 MHz (f0 ~ f_clk/40)
+* an empty plot first, so a failed ac leaves nothing of the op plot to read; no value set before a
+* meas, and each pass unsets the last pass's (a failed meas keeps it): a failed one prints no
+* number (welkin/ngspice.py)
+setplot new
 ac dec 4000 1k 1meg
 foreach n 1 2 3
+  unlet h dh gpk f0 g3 fl fh q
   let h = db(v(outp$n) - v(outn$n))
   let dh = deriv(h)
-  let f0 = -1
-  let gpk = -1000
-  let fl = 0
-  let fh = 1e30
   meas ac gpk max h
   meas ac f0 when dh = 0 fall = 1
   let g3 = gpk - 3.0103

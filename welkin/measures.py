@@ -13,10 +13,10 @@ def ota(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "
 
 def clock(corner: dict, short: bool, seed=None, lib_suffix: str = "", tag: str = "") -> dict:
     """Worst case over the f_CLK range that tunes f0 across 25-150 kHz."""
-    from welkin.clk import run
+    from welkin.clk import post, run
     runs = [run.run_clock(corner, f, tag=f"char_{tag}_") for f in run.f_clk_values(short)]
-    return {"clk_gap_min_ns": min(r["fig"]["gap_min"] for r in runs),
-            "clk_delay_min_ns": min(r["fig"]["delay_min"] for r in runs),
+    return {"clk_gap_min_ns": post.nanmin(r["fig"]["gap_min"] for r in runs),
+            "clk_delay_min_ns": post.nanmin(r["fig"]["delay_min"] for r in runs),
             "clk_failures": float(sum(len(r["fail"]) for r in runs))}
 
 

@@ -21,18 +21,15 @@ Vb b a -1m
 Xmn a avdd b 0 sky130_fd_pr__nfet_01v8 W={nmos_w_um} L={l_um} nf=1 mult=1
 Xmp a 0 b avdd sky130_fd_pr__pfet_01v8 W={pmos_w_um} L={l_um} nf=1 mult=1
 .control
-let cn = -1
-let cp = -1
-let rmax = -1
 op
 let cn = @m.xmn.msky130_fd_pr__nfet_01v8[cgg]
 let cp = @m.xmp.msky130_fd_pr__pfet_01v8[cgg]
+echo "RESULT cgg_n $&cn"
+echo "RESULT cgg_p $&cp"
 dc Va {lo} {hi} 0.01
 let r = 0.001/abs(i(Vb))
 let rmax = vecmax(r)
 echo "RESULT r_max $&rmax"
-echo "RESULT cgg_n $&cn"
-echo "RESULT cgg_p $&cp"
 .endc
 .end
 """

@@ -55,7 +55,7 @@ def static_noise(corner: dict, lib_suffix: str = "", seed=None, tag: str = "",
     r = bench.run("noise_static", corner, tag=_folder_tag(corner, tag) + "_noise", cells=cells,
                   lib_suffix=lib_suffix, seed=seed)
     f_txt = r.folder / "noise_ota.txt"
-    if not f_txt.exists() or "kt_vrms_c_12" not in r.results:
+    if not f_txt.exists():
         raise RuntimeError(f"noise_static .noise failed; see {r.folder}/noise_static.log")
     d = np.loadtxt(f_txt)
     f, on, inn = d[:, 0], d[:, 1], d[:, 2]
@@ -76,7 +76,8 @@ def static_noise(corner: dict, lib_suffix: str = "", seed=None, tag: str = "",
     return {"sw_v2_hz": sw, "kf_v2": kf, "alpha": alpha, "fit_err_db": fit_err_db, "beta": beta,
             "f_nbw_hz": f_nbw, "vn_f0_v_rthz": float(np.interp(common.design()["f0_hz"], f, inn)),
             "vn_1meg_v_rthz": float(np.interp(1e6, f, inn)),
-            "kt_vrms": {k: r.results[f"kt_vrms_{k}"] for k in ("c_in", "c_q", "c_21", "c_12")},
+            # a kT/C the bench did not print is NaN (welkin/ngspice.py): measure() then gives NaN
+            "kt_vrms": {k: r.results.get(f"kt_vrms_{k}", math.nan) for k in ("c_in", "c_q", "c_21", "c_12")},
             "f": f, "onoise": on, "inoise": inn, "folder": r.folder}
 
 
@@ -177,6 +178,15 @@ def measure(corner: dict, short: bool = True, seed=None, lib_suffix: str = "", t
     f_clk, tc = d["f_clk_hz"], 1 / d["f_clk_hz"]
     seed = spec_mod.load().monte_carlo["seed"] if seed is None else int(seed)
     st = st or static_noise(corner, lib_suffix=lib_suffix, tag=tag)
+    missing = [f"kt_vrms_{k}" for k, v in st["kt_vrms"].items() if not math.isfinite(v)]
+    if missing:
+        # no noise figure from sources sized without a kT/C: NaN, never a run with a made-up size
+        lim = spec_mod.load()["noise_out"]
+        return {"noise_out": math.nan, "noise_pass": False, "noise_limit_uv": lim.maximum,
+                "noise_sigma_uv": math.nan, "noise_pred_uv": math.nan, "n_runs": 0, "n_samples": 0,
+                "seeds": [], "corner": corner["name"], "temperature": corner["temperature"],
+                "vdd": corner["vdd"], "lib": corner["lib"] + lib_suffix, "missing": missing,
+                "kt_uvrms": {k: v * 1e6 for k, v in st["kt_vrms"].items()}, "folders": []}
     short = short and not FULL
     n_runs = n_runs or (RUNS_SHORT if short else RUNS_FULL)
     n_win = n_window or (N_WINDOW if short else 2 * N_WINDOW)

@@ -26,16 +26,17 @@ FAMILIES = {1: ("phi1", "phi1d"), 2: ("phi2", "phi2d")}
 
 def _t(res: dict, w: int, sig: str) -> float:
     v = res.get(f"t{w}_{sig}", math.nan)
-    # benches print -1 (in s, so -1e9 ns) when a crossing was not found
+    # a crossing not found is NaN (the bench prints no number: welkin/ngspice.py); a negative time
+    # is no crossing either
     return v if v is not None and math.isfinite(v) and v >= 0 else math.nan
 
 
 def t_on(res: dict, w: int, phase: str) -> float:
-    return min(_t(res, w, phase), _t(res, w, phase + "_b"))
+    return nanmin([_t(res, w, phase), _t(res, w, phase + "_b")])
 
 
 def t_off(res: dict, w: int, phase: str) -> float:
-    return max(_t(res, w, phase), _t(res, w, phase + "_b"))
+    return nanmax([_t(res, w, phase), _t(res, w, phase + "_b")])
 
 
 def clock_figures(res: dict) -> dict[str, float]:
@@ -44,25 +45,31 @@ def clock_figures(res: dict) -> dict[str, float]:
     for a in FAMILIES[1]:
         for b in FAMILIES[2]:
             f[f"gap_{a}_{b}"] = t_on(res, 2, b) - t_off(res, 2, a)
-            f[f"gap_{b}_{a}"] = min(t_on(res, w, a) - t_off(res, w, b) for w in (1, 3))
+            f[f"gap_{b}_{a}"] = nanmin(t_on(res, w, a) - t_off(res, w, b) for w in (1, 3))
     f["delay_phi1"] = t_off(res, 2, "phi1d") - t_off(res, 2, "phi1")
-    f["delay_phi2"] = min(t_off(res, w, "phi2d") - t_off(res, w, "phi2") for w in (1, 3))
+    f["delay_phi2"] = nanmin(t_off(res, w, "phi2d") - t_off(res, w, "phi2") for w in (1, 3))
     for p in FAMILIES[1]:
         f[f"width_{p}"] = t_off(res, 2, p) - t_on(res, 1, p)
     for p in FAMILIES[2]:
         f[f"width_{p}"] = t_off(res, 3, p) - t_on(res, 2, p)
-    f["gap_min"] = _nanmin(v for k, v in f.items() if k.startswith("gap_"))
-    f["delay_min"] = _nanmin([f["delay_phi1"], f["delay_phi2"]])
-    f["width_min"] = _nanmin(v for k, v in f.items() if k.startswith("width_"))
+    f["gap_min"] = nanmin(v for k, v in f.items() if k.startswith("gap_"))
+    f["delay_min"] = nanmin([f["delay_phi1"], f["delay_phi2"]])
+    f["width_min"] = nanmin(v for k, v in f.items() if k.startswith("width_"))
     f["period_ns"] = res.get("period_ns", math.nan)
-    f["tedge_max"] = -_nanmin(-res.get(k, math.nan) for k in ("tedge_phi1", "tedge_phi1d", "tedge_phi1_b"))
+    f["tedge_max"] = -nanmin(-res.get(k, math.nan) for k in ("tedge_phi1", "tedge_phi1d", "tedge_phi1_b"))
     return f
 
 
-def _nanmin(vals) -> float:
-    """min that is NaN when any value is NaN (Python's min is not)."""
+def nanmin(vals) -> float:
+    """min that is NaN when any value is NaN (Python's min is not: min(1, nan) is 1)."""
     vals = list(vals)
     return math.nan if any(not math.isfinite(v) for v in vals) else min(vals)
+
+
+def nanmax(vals) -> float:
+    """max that is NaN when any value is NaN."""
+    vals = list(vals)
+    return math.nan if any(not math.isfinite(v) for v in vals) else max(vals)
 
 
 def clock_failures(fig: dict[str, float]) -> list[str]:
@@ -89,8 +96,8 @@ def injection_figures(res: dict) -> dict[str, float]:
     """Offsets (mV) at the three sampled levels, the signal-dependent span and the largest |offset|."""
     inj = [res.get(f"inj_mv_{k}", math.nan) for k in (1, 2, 3)]
     vin = [res.get(f"vin_{k}", math.nan) for k in (1, 2, 3)]
-    bad = any(not math.isfinite(v) or abs(v) > 900 for v in inj)  # 900+: fallback printed
+    bad = any(not math.isfinite(v) for v in inj)  # an offset not measured (NaN)
     return {"vin": vin, "inj_mv": inj,
             "inj_abs_max_mv": math.nan if bad else max(abs(v) for v in inj),
             "inj_span_mv": math.nan if bad else max(inj) - min(inj),
-            "track_err_mv": -_nanmin(-abs(res.get(f"track_err_mv_{k}", math.nan)) for k in (1, 2, 3))}
+            "track_err_mv": -nanmin(-abs(res.get(f"track_err_mv_{k}", math.nan)) for k in (1, 2, 3))}

@@ -40,8 +40,8 @@ def write(short: bool = False, out: Path = OUT) -> bool:
     for r in clk:
         f = r["fig"]
         L.append(f"| {_cond(r['corner'])} | {r['f_clk'] / 1e6:g} | "
-                 f"{min(f['gap_phi1_phi2'], f['gap_phi2_phi1']):.2f} | "
-                 f"{min(f['gap_phi1d_phi2d'], f['gap_phi2d_phi1d']):.2f} | {f['gap_min']:.2f} | "
+                 f"{post.nanmin([f['gap_phi1_phi2'], f['gap_phi2_phi1']]):.2f} | "
+                 f"{post.nanmin([f['gap_phi1d_phi2d'], f['gap_phi2d_phi1d']]):.2f} | {f['gap_min']:.2f} | "
                  f"{f['delay_min']:.2f} | {f['width_min']:.2f} | {f['period_ns'] / 2:.2f} | "
                  f"{f['tedge_max']:.2f} | {'yes' if not r['fail'] else '; '.join(r['fail'])} |")
     L += ["", "All times in ns.", "",

@@ -140,7 +140,9 @@ def compare(m: ModelRun, units: dict | None = None, f_clk: float | None = None) 
     for n, fc in enumerate(m.fclks, 1):
         w = ref_figures(fc, units, ref)["f0"]
         out["tracking"].append((fc, m.run.results.get(f"f0_{n}", math.nan), w))
-    out["track_rel"] = max(abs(g / w - 1) for _, g, w in out["tracking"])
+    # NaN when any instance's f0 was not measured (Python's max drops a NaN that is not first)
+    rel = [abs(g / w - 1) for _, g, w in out["tracking"]]
+    out["track_rel"] = max(rel) if all(math.isfinite(x) for x in rel) else math.nan
     out["ok"] = (abs(out["f0_rel"]) <= TOL["f0_rel"] and abs(out["q_rel"]) <= TOL["q_rel"]
                  and abs(out["gain_db"]) <= TOL["gain_db"] and out["band_db"] <= TOL["band_db"]
                  and out["track_rel"] <= TOL["f0_rel"])

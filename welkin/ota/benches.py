@@ -7,6 +7,7 @@ Limits: OTA GB from the spec file (ota_gbw); settling, DC gain, noise, current f
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import yaml
@@ -67,7 +68,9 @@ def check(res: dict, spec=None, des: dict | None = None) -> list[tuple[str, floa
         row("cmfb_settle_us", g("cmfb_settle_us"), f"<= {LOCAL['cmfb_settle_max_us']} (local)",
             g("cmfb_settle_us") <= LOCAL["cmfb_settle_max_us"])
     if "swing_pos_v" in res:
-        sw = min(g("swing_pos_v"), g("swing_neg_v"))
+        # NaN when either side is not measured: Python's min(0.5, nan) is 0.5
+        pos, neg = g("swing_pos_v"), g("swing_neg_v")
+        sw = min(pos, neg) if math.isfinite(pos) and math.isfinite(neg) else nan
         row("swing_se_V", sw, f">= {LOCAL['swing_min_v']} (brief)", sw >= LOCAL["swing_min_v"])
     if "noise_in_1meg_v_rthz" in res:
         # the hand analysis budgets a white density over beta*GB: hold the white floor (1 MHz) to it
@@ -85,18 +88,19 @@ def check(res: dict, spec=None, des: dict | None = None) -> list[tuple[str, floa
 def noise_out_uv(res: dict, des: dict | None = None) -> float:
     """In-band output noise (uVrms) predicted from the measured OTA noise with the hand analysis'
     model (welkin.analysis.budgets): kT/C, sampled white noise at the measured GB, and the excess
-    density at f0 (flicker) seen directly at the output with noise gain 1/beta1."""
-    import math
-
+    density at f0 (flicker) seen directly at the output with noise gain 1/beta1. A density or GB
+    not measured (missing or NaN) gives NaN, never a smaller figure."""
     from welkin.analysis import budgets
     d = des or design()
     units, cu = d["caps"], d["cap_unit"]["c_f"]
     band = budgets.noise_band(d["f0_hz"] / d["f_clk_hz"], d["q"])
     kt = budgets.kt_noise_vrms(units, cu, band)
-    vn_w = res["noise_in_1meg_v_rthz"]
-    ota = budgets.ota_noise_vrms(units, cu, vn_w, res["gbw_hz"], band, d["f_clk_hz"])
+    vn_w, gbw = res.get("noise_in_1meg_v_rthz", math.nan), res.get("gbw_hz", math.nan)
+    vn_f0 = res.get("noise_in_f0_v_rthz", math.nan)
+    if not all(v is not None and math.isfinite(v) for v in (vn_w, gbw, vn_f0)):
+        return math.nan
+    ota = budgets.ota_noise_vrms(units, cu, vn_w, gbw, band, d["f_clk_hz"])
     beta1 = budgets.feedback(units, cu)["beta1"]
-    vn_f0 = res.get("noise_in_f0_v_rthz", vn_w)
     direct = math.sqrt(max(0.0, vn_f0 ** 2 - vn_w ** 2)) / beta1 * math.sqrt((band[1] - band[0]) * d["f_clk_hz"])
     return math.sqrt(kt ** 2 + ota ** 2 + direct ** 2) * 1e6
 

@@ -106,8 +106,12 @@ def inband_noise(x, fs: float, f0: float, q: float) -> float:
 def level_at_limit(levels, thd_db, limit_db: float, start: float) -> tuple[float, bool]:
     """Largest level at which THD stays at or below limit_db, scanning the points at or above start
     in increasing level: (level, True) interpolated in dB between the last point inside and the
-    first outside; (the largest level, False) if no point is outside (a lower bound)."""
-    pts = sorted((float(a), float(t)) for a, t in zip(levels, thd_db) if a >= start)
+    first outside; (the largest level, False) if no point is outside (a lower bound). A point not
+    measured (NaN level or THD) gives (NaN, False): a NaN THD would otherwise count as inside."""
+    pairs = [(float(a), float(t)) for a, t in zip(levels, thd_db)]
+    if any(np.isnan(a) or np.isnan(t) for a, t in pairs):
+        return float("nan"), False
+    pts = sorted(p for p in pairs if p[0] >= start)
     if not pts:
         raise ValueError(f"no point at or above {start}")
     if pts[0][1] > limit_db:
