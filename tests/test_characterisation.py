@@ -48,6 +48,25 @@ def test_spec_row_measured_and_passing(short_run, row):
             assert r["status"] == "pass", r
 
 
+def test_tuning_runs_at_the_ends_themselves(short_run):
+    """The tuning rows are measured with f_CLK at each end of the range itself (the spec's end f0
+    over the design ratio), and each end's f0 error is taken against that end's f0."""
+    from welkin.biquadsim import common
+    spec, corners, _, _ = short_run
+    d = common.design()
+    ratio = d["f0_hz"] / d["f_clk_hz"]
+    n = 0
+    for tag, r in corners.items():
+        for pre, row in (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max")):
+            if pre + row not in r:
+                continue
+            end = spec[row].typical
+            assert r[pre + "f_clk_hz"] == pytest.approx(end * 1e3 / ratio, rel=1e-12), (tag, r)
+            assert r[pre + "f0_error"] == pytest.approx(100 * abs(r[pre + row] / end - 1), rel=1e-9)
+            n += 1
+    assert n >= 2, "no tuning end measured"
+
+
 def test_planted_spec_fault_is_caught(short_run):
     """The same measured figures against a spec whose f0 window excludes them must fail."""
     spec, corners, mc, _ = short_run
