@@ -40,6 +40,11 @@ def test_post_rejects_overlap_and_missing_edges():
     assert post.clock_failures(post.clock_figures(overlap))
     missing = dict(good, t2_phi2d=-1e9)
     assert post.clock_failures(post.clock_figures(missing))
+    # a missing edge (NaN) fails, also as the second of a min/max (Python's min would drop it)
+    for key in ("t2_phi2_b", "t2_phi1_b", "t3_phi2d_b"):
+        assert post.clock_failures(post.clock_figures(dict(good, **{key: math.nan}))), key
+    inj = post.injection_figures({"inj_mv_1": 1.0, "inj_mv_2": math.nan, "inj_mv_3": 2.0})
+    assert math.isnan(inj["inj_abs_max_mv"]) and math.isnan(inj["inj_span_mv"])
 
 
 def test_planted_fault_no_nonoverlap_delay_is_caught():

@@ -265,26 +265,6 @@ def test_block_bench_window_past_the_run_is_nan(capsys):
 
 # ---- Python readers: NaN in, NaN out (never 0, never the other value) ----
 
-def test_clock_figures_keep_a_missing_edge():
-    from welkin.clk import post
-    good = {"period_ns": 250.0, "tedge_phi1": 0.3, "tedge_phi1d": 0.3, "tedge_phi1_b": 0.3}
-    for w, base in ((1, 125.0), (2, 250.0), (3, 375.0)):
-        off, on = ("phi2", "phi1") if w != 2 else ("phi1", "phi2")
-        for s in (off, off + "_b"):
-            good[f"t{w}_{s}"] = base
-        for s in (off + "d", off + "d_b"):
-            good[f"t{w}_{s}"] = base + 1.5
-        for s in (on, on + "_b", on + "d", on + "d_b"):
-            good[f"t{w}_{s}"] = base + 4.5
-    assert post.clock_failures(post.clock_figures(good)) == []
-    # the complement's edge missing (second in min/max: Python's min would drop it)
-    for key in ("t2_phi2_b", "t2_phi1_b", "t3_phi2d_b"):
-        f = post.clock_figures(dict(good, **{key: NAN}))
-        assert post.clock_failures(f), key
-    inj = post.injection_figures({"inj_mv_1": 1.0, "inj_mv_2": NAN, "inj_mv_3": 2.0})
-    assert math.isnan(inj["inj_abs_max_mv"]) and math.isnan(inj["inj_span_mv"])
-
-
 def test_ota_check_and_noise_prediction_keep_nan():
     from welkin.ota import benches
     spec = specmod.load()
