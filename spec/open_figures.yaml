@@ -50,7 +50,7 @@ rows:
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
     view: sch, cx
     condition: full
-    why: the committed datasheet is summarised from a partial run
+    why: the committed datasheet is summarised from a partial run, made before the spec check held each view in its own table and before the tuning rows were measured at f_CLK = 1 and 6 MHz themselves (its tuning rows are the old 1 % beyond-the-end form)
     closes: make on the release commit
   - id: cace_flow
     block: welkin_biquad

@@ -72,7 +72,11 @@ the f0 error limit of 25 and 150 kHz (`within: f0_error`). The layout and simula
 (netgen reports, DRC one grid step either side of a rule, guard rings in `make drc`, MiM spread,
 area, short form against the long reference, charge-path and extracted-minus-schematic gaps) are
 in `tests/test_gates_layout.py` and `tests/test_gates_sim.py`; `tests/test_datasheet.py` checks
-every cell of a datasheet rendered from a synthetic run.
+every cell of a datasheet rendered from a synthetic run. `tests/test_conditions.py` holds every deck
+of the CI plan (as run) and of the full plan (each job rendered through all its decks, the CI
+plan's outputs standing in for ngspice's) against the spec's section, temperature, supply, seed and
+MC section, and every extraction script and the R+C reduction against the spec's `extraction:`
+settings. A failed measurement is NaN and fails its row (`tests/test_nan.py`).
 
 ## Hand-over views
 | view | where | made by |
