@@ -1,11 +1,14 @@
-"""Fail in one line when the kit or a tool is missing."""
+"""Fail in one line when the kit or a tool the flow uses is missing."""
 from welkin.kit import main_guard, model_lib, tool
+
+# every tool a make target or a test starts
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "xschem", "openvaf")
 
 
 @main_guard
 def main():
     model_lib()
-    for t in ("ngspice",):
+    for t in TOOLS:
         tool(t)
 
 
