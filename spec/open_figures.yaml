@@ -1,10 +1,15 @@
-# Every figure, view or check of the blocks not yet met or not yet run. CI prints this list at the
-# end of every run (python -m welkin.open_figures); `make release` refuses while it holds a row.
-# A row is closed by deleting it in the change that meets or runs what it names.
-# Fields: id, block, what, view, condition, why, closes.
+# Every figure, view or check of the blocks not yet met or not yet run, and every block, bench and
+# planted-fault set of the product (spec/product.yaml) not yet built. CI prints this list at the end
+# of every run (python -m welkin.open_figures); `make release` refuses while it holds a row not marked
+# out of reach. A row is closed by deleting it in the change that meets, runs or builds what it names.
+# Fields: id, block, what, view, condition, why, closes; item: the product item it names (an item not
+# built must have its row); attempts: each with date, commit (git log), tried, reached.
+# out_of_reach: true only with an analysis (what bounds the figure, with numbers) and at least three
+# attempts, one marked best: true (welkin/open_figures.py refuses it otherwise).
 rows:
   - id: rcx_reference
     block: welkin_biquad
+    item: welkin_biquad
     what: long reference run (reltol 1e-4, 1 ns, 10 tau) on the R+C view, so the short form is shown accurate there too
     view: rcx
     condition: tt
@@ -12,6 +17,7 @@ rows:
     closes: make reference --views rcx --corners tt; its row in tests/cases/block_reference.yaml
   - id: speed_5x_8x
     block: welkin_biquad
+    item: welkin_biquad
     what: short-form block measurement >= 5x cheaper than the old windowed bench and >= 8x than a naive ngspice set-up, at equal accuracy
     view: sch, cx, rcx
     condition: tt
@@ -26,6 +32,7 @@ rows:
     closes: a cheaper characterisation (about 3500 s of CPU) or the serial tests beside it, and a measured 2-core time in the README
   - id: full_run_time
     block: welkin_biquad
+    item: welkin_biquad
     what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores
     view: all
     condition: full
@@ -33,6 +40,7 @@ rows:
     closes: one uninterrupted make on 8 cores and one on 2 cores, times in the README
   - id: short_thd_resolution
     block: welkin_biquad
+    item: welkin_biquad
     what: THD of the short form within 1 dB of the long reference
     view: sch, cx
     condition: tt and both extremes
@@ -40,6 +48,7 @@ rows:
     closes: a THD window that resolves the reference within 1 dB inside the speed budget
   - id: pex_vs_schematic_gap
     block: welkin_biquad
+    item: welkin_biquad
     what: extracted minus schematic within THD 3 dB (f0 0.2 %, Q 1 % and gain 0.1 dB are met at the short corners)
     view: cx
     condition: every extracted condition
@@ -47,6 +56,7 @@ rows:
     closes: the distortion mechanism of the extracted view found and fixed, or THD resolved by the short form and held within 3 dB
   - id: full_run_datasheet
     block: welkin_biquad
+    item: welkin_biquad
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
     view: sch, cx
     condition: full
@@ -54,6 +64,7 @@ rows:
     closes: make on the release commit
   - id: cace_flow
     block: welkin_biquad
+    item: welkin_biquad
     what: the spec file run by CACE itself for f0, Q, gain, GB, current, THD
     view: sch
     condition: tt and both extremes
@@ -61,6 +72,7 @@ rows:
     closes: issue on xschem schematics and CACE
   - id: ota_compaction
     block: welkin_biquad
+    item: welkin_biquad
     what: OTA cells compacted (mostly empty routing inside their guard rings) and the area freed reported; the block's area margin is 0.001 mm2 (0.0590 of 0.06)
     view: layout
     condition: '-'
@@ -68,8 +80,242 @@ rows:
     closes: a smaller OTA layout, DRC/LVS clean, with its extracted figures, and the area in the datasheet
   - id: rcx_coupling_double_count
     block: welkin_biquad
+    item: welkin_biquad
     what: an R+C view that carries each extracted capacitor once
     view: rcx
     condition: '-'
     why: Magic's extresist (8.3.629) adds the coupling of every net it splits into resistor sub-nodes to that net's capacitance to avss as well, and ext2spice keeps the coupling capacitor; the R+C view carries 12.34 pF against 7.08 pF in the C-only view, the excess on avss (docs/layout_notes.md), so its figures (runner, rcx_*) are pessimistic
     closes: an R+C netlist whose split nets carry the C-only view's capacitance to avss (or a Magic that does not double count), checked against the C-only view on the block bench
+  # the product's items not yet built (spec/product.yaml): blocks, benches, planted-fault sets
+  - id: welkin_envdet
+    item: welkin_envdet
+    block: welkin_envdet
+    what: envelope detector on the biquad's differential output (rectifier and low-pass), its level to the comparator; schematic, layout, extraction
+    view: sch, layout, cx
+    condition: tt and both extremes (CI), full grid and Monte Carlo (full)
+    why: not built; no spec file, netlist, bench or layout
+    closes: spec/welkin_envdet.yaml, its netlist and layout generator, DRC/LVS clean, its benches and faults passing in make test
+  - id: welkin_comparator
+    item: welkin_comparator
+    block: welkin_comparator
+    what: dynamic (clocked, latched) comparator deciding the envelope against a threshold; schematic and benches
+    view: sch
+    condition: tt and both extremes (CI), full grid and Monte Carlo (full)
+    why: not built; no spec file, netlist or bench
+    closes: spec/welkin_comparator.yaml and its netlist, offset and delay benches passing in make test
+  - id: welkin_comparator_layout
+    item: welkin_comparator_layout
+    block: welkin_comparator
+    what: layout of the dynamic comparator (a Magic generator), full-deck DRC zero, LVS match, guard rings, LEF
+    view: layout
+    condition: '-'
+    why: not built; the comparator has no schematic yet
+    closes: the comparator in make layout, make drc and make lvs, its LEF checked current as the biquad's
+  - id: welkin_comparator_signoff
+    item: welkin_comparator_signoff
+    block: welkin_comparator
+    what: sign-off of the dynamic comparator, its C-only extracted view held against its spec (offset, delay, kickback) and in the datasheet
+    view: cx
+    condition: tt and both extremes (CI), the five corners (full)
+    why: not built; neither schematic nor layout exists
+    closes: the comparator's extracted view in make pex and the runner, its rows in the datasheet
+  - id: welkin_biquad_nb
+    item: welkin_biquad_nb
+    block: welkin_biquad
+    what: narrow-band configuration of the biquad (a higher Q from the same block), its f0, Q, gain, THD, noise and tuning held against the spec
+    view: sch, layout, cx
+    condition: tt and both extremes (CI), full grid (full)
+    why: not built; spec/welkin_biquad.yaml holds the Q = 8 configuration only
+    closes: the configuration in the netlist, layout and spec, its bench and faults passing in make test
+  - id: welkin_bootswitch
+    item: welkin_bootswitch
+    block: welkin_bootswitch
+    what: bootstrapped switch for a 1.2 V supply (gate driven a supply above the signal), each device's voltages within the kit's 1.8 V device ratings
+    view: sch, layout, cx
+    condition: tt and both extremes at 1.2 V
+    why: not built; the biquad's switches are transmission gates (welkin_tgate) at 1.8 V
+    closes: its netlist, layout and spec rows, the on-resistance bench and its faults passing in make test
+  - id: welkin_biquad_1v2
+    item: welkin_biquad_1v2
+    block: welkin_biquad
+    what: the biquad at 1.2 V with bootstrapped switches (OTA and bias re-sized for the lower supply), held against its own spec
+    view: sch, layout, cx
+    condition: tt and both extremes (CI), full grid and Monte Carlo (full)
+    why: not built; the block is designed, sized and characterised at 1.8 V only
+    closes: the 1.2 V variant's spec file, netlist, layout, characterisation and datasheet
+  - id: welkin_aaf
+    item: welkin_aaf
+    block: welkin_aaf
+    what: continuous-time anti-alias pre-filter ahead of the biquad (pass band at f0 across the tuning range, rejection of inputs near multiples of f_CLK), noise and current
+    view: sch, layout, cx
+    condition: tt and both extremes (CI), full grid and Monte Carlo (full)
+    why: not built; the biquad's alias tone is measured with no pre-filter
+    closes: spec/welkin_aaf.yaml, its netlist, layout, bench and faults passing in make test
+  - id: welkin_biquad_sg13g2
+    item: welkin_biquad_sg13g2
+    block: welkin_biquad
+    what: the biquad ported to IHP SG13G2 (kit ihp-sg13g2 under $PDK_ROOT, whose libs.tech holds ngspice, magic, netgen and klayout set-ups), the same spec met
+    view: sch, layout, cx
+    condition: the kit's corners, labelled by what its models do (as tests/test_corners.py does for sky130A)
+    why: not built; the cells, kit checks (welkin/kit.py) and layout generators hold sky130A devices and layers only
+    closes: make PDK=ihp-sg13g2 running the hand analysis, netlist, layout, DRC/LVS, extraction and characterisation, a datasheet of the port
+  - id: envdet_tran
+    item: envdet_tran
+    block: welkin_envdet
+    what: envelope detector bench by tone bursts at f0 (output against input amplitude, ripple, attack and decay times)
+    view: sch, cx
+    condition: tt and both extremes
+    why: not built; the detector does not exist
+    closes: bench/envdet_tran.spice, its measures in the runner and its spec rows held
+  - id: comparator_offset
+    item: comparator_offset
+    block: welkin_comparator
+    what: comparator input offset over Monte Carlo (mean, sigma)
+    view: sch, cx
+    condition: Monte Carlo (8 samples CI, 20 full)
+    why: not built; the comparator does not exist
+    closes: bench/comparator_offset.spice, its measures in the runner and its spec rows held
+  - id: comparator_delay
+    item: comparator_delay
+    block: welkin_comparator
+    what: comparator decision time against overdrive, and its kickback onto the detector's output
+    view: sch, cx
+    condition: tt and both extremes
+    why: not built; the comparator does not exist
+    closes: bench/comparator_delay.spice, its measures in the runner and its spec rows held
+  - id: wakeup_sensitivity
+    item: wakeup_sensitivity
+    block: top_level
+    what: top-level bench (pre-filter, biquad, envelope detector, comparator) decoding a tone-keyed wake-up pattern, the smallest input tone that wakes it
+    view: sch
+    condition: tt and both extremes
+    why: not built; no top-level netlist, pattern source or decoder
+    closes: the top-level bench with its decoder, sensitivity in the datasheet held against a spec row
+  - id: wakeup_false_wake
+    item: wakeup_false_wake
+    block: top_level
+    what: false wake-ups of the top-level bench on noise alone, on an off-pattern and on an off-frequency tone
+    view: sch
+    condition: tt and both extremes
+    why: not built; no top-level bench
+    closes: a false wake-up rate measured by the top-level bench, held against a spec row
+  - id: wakeup_latency
+    item: wakeup_latency
+    block: top_level
+    what: time from the end of the wake-up pattern to the wake-up decision
+    view: sch
+    condition: tt and both extremes
+    why: not built; no top-level bench
+    closes: latency measured by the top-level bench, held against a spec row
+  - id: biquad_nb_tran
+    item: biquad_nb_tran
+    block: welkin_biquad
+    what: the block bench (bench/biquad_tran.spice and its short form) run in the narrow-band configuration, against a long reference as the Q = 8 form is
+    view: sch, cx
+    condition: tt and both extremes
+    why: not built; the configuration does not exist, and the short form's record length is set for Q = 8 (docs/speed.md)
+    closes: the configuration's measures in the runner, its reference in tests/cases/block_reference.yaml
+  - id: bootswitch_ron
+    item: bootswitch_ron
+    block: welkin_bootswitch
+    what: bootstrapped switch on-resistance over the signal range at 1.2 V, charge injection, and every device's gate and drain voltages over a clock period
+    view: sch, cx
+    condition: tt and both extremes at 1.2 V
+    why: not built; the switch does not exist
+    closes: its benches (after bench/sw_ron.spice and bench/sw_inject.spice) in the runner, spec rows held
+  - id: biquad_1v2_tran
+    item: biquad_1v2_tran
+    block: welkin_biquad
+    what: the block bench at 1.2 V (f0, Q, gain, THD, dynamic range, noise, current)
+    view: sch, cx
+    condition: tt and both extremes at 1.2 V
+    why: not built; the 1.2 V variant does not exist
+    closes: its measures in the runner and its datasheet
+  - id: aaf_ac
+    item: aaf_ac
+    block: welkin_aaf
+    what: anti-alias pre-filter response (droop at f0 over the tuning range, rejection near f_CLK) and its output noise; the biquad's alias tone with it ahead
+    view: sch, cx
+    condition: tt and both extremes
+    why: not built; the pre-filter does not exist
+    closes: bench/aaf_ac.spice, its measures in the runner and its spec rows held
+  - id: sg13g2_benches
+    item: sg13g2_benches
+    block: welkin_biquad
+    what: the biquad's benches (bench/) rendered for the ihp-sg13g2 kit's models and corners
+    view: sch, cx
+    condition: the kit's corners
+    why: not built; welkin/kit.py writes the simulation library from sky130A devices and process sections only
+    closes: every bench of the biquad run on ihp-sg13g2 in the port's characterisation
+  - id: envdet_faults
+    item: envdet_faults
+    block: welkin_envdet
+    what: planted faults of the envelope detector (e.g. its filter capacitor halved, one rectifying device opened), each caught by its bench or LVS
+    view: sch, layout
+    condition: tt
+    why: not built; the detector does not exist
+    closes: the faults planted in copies (tests/faults.py) and caught in make test
+  - id: comparator_faults
+    item: comparator_faults
+    block: welkin_comparator
+    what: planted faults of the comparator's schematic (e.g. one input device mis-sized, the latch's reset removed), each caught by its benches
+    view: sch
+    condition: tt
+    why: not built; the comparator does not exist
+    closes: the faults planted in copies and caught in make test
+  - id: comparator_layout_faults
+    item: comparator_layout_faults
+    block: welkin_comparator
+    what: planted layout faults of the comparator (short, open, mis-sized device, guard-ring gap), each caught by DRC, LVS or the ring check
+    view: layout
+    condition: '-'
+    why: not built; the comparator has no layout
+    closes: the faults in tests/faults.py and caught in make test
+  - id: wakeup_faults
+    item: wakeup_faults
+    block: top_level
+    what: planted faults of the top-level bench (a decoder that accepts any tone, a pattern one symbol off, the comparator's threshold at zero), each caught by the sensitivity, false wake-up or latency bench
+    view: sch
+    condition: tt
+    why: not built; no top-level bench
+    closes: the faults planted in copies and caught in make test
+  - id: biquad_nb_faults
+    item: biquad_nb_faults
+    block: welkin_biquad
+    what: planted faults of the narrow-band configuration (the configuration's Q-setting capacitor one unit off, its control stuck), each caught by its bench or LVS
+    view: sch, layout
+    condition: tt
+    why: not built; the configuration does not exist
+    closes: the faults planted in copies and caught in make test
+  - id: bootswitch_faults
+    item: bootswitch_faults
+    block: welkin_bootswitch
+    what: planted faults of the bootstrapped switch (bootstrap capacitor removed, a device over its rated voltage), each caught by its benches
+    view: sch, layout
+    condition: tt at 1.2 V
+    why: not built; the switch does not exist
+    closes: the faults planted in copies and caught in make test
+  - id: biquad_1v2_faults
+    item: biquad_1v2_faults
+    block: welkin_biquad
+    what: planted faults of the 1.2 V biquad (the block faults of tests/test_biquad.py and the layout faults of tests/faults.py on the variant)
+    view: sch, layout
+    condition: tt at 1.2 V
+    why: not built; the variant does not exist
+    closes: the faults planted in copies and caught in make test
+  - id: aaf_faults
+    item: aaf_faults
+    block: welkin_aaf
+    what: planted faults of the anti-alias pre-filter (one resistor or capacitor off by a factor of two, an open), each caught by its bench or LVS
+    view: sch, layout
+    condition: tt
+    why: not built; the pre-filter does not exist
+    closes: the faults planted in copies and caught in make test
+  - id: sg13g2_faults
+    item: sg13g2_faults
+    block: welkin_biquad
+    what: planted faults of the SG13G2 port (the layout faults of tests/faults.py on the port's build, a wrong kit named nokit refused with one line)
+    view: sch, layout
+    condition: tt
+    why: not built; the port does not exist
+    closes: the faults planted in copies and caught in make test

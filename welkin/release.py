@@ -1,9 +1,11 @@
 """Cut a release of the blocks: `make release VERSION=1.0.0`.
 
-Refuses, naming the reasons, while spec/open_figures.yaml holds a row, or unless the full run's summary
-(build/char/summary_full.json, written by `make`) is complete and was run on this commit with a clean
-work tree. Then writes the datasheet with the version in its header, adds the version to CHANGELOG.md
-and tags the commit v<VERSION>; committing the two files is the releaser's step.
+Refuses, naming the reasons, while spec/open_figures.yaml holds a row not marked out of reach (with
+its analysis and three attempts, welkin/open_figures.py), while an item of spec/product.yaml is neither
+built nor listed, or unless the full run's summary (build/char/summary_full.json, written by `make`) is
+complete and was run on this commit with a clean work tree. Then writes the datasheet with the version
+in its header, adds the version to CHANGELOG.md and tags the commit v<VERSION>; committing the two
+files is the releaser's step.
 """
 from __future__ import annotations
 
@@ -30,13 +32,22 @@ def git_state(root=ROOT) -> dict:
     return {"commit": head or "unknown", "dirty": any(not ln[3:].startswith("docs/") for ln in changed)}
 
 
-def refusals(version: str, open_rows: list[dict], summary: dict | None, state: dict) -> list[str]:
-    """Pure: every reason not to cut `version` (empty: cut it)."""
+def refusals(version: str, open_rows: list[dict], summary: dict | None, state: dict,
+             unlisted: list[str] = ()) -> list[str]:
+    """Pure: every reason not to cut `version` (empty: cut it). A row holds the release unless it is
+    marked out of reach with its analysis and attempts; `unlisted`: open_figures.unlisted."""
     out = []
     if not re.fullmatch(r"\d+\.\d+\.\d+", version or ""):
         out.append(f"version '{version}' is not MAJOR.MINOR.PATCH")
-    if open_rows:
-        out.append(f"{len(open_rows)} open rows: {', '.join(r['id'] for r in open_rows)}")
+    held = [r for r in open_rows if not open_figures.out_of_reach(r)]
+    if held:
+        out.append(f"{len(held)} open rows: {', '.join(r['id'] for r in held)}")
+    # a row marked out of reach that the loader would refuse: say what it lacks
+    for r in held:
+        if r.get("out_of_reach") is True:
+            out.append(f"row {r['id']} {'; '.join(open_figures.problems(r))}")
+    if unlisted:
+        out.append(f"product items not in the list: {', '.join(unlisted)}")
     if state["dirty"]:
         out.append("the work tree differs from the commit")
     if summary is None:
@@ -60,11 +71,13 @@ def refusals(version: str, open_rows: list[dict], summary: dict | None, state: d
     return out
 
 
-def changelog_entry(version: str, commit: str, date: str, summary: dict) -> str:
+def changelog_entry(version: str, commit: str, date: str, summary: dict,
+                    out_of_reach: list[str] = ()) -> str:
     n_c, n_mc = len(summary.get("corners", {})), len(summary.get("mc", []))
+    left = f"out of reach: {', '.join(out_of_reach)}" if out_of_reach else "none"
     return (f"## {version} ({date})\n\nCommit {commit}. Full run: {n_c} conditions, {n_mc} Monte Carlo "
             f"samples; every spec row passes on the schematic and the extracted view "
-            f"(docs/datasheet.md). Open figures: none.\n")
+            f"(docs/datasheet.md). Open figures: {left} (spec/open_figures.yaml).\n")
 
 
 def main(argv=None) -> int:
@@ -74,7 +87,8 @@ def main(argv=None) -> int:
     summary = json.loads(SUMMARY.read_text()) if SUMMARY.exists() else None
     state = git_state()
     rows = open_figures.load()
-    bad = refusals(a.version, rows, summary, state)
+    unlisted = open_figures.unlisted(open_figures.load_product(), rows)
+    bad = refusals(a.version, rows, summary, state, unlisted)
     if bad:
         print("release refused:\n- " + "\n- ".join(bad), file=sys.stderr)
         return 1
@@ -82,7 +96,8 @@ def main(argv=None) -> int:
     datasheet.main(["--version", a.version])
     old = CHANGELOG.read_text() if CHANGELOG.exists() else "# Changelog\n"
     head, _, rest = old.partition("\n")
-    entry = changelog_entry(a.version, state["commit"], datetime.date.today().isoformat(), summary)
+    entry = changelog_entry(a.version, state["commit"], datetime.date.today().isoformat(), summary,
+                            [r["id"] for r in rows if open_figures.out_of_reach(r)])
     CHANGELOG.write_text(f"{head}\n\n{entry}{rest}")
     subprocess.run(["git", "tag", f"v{a.version}"], cwd=ROOT, check=True)
     print(f"release {a.version}: docs/datasheet.md, CHANGELOG.md written, tag v{a.version}; commit them")
