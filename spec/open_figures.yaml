@@ -15,6 +15,11 @@ rows:
     condition: tt
     why: not run; the reduced R+C view (welkin/layout/rc_reduce.py) costs 1.5-2x the C-only view, whose reference takes about 8000 s of CPU per corner
     closes: make reference --views rcx --corners tt; its row in tests/cases/block_reference.yaml
+    attempts:
+      - date: 2026-12-16
+        commit: '249c81f'
+        tried: "the R+C view reduced for simulation (welkin/layout/rc_reduce.py) so that its reference run is affordable"
+        reached: "the R+C block bench at 1.5-2.1x the C-only view's cost (one short-form run at tt had taken 3040 s of CPU, ~10x); the reference itself not run"
   - id: speed_5x_8x
     block: welkin_biquad
     item: welkin_biquad
@@ -23,6 +28,31 @@ rows:
     condition: tt
     why: make speedbench in one run (8 cores, CPU of the ngspice runs), the short form in one run with trtol=1 over the record only - schematic 61 s against 285 s windowed (4.7x) and 669 s naive (11.0x); C-only 161 s against 827 s (5.1x) and 1103 s (6.8x); R+C not benchmarked. The record needs trtol=1 (2.3x per period) for f0/Q at ff_cold_high; a shorter record (48 or 64 periods, tones at twice the amplitude) failed Q and gain there (docs/speed.md)
     closes: schematic >= 5x against windowed and C-only >= 8x against naive (a cheaper accurate record), and the R+C view in the benchmark
+    attempts:
+      - date: 2026-12-16
+        commit: '8b9f3f8'
+        tried: "first short form: H(z) identified from a short record (from period 4, tones from 12, 72 tone periods) at trtol=1, THD by a kicked tone in a second run; make speedbench"
+        reached: "schematic 152 s of CPU against 529 s windowed (3.5x) and 1086 s naive (7.2x); C-only 297 s against 1460 s windowed (4.9x)"
+      - date: 2026-12-16
+        commit: '8d38d69'
+        tried: "the transfer run at ngspice's default trtol instead of trtol=1"
+        reached: "5.5x cheaper than the windowed bench (README at 8b9f3f8), but f0 -0.022 %, Q +0.43 % at ff_cold_high, outside 0.02 % and 0.3 % (docs/speed.md)"
+      - date: 2026-12-16
+        commit: 'c6b8e23'
+        tried: "record from period 10 and tones from 16, 88 tone periods (the C-only view's gain needed them)"
+        reached: "124 s of CPU on the schematic, 276 s on the C-only view at tt: about 3x and 4x cheaper than the windowed bench (README at 9f88a51)"
+      - date: 2026-12-16
+        commit: 'cda7e9a'
+        tried: "transfer and THD in one run, trtol=1 over the record only, default trtol in the power-up and THD window"
+        reached: "schematic 61 s: 4.7x windowed, 11.0x naive; C-only 161 s: 5.1x windowed, 6.8x naive (make speedbench, README at 8a7de55)"
+      - date: 2026-12-16
+        commit: '0f3793f'
+        tried: "a shorter record with the tones at twice the amplitude"
+        reached: "at ff_cold_high 48 periods Q +1.6 %, gain +0.11 dB; 64 periods gain -0.032 dB; both outside 0.3 % and 0.02 dB"
+      - date: 2026-12-16
+        commit: '2c82a5f'
+        tried: "trtol 2 and 1.5 over the record; Gear integration; .save of the five vectors the bench reads"
+        reached: "trtol 2 Q +0.32 % (out); 1.5 Q +0.15 %, 10 % cheaper, not kept; Gear at the default trtol f0 -0.028 % (out), maxord=2 with trtol=3 in but no cheaper; .save no change (docs/speed.md)"
   - id: ci_30_min_2_cores
     block: welkin_biquad
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
@@ -30,6 +60,23 @@ rows:
     condition: CI form
     why: measured 50 min 58 s on 2 cores (265 passed, 5720 s of CPU) - the characterisation 1789 s of it, and 925 s lost to the planted block faults running side by side at two ngspice threads each; the tests now run one thread per ngspice (tests/conftest.py), about 37 min expected, not measured; on 6 cores 17 min 42 s
     closes: a cheaper characterisation (about 3500 s of CPU) or the serial tests beside it, and a measured 2-core time in the README
+    attempts:
+      - date: 2026-12-16
+        commit: 'aef62f3'
+        tried: "make test on a fresh clone pinned to 2 cores, before the extracted-view benches"
+        reached: "28 min 55 s wall, 202 tests, no extracted view in them"
+      - date: 2026-12-16
+        commit: 'b058a3e'
+        tried: "CI form runs the extracted block at tt only, its extremes in make pex and the full run"
+        reached: "842 s per extracted block transient on one of 2 pinned cores (6x the schematic's)"
+      - date: 2026-12-16
+        commit: 'a8b596d'
+        tried: "make test on a fresh clone pinned to 2 cores (taskset -c 0,1 bash .ci/run)"
+        reached: "45 min 53 s wall, 232 tests, 4665 s of CPU"
+      - date: 2026-12-16
+        commit: '167a34e'
+        tried: "make test on a fresh clone pinned to 2 cores; then the tests set to one ngspice thread (tests/conftest.py)"
+        reached: "50 min 58 s wall, 265 passed, 5720 s of CPU, 925 s of it the planted block faults at two threads side by side; one thread about 37 min expected, not measured"
   - id: full_run_time
     block: welkin_biquad
     item: welkin_biquad
@@ -38,6 +85,15 @@ rows:
     condition: full
     why: the full run of this session ran in parts (the layout changed under it); its last part took 37 min 42 s wall on 8 cores with a long reference run beside it (15,640 s of CPU, 200 of its 220 jobs); the whole plan is about 22,700 s of CPU by the runner's cost table, so about 47 min on 8 idle cores and about 3 h on 2, not measured in one piece
     closes: one uninterrupted make on 8 cores and one on 2 cores, times in the README
+    attempts:
+      - date: 2026-12-16
+        commit: 'c9c6766'
+        tried: "make (full) on 8 cores, 6 runs side by side on a shared machine"
+        reached: "block transients over the 45 conditions and 20 MC samples (65 jobs) 43 min, OTA and clock benches 7 min more; the full-form noise runs stopped (inner pools oversubscribed the cores)"
+      - date: 2026-12-16
+        commit: '4db24fd'
+        tried: "make (full) run in parts while the layout changed under it"
+        reached: "its last part, 200 of 220 jobs, 37 min 42 s wall on 8 cores beside a long reference run (15,640 s of CPU); not timed in one piece"
   - id: short_thd_resolution
     block: welkin_biquad
     item: welkin_biquad
@@ -46,6 +102,27 @@ rows:
     condition: tt and both extremes
     why: the reference reads -118 / -116 / -104 dB on the schematic (tt / ss_hot_low / ff_cold_high), -100 / -92 / -103 dB on the C-only view; the short form reads -71 to -78 dB, a bound 21 dB or more inside the -50 dB limit. Its THD window runs at ngspice's default trtol (residual 22 uV rms against 0.24 uV in the trtol=1 record); trtol=1 over the window too gave -88 / -102 / -80 dB on the schematic at +30 % CPU, the rest being the identified model's error on the kick's transient (docs/speed.md)
     closes: a THD window that resolves the reference within 1 dB inside the speed budget
+    attempts:
+      - date: 2026-12-16
+        commit: '8d38d69'
+        tried: "THD by a kicked tone at f0, ngspice's default set-up in the window"
+        reached: "-79 dB on the schematic at tt against -118 dB in the reference"
+      - date: 2026-12-16
+        commit: '8d38d69'
+        tried: "the THD run at reltol 1e-4"
+        reached: "-100.6 dB on the schematic at tt, at 2.2x the run's cost (outside the speed budget)"
+      - date: 2026-12-16
+        commit: 'cda7e9a'
+        tried: "the THD tone one period after the record in the same run, what the kicks miss removed with the identified model"
+        reached: "-77.3 dB on the schematic at tt against -117.9 dB (README at 8a7de55); -71 to -78 dB at the short corners"
+      - date: 2026-12-16
+        commit: '0f3793f'
+        tried: "trtol=1 over the THD window as well"
+        reached: "-88 / -102 / -80 dB on the schematic (tt / ss_hot_low / ff_cold_high) against -118 / -116 / -104 dB, at +30 % CPU"
+      - date: 2026-12-16
+        commit: '2c82a5f'
+        tried: "the tones' tail cancelled with the kicks as well"
+        reached: "no change (docs/speed.md)"
   - id: pex_vs_schematic_gap
     block: welkin_biquad
     item: welkin_biquad
@@ -54,6 +131,27 @@ rows:
     condition: every extracted condition
     why: after the array's track order and trims (docs/layout_notes.md) f0 +0.033/+0.032/-0.008 %, Q -0.17/-0.21/+0.30 %, gain -0.058/-0.064/+0.004 dB at tt/ss_hot_low/ff_cold_high (short form); THD by the long reference reads -101.5/-91.7 dB on the C-only view against -117.9/-115.7 dB on the schematic (tt/ss_hot_low), 16-24 dB more distortion, far inside the -50 dB limit and not set by the capacitors (a candidate, the drain junction area of the extracted switches); the short form's THD is a bound and cannot resolve it
     closes: the distortion mechanism of the extracted view found and fixed, or THD resolved by the short form and held within 3 dB
+    attempts:
+      - date: 2026-12-16
+        commit: '1e60e2f'
+        tried: "the small caps' top-plate tracks separated and shielded"
+        reached: "c_q/c_12 coupling 34 fF -> 0.2 fF"
+      - date: 2026-12-16
+        commit: 'c33a3ce'
+        tried: "c_21 and c_12 routed runs shielded (first extraction f0 +1.27 %); c_a/c_b shielded as well"
+        reached: "windowed bench, C-only minus schematic at tt / ss_hot_low / ff_cold_high: f0 -0.09 / 0.00 / -0.11 %, Q +2.9 / +3.3 / +2.8 %, gain -0.12 / -0.24 / -0.07 dB, THD 9.6 dB worse at tt; shielding c_a/c_b too took the block to 0.0606 mm2, over the 0.06 limit (docs/layout_notes.md)"
+      - date: 2026-12-16
+        commit: '8b9f3f8'
+        tried: "the extracted view measured by the short form (the windowed bench's window held the power-up's 80 mV ringing)"
+        reached: "f0 -0.45 %, Q +2.4 %, gain +0.19 dB at tt, the layout's capacitor ratios (charge-path model within 0.05 %, 1.1 %, 0.11 dB)"
+      - date: 2026-12-16
+        commit: '33845c6'
+        tried: "track order alternated in shared channels (c_21_n/c_12_p 9.3 fF -> 0.44 fF) and bottom-plate trims on the shielded c_21/c_12 runs"
+        reached: "f0 +0.033 / +0.032 / -0.008 %, Q -0.17 / -0.21 / +0.30 %, gain -0.058 / -0.064 / +0.004 dB (met); THD a bound of the short form"
+      - date: 2026-12-16
+        commit: 'c51ea77'
+        tried: "C-only long references rerun on the trimmed layout"
+        reached: "THD -101.8 / -91.7 / -101.7 dB against the schematic's -117.9 / -115.7 / -104.4 dB: 16.1 / 24.0 / 2.7 dB more distortion (3 dB asked)"
   - id: full_run_datasheet
     block: welkin_biquad
     item: welkin_biquad
@@ -62,6 +160,19 @@ rows:
     condition: full
     why: the committed datasheet is summarised from a partial run, made before the spec check held each view in its own table and before the tuning rows were measured at f_CLK = 1 and 6 MHz themselves (its tuning rows are the old 1 % beyond-the-end form)
     closes: make on the release commit
+    attempts:
+      - date: 2026-12-16
+        commit: 'f67d6fd'
+        tried: "datasheet from the (partial) full run"
+        reached: "45 conditions and 20 MC samples for the block; the full-form noise runs stopped (README at c9c6766)"
+      - date: 2026-12-16
+        commit: '4db24fd'
+        tried: "datasheet from the full run of commit 5324599"
+        reached: "45 conditions, 20 MC samples on the schematic and the C-only view, extracted view at the five corners, R+C at the short corners, dynamic range; the run went in parts while the layout changed"
+      - date: 2026-12-16
+        commit: 'fb5eee5'
+        tried: "datasheet re-summarised from the same full run"
+        reached: "the jobs' commits unrecorded (they ran before jobs recorded them), so make release refuses the run"
   - id: cace_flow
     block: welkin_biquad
     item: welkin_biquad
@@ -70,6 +181,11 @@ rows:
     condition: tt and both extremes
     why: CACE 2.13 refuses the file (no tool per parameter); benches are not xschem testbenches
     closes: issue on xschem schematics and CACE
+    attempts:
+      - date: 2026-12-16
+        commit: '465da52'
+        tried: "CACE 2.13.0 (PyPI cace) run on the spec file"
+        reached: "refused: No tool listed in f0 (each parameter must name a CACE tool with a bench template; its flow netlists xschem schematics; README)"
   - id: ota_compaction
     block: welkin_biquad
     item: welkin_biquad
@@ -86,6 +202,11 @@ rows:
     condition: '-'
     why: Magic's extresist (8.3.629) adds the coupling of every net it splits into resistor sub-nodes to that net's capacitance to avss as well, and ext2spice keeps the coupling capacitor; the R+C view carries 12.34 pF against 7.08 pF in the C-only view, the excess on avss (docs/layout_notes.md), so its figures (runner, rcx_*) are pessimistic
     closes: an R+C netlist whose split nets carry the C-only view's capacitance to avss (or a Magic that does not double count), checked against the C-only view on the block bench
+    attempts:
+      - date: 2026-12-16
+        commit: '48899da'
+        tried: "R+C extraction of a flattened copy (upstream advises flattening before extresist)"
+        reached: "16.65 pF against 6.80 pF for the C-only view of the same copy: the excess grows to 9.97 pF (5.27 pF hierarchically)"
   # the product's items not yet built (spec/product.yaml): blocks, benches, planted-fault sets
   - id: welkin_envdet
     item: welkin_envdet

@@ -96,6 +96,7 @@ def test_attempts_are_commits_of_this_repository():
             assert got.returncode == 0, (r["id"], a["commit"], got.stderr)
             assert str(a["date"]) >= got.stdout.strip(), (r["id"], a["commit"], a["date"])
             n += 1
+    assert n
 
 
 def test_out_of_reach_rows_are_refused_unless_complete():
