@@ -19,7 +19,8 @@ non-overlapping clock generator, one 10 µA reference-current input.
 | folder | view |
 |---|---|
 | `spec/welkin_biquad.yaml` | the specification (CACE 5.x datasheet shape): the only place limits are written |
-| `spec/open_figures.yaml` | every figure, view or check not yet met or not yet run; CI prints it at the end of every run, `make release` refuses while it holds a row |
+| `spec/open_figures.yaml` | every figure, view or check not yet met or not yet run, and every item of the product not yet built, with the attempts made; CI prints it at the end of every run, `make release` refuses while it holds a row not marked out of reach (an analysis and three attempts, `welkin/open_figures.py`) |
+| `spec/product.yaml` | the product's blocks, benches and planted-fault sets, each built or not; every unbuilt one has its row in the open-figures list (`tests/test_open_figures.py`) |
 | `design/` | `welkin_biquad_design.yaml` written by the hand analysis (unit cap, unit counts, OTA targets, switch sizes, MiM mismatch sigma of f0 and Q); `welkin_ota_sizes.yaml` written by the OTA sizing from gm/Id tables |
 | `welkin/` | Python: spec loader, kit checks, `analysis/` (hand analysis, sympy), `ota/` `clk/` `biquadsim/` (bench drivers; `mim_mc.py` the MiM arrays' spread), `post/` (FFT, fit, identification, THD, noise), `layout/` (generators' drivers, DRC/LVS, guard-ring check, extraction, `rc_reduce.py` the R+C view for simulation), `model/`, `runner.py`, `speccheck.py`, `datasheet.py`, `release.py` |
 | `netlist/` | cell netlists in SPICE (sky130 devices only): `welkin_ota`, `welkin_bias`, `welkin_clkgen`, `welkin_tgate`, top `welkin_biquad` |
@@ -47,7 +48,7 @@ Everything generated (netlists with numbers, waveforms, GDS, extraction, logs) g
 | `make symbol` | pin agreement of symbol, spec, netlist |
 | `make speedbench [VIEW=sch\|cx\|rcx]` | benchmark of the block measurement's forms (below): `build/speedbench/<view>/report.md` |
 | `make reference` | long reference runs of the block bench (schematic and C-only at the short corners; `--views rcx` for R+C) into `tests/cases/block_reference.yaml` |
-| `make open-figures` / `make release VERSION=x.y.z` | print the open-figures list / cut a release: refused, naming the reasons, while the list holds a row or the full run (`make`) is not of this clean commit; else the datasheet with the version, `CHANGELOG.md` and a tag `vx.y.z` (`welkin/release.py`) |
+| `make open-figures` / `make release VERSION=x.y.z` | print the open-figures list / cut a release: refused, naming the reasons, while the list holds a row not marked out of reach or the full run (`make`) is not of this clean commit; else the datasheet with the version, `CHANGELOG.md` and a tag `vx.y.z` (`welkin/release.py`) |
 | `make bench B=ota_open CORNER=tt` | one bench rendered for a standalone `ngspice -b` run |
 
 ## Conditions
