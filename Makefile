@@ -85,7 +85,7 @@ reference: netlist
 open-figures: check-env
 	@$(PY) -m welkin.open_figures
 
-# make release VERSION=1.0.0: refuses, naming the reasons, while spec/open_figures.yaml holds a row or
+# make release VERSION=1.0.0: refuses, naming the reasons, while spec/open_figures.yaml holds a row not marked out of reach or
 # the full run is not of this commit; else the datasheet with the version, CHANGELOG.md and a tag.
 release: check-env
 	$(PY) -m welkin.release $(VERSION)
