@@ -36,7 +36,6 @@ Optional vectors for plots are written with `wrdata` into the run folder. Benche
 from __future__ import annotations
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -47,9 +46,11 @@ from welkin.kit import sim_model_lib, tool
 
 from welkin.paths import BUILD
 
+# One thread, always, in every run folder: runs go side by side one per core (welkin/runner.py),
+# and a second thread gained ~10 % on the block transient where a second run gains ~100 %.
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
-set num_threads={threads}
+set num_threads=1
 option klu
 """
 
@@ -134,15 +135,16 @@ def missing_results(deck: str, results: dict[str, float]) -> list[str]:
     return out + [n for n, v in results.items() if math.isnan(v) and n not in out]
 
 
-def run_deck(deck: str, folder: Path | str, name: str = "bench", threads: int | None = None,
+def run_deck(deck: str, folder: Path | str, name: str = "bench", threads=None,
              timeout: float = 1800) -> Run:
-    """Write deck to folder/name.spice with a .spiceinit beside it, run ngspice -b there."""
+    """Write deck to folder/name.spice with a .spiceinit beside it, run ngspice -b there. threads
+    is not read (one thread, SPICEINIT); welkin/bench.py and welkin/biquadsim/mim_mc.py still pass
+    it."""
     folder = Path(folder)
     if not folder.is_absolute():
         folder = BUILD / folder
     folder.mkdir(parents=True, exist_ok=True)
-    threads = threads or int(os.environ.get("WELKIN_THREADS", "2"))
-    (folder / ".spiceinit").write_text(SPICEINIT.format(threads=threads))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.spice").write_text(deck)
     p = subprocess.run([tool("ngspice"), "-b", f"{name}.spice"], cwd=folder, capture_output=True,
                        text=True, timeout=timeout)

@@ -4,7 +4,7 @@
 
 Each (measurement, condition) runs in its own folder under build/char/<measurement>/<tag>/ and leaves
 its figures in result.json there, so a run resumes where it stopped and one condition can be rerun.
-Parallel jobs are sized to the cores, one single-threaded ngspice run per core.
+Parallel jobs are sized to the cores, one single-threaded ngspice run per core (welkin/ngspice.py).
 """
 from __future__ import annotations
 
@@ -160,9 +160,6 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
     if cached_only:
         # Summarise what has been run so far (an interrupted full run), running nothing.
         todo = [j for j in todo if (CHAR / j[0] / j[5] / "result.json").exists()]
-    # One ngspice thread per run and one run per core: a second thread gained ~10 % on the block
-    # transient (measured), a second run in parallel ~100 %.
-    os.environ.setdefault("WELKIN_THREADS", "1")
     n_jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}

@@ -24,7 +24,6 @@ FORMS = ("short", "windowed", "naive", "reference")
 FIGS = (("f0_khz", "f0 (kHz)"), ("q", "Q"), ("gain_db", "gain (dB)"), ("thd_db", "THD (dB)"))
 
 def _one(form: str, view: str) -> tuple[str, dict, float]:
-    os.environ["WELKIN_THREADS"] = "1"
     from welkin.biquadsim import block, reference
     t0 = time.time()
     print(f"start {form} ({view})", flush=True)

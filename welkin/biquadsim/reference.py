@@ -40,7 +40,6 @@ def _job(view: str, corner: dict, part: str) -> tuple[str, str, dict, float]:
     """part "tf": transfer, current, offset; "thd": THD at the gain the short form measures.
     The figures are also left in build/reference/ (a job's result survives a later failure)."""
     from welkin.biquadsim import block
-    os.environ.setdefault("WELKIN_THREADS", "1")
     done = BUILD / "reference" / f"{view}_{corner['name']}_{part}.json"
     if done.exists():
         return view, corner["name"], json.loads(done.read_text()), 0.0

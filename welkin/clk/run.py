@@ -66,7 +66,7 @@ def run_clock(corner: dict, f_clk: float, tag: str = "", clkgen: str | None = No
               params: dict | None = None) -> dict:
     cells = [clkgen or CLK_CELLS[0], CLK_CELLS[1]]
     r = bench.run("clk_nonoverlap", corner, tag=f"{tag}{corner['name']}_{f_clk / 1e6:g}MHz",
-                  params={"f_clk_hz": f_clk, **(params or {})}, cells=cells, threads=1)
+                  params={"f_clk_hz": f_clk, **(params or {})}, cells=cells)
     fig = post.clock_figures(r.results)
     return {"corner": corner, "f_clk": f_clk, "fig": fig, "fail": post.clock_failures(fig),
             "folder": str(r.folder)}
@@ -83,7 +83,7 @@ def _range_params() -> dict:
 
 
 def run_ron(corner: dict, tag: str = "", params: dict | None = None) -> dict:
-    r = bench.run("sw_ron", corner, tag=f"{tag}{corner['name']}", cells=SW_CELLS, threads=1,
+    r = bench.run("sw_ron", corner, tag=f"{tag}{corner['name']}", cells=SW_CELLS,
                   params={**_range_params(), **(params or {})})
     lim = netlist.design_params()["switch_ron_max_ohm"]
     return {"corner": corner, "res": r.results, "ron_max_ohm": lim,
@@ -91,7 +91,7 @@ def run_ron(corner: dict, tag: str = "", params: dict | None = None) -> dict:
 
 
 def run_injection(corner: dict, cap_key: str = "caps_c_in") -> dict:
-    r = bench.run("sw_inject", corner, tag=f"{corner['name']}_{cap_key}", cells=SW_CELLS, threads=1,
+    r = bench.run("sw_inject", corner, tag=f"{corner['name']}_{cap_key}", cells=SW_CELLS,
                   params={**_range_params(), "sw_c_units": cap_key})
     d = netlist.design_params()
     c_f = d[cap_key] * d["cap_unit_c_f"]
