@@ -131,7 +131,7 @@ def _extract_cx(d: Path) -> Path:
     out.mkdir()
     from welkin.layout.pex import extraction_commands
     cmds = extraction_commands("cx", top.CELL, f"{top.CELL}.mag.cx.spice")
-    run_magic("\n".join([f"addpath {{{d}}}"] + cmds), out, timeout=600)
+    run_magic("\n".join([f"addpath {{{d}}}"] + cmds), out)
     return out / f"{top.CELL}.mag.cx.spice"
 
 

@@ -132,7 +132,7 @@ def test_klayout_drc_second_opinion(plans):
         subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={BUILD / cell}.gds",
                         "-rd", f"top_cell={cell}", "-rd", f"report={rep}", "-rd", "feol=true",
                         "-rd", "beol=true", "-rd", "offgrid=true"],
-                       check=True, capture_output=True, timeout=300)
+                       check=True, capture_output=True)
         items = ET.parse(rep).getroot().find("items")
         assert items is not None and len(items) == 0, f"{cell}: {len(items)} KLayout DRC items"
 

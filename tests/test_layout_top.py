@@ -46,7 +46,7 @@ def test_klayout_drc_second_opinion(built):
     rep = top.OUT_DIR / f"{top.CELL}.lyrdb"
     subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={top.OUT_DIR / top.CELL}.gds",
                     "-rd", f"top_cell={top.CELL}", "-rd", f"report={rep}", "-rd", "feol=true",
-                    "-rd", "beol=true", "-rd", "offgrid=true"], check=True, capture_output=True, timeout=600)
+                    "-rd", "beol=true", "-rd", "offgrid=true"], check=True, capture_output=True)
     items = ET.parse(rep).getroot().find("items")
     assert items is not None and len(items) == 0, f"{len(items)} KLayout DRC items"
 

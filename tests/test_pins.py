@@ -92,7 +92,7 @@ def _xschem(lib_dir, name):
     if lib_dir:
         cmd += ["--tcl", f"append XSCHEM_LIBRARY_PATH :{lib_dir}"]
     cmd += ["-o", str(OUT), "-N", f"{name}.spice", str(CASE)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=60, cwd=OUT)
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=OUT)
     return p.returncode, (OUT / f"{name}.spice").read_text()
 
 

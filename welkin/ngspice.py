@@ -135,11 +135,11 @@ def missing_results(deck: str, results: dict[str, float]) -> list[str]:
     return out + [n for n, v in results.items() if math.isnan(v) and n not in out]
 
 
-def run_deck(deck: str, folder: Path | str, name: str = "bench", threads=None,
-             timeout: float = 1800) -> Run:
-    """Write deck to folder/name.spice with a .spiceinit beside it, run ngspice -b there. threads
-    is not read (one thread, SPICEINIT); welkin/bench.py and welkin/biquadsim/mim_mc.py still pass
-    it."""
+def run_deck(deck: str, folder: Path | str, name: str = "bench", threads=None) -> Run:
+    """Write deck to folder/name.spice with a .spiceinit beside it, run ngspice -b there. No time
+    limit: ngspice bounds itself by count (iterations per point, the time-step floor) and stops.
+    threads is not read (one thread, SPICEINIT); welkin/bench.py and welkin/biquadsim/mim_mc.py
+    still pass it."""
     folder = Path(folder)
     if not folder.is_absolute():
         folder = BUILD / folder
@@ -147,7 +147,7 @@ def run_deck(deck: str, folder: Path | str, name: str = "bench", threads=None,
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.spice").write_text(deck)
     p = subprocess.run([tool("ngspice"), "-b", f"{name}.spice"], cwd=folder, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True)
     log = p.stdout + "\n" + p.stderr
     (folder / f"{name}.log").write_text(log)
     results = parse_results(p.stdout)

@@ -89,9 +89,6 @@ def _init_worker():
     os.environ["WELKIN_IN_POOL"] = "1"
 
 
-HEARTBEAT_S = 60
-
-
 def _eta(pace: float, left: float, longest: float, n_jobs: int) -> float:
     """Time left: the work left spread over the workers, or the longest job still pending if that
     is longer, at the pace measured so far (wall time of the finished jobs over their cost)."""
@@ -199,10 +196,8 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
                 running[ex.submit(_job, *j, rerun)] = (j, time.time())
                 if new(j):
                     say(f"start {j[0]} {j[5]}")
-            # a line at least every HEARTBEAT_S while jobs run, so a long run never goes quiet
-            finished, _ = wait(set(running), timeout=HEARTBEAT_S, return_when=FIRST_COMPLETED)
-            if not finished:
-                say(f"running: {len(running)} jobs, {len(queue)} waiting")
+            # a line on each job's start and end: progress by count, no clock to wait on
+            finished, _ = wait(set(running), return_when=FIRST_COMPLETED)
             for f in finished:
                 j = running.pop(f)[0]
                 k += 1

@@ -213,7 +213,7 @@ def netlist(sch: Path, out_dir: Path = OUT, lib_dir: Path = XDIR, lvs_form: bool
            "--rcfile", str(kit.kit_file("libs.tech/xschem/xschemrc")),
            "--tcl", f"append XSCHEM_LIBRARY_PATH :{lib_dir}; set top_subckt 1; set lvs_netlist {int(lvs_form)}",
            "-o", str(out_dir), "-N", name, str(Path(sch).resolve())]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=60, cwd=out_dir)
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir)
     return p.returncode, out_dir / name, p.stdout + p.stderr
 
 

@@ -17,7 +17,6 @@ phi1d<->phi2d) exchanged on the integrator-2 instance only.
 from __future__ import annotations
 
 import math
-import os
 import resource
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,7 +82,6 @@ FORMS = {f.name: f for f in (
     Form("reference", False, None, ".options sparse reltol=1e-4", "1n"),
 )}
 THD_VOUT_PK = 0.1               # 200 mVpp differential output
-TIMEOUT = float(os.environ.get("WELKIN_BLOCK_TIMEOUT", "7200"))
 
 
 @dataclass(frozen=True)
@@ -157,7 +155,7 @@ def _run(corner, params, tag, dut: Dut, seed, lib_suffix, form: Form):
                         cells=list(dut.cells), seed=seed, lib_suffix=lib_suffix)
     deck = deck.replace(".options sparse\n", form.options + "\n")
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    r = run_deck(deck, Path("bench") / "biquad_tran" / tag, name="biquad_tran", timeout=TIMEOUT)
+    r = run_deck(deck, Path("bench") / "biquad_tran" / tag, name="biquad_tran")
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not (r.folder / "wave.txt").exists():
         raise RuntimeError(f"biquad_tran wrote no wave.txt; see {r.folder}/biquad_tran.log")

@@ -527,7 +527,7 @@ def write_params(path: Path, design: dict, plans: dict, gap_cut_um: float = 0.0)
     return path
 
 
-def run_magic(script: str, cwd: Path, timeout: float = 300) -> str:
+def run_magic(script: str, cwd: Path) -> str:
     """Run a Tcl script in batch Magic with the kit's rc file; return stdout (raises on failure)."""
     rc = kit.kit_file("libs.tech/magic/sky130A.magicrc")
     cwd = Path(cwd).resolve()
@@ -535,7 +535,7 @@ def run_magic(script: str, cwd: Path, timeout: float = 300) -> str:
     f = cwd / "_run.tcl"
     f.write_text(script + "\nquit -noprompt\n")
     p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(f)],
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                       cwd=cwd, capture_output=True, text=True,
                        env={**os.environ, "HOME": os.environ.get("HOME", str(cwd))})
     out = p.stdout + p.stderr
     if p.returncode != 0 or "Error parsing" in out or "GENERATOR_ERROR" in out:

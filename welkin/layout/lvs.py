@@ -176,7 +176,7 @@ def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, report: Pat
         report.unlink()
     p = subprocess.run([kit.tool("netgen"), "-batch", "lvs", f"{layout_spice} {cell}",
                         f"{schematic_spice} {cell}", str(setup), str(report)],
-                       cwd=report.parent, capture_output=True, text=True, timeout=300)
+                       cwd=report.parent, capture_output=True, text=True)
     if not report.exists():
         raise RuntimeError(f"netgen wrote no report:\n{(p.stdout + p.stderr)[-2000:]}")
     # netgen prints some verdicts (cells with property errors) to stdout only

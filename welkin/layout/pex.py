@@ -61,7 +61,7 @@ def extract(rc: bool = True) -> dict[str, Path]:
                                                          f"ext2spice -p ext -o {VIEWS['lvs']}"]
     if rc:
         s += extraction_commands("rcx", CELL, VIEWS["rcx"])
-    top.magic_on_build("\n".join(s), out, timeout=1200)
+    top.magic_on_build("\n".join(s), out)
     res = {k: out / v for k, v in VIEWS.items() if (out / v).exists()}
     missing = set(VIEWS) - set(res) - (set() if rc else {"rcx"})
     if missing:
@@ -75,7 +75,7 @@ def extract_cell(cell: str) -> Path:
     out = OUT_DIR
     dst = out / f"{cell}.mag.cx.spice"
     dst.unlink(missing_ok=True)
-    top.magic_on_build("\n".join(extraction_commands("cx", cell, dst.name)), out, timeout=600)
+    top.magic_on_build("\n".join(extraction_commands("cx", cell, dst.name)), out)
     if not dst.exists():
         raise RuntimeError(f"extraction wrote no {dst}")
     return dst

@@ -375,7 +375,7 @@ def ensure_built() -> dict:
     return json.loads((OUT_DIR / "area.json").read_text())
 
 
-def magic_on_build(script: str, cwd: Path, timeout: float = 300) -> str:
+def magic_on_build(script: str, cwd: Path) -> str:
     """run_magic in cwd on the cells of the one build (Magic searches cwd first, then OUT_DIR: a
     stale .mag in cwd would shadow the build, so there must be none)."""
     ensure_built()
@@ -383,7 +383,7 @@ def magic_on_build(script: str, cwd: Path, timeout: float = 300) -> str:
     stale = sorted(f.name for f in cwd.glob("*.mag"))
     if stale:
         raise RuntimeError(f"{cwd} holds .mag files that would shadow {OUT_DIR}: {stale[:5]}")
-    return run_magic(f"addpath {{{OUT_DIR}}}\n{script}", cwd, timeout=timeout)
+    return run_magic(f"addpath {{{OUT_DIR}}}\n{script}", cwd)
 
 
 # ---------------------------------------------------------------- LVS

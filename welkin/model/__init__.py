@@ -115,7 +115,7 @@ def run(units: dict | None = None, f_clk: float | None = None, tag: str = "typ",
     deck = BENCH.read_text().replace("*@CONDITIONS", head)
     # the bench's own default .param line comes after ours and would win: drop it
     deck = "\n".join(l for l in deck.splitlines() if not l.startswith(".param fclk_1=1e6")) + "\n"
-    r = run_deck(deck, Path("model") / tag, name="va_model_ac", timeout=120)
+    r = run_deck(deck, Path("model") / tag, name="va_model_ac")
     band = r.folder / "band.txt"
     if r.returncode or not band.exists() or "f0_2" not in r.results:
         raise RuntimeError(f"va_model_ac failed (rc {r.returncode}), see {r.folder}/va_model_ac.log")
