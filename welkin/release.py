@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import argparse
 import datetime
+import hashlib
 import json
 import re
 import subprocess
@@ -28,6 +29,14 @@ def git_state(root=ROOT) -> dict:
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                              capture_output=True, text=True).stdout.splitlines()
     return {"commit": head or "unknown", "dirty": any(not ln[3:].startswith("docs/") for ln in changed)}
+
+
+def source_state(root=ROOT) -> dict:
+    """git_state and a hash of the tracked files' changes from the commit outside docs/ (git diff
+    HEAD): two runs with the same state ran the same sources, a dirty tree edited again differs."""
+    diff = subprocess.run(["git", "diff", "--binary", "--no-ext-diff", "--no-color", "HEAD", "--", ".",
+                           ":(exclude)docs"], cwd=root, capture_output=True).stdout
+    return {**git_state(root), "diff": hashlib.sha256(diff).hexdigest()[:16]}
 
 
 def refusals(version: str, open_rows: list[dict], summary: dict | None, state: dict) -> list[str]:

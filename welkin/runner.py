@@ -3,12 +3,15 @@
     python -m welkin.runner [--short] [--only MEASURE] [--condition TAG] [--rerun] [--jobs N]
 
 Each (measurement, condition) runs in its own folder under build/char/<measurement>/<tag>/ and leaves
-its figures in result.json there, so a run resumes where it stopped and one condition can be rerun.
-Parallel jobs are sized to the cores, one single-threaded ngspice run per core (welkin/ngspice.py).
+its figures in result.json there, with the commit and a hash of its inputs (the job's arguments and
+the tracked sources): a later run reuses it when both are the same, so a run resumes where it stopped
+and one condition can be rerun; any other result is run again. Parallel jobs are sized to the cores,
+one single-threaded ngspice run per core (welkin/ngspice.py).
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import importlib
 import json
 import os
@@ -104,19 +107,39 @@ def cost(job) -> float:
     return COST_S[job[0]] * (MC_COST_FACTOR if job[3] is not None else 1.0) * (FULL_NOISE_FACTOR if full_noise else 1.0)
 
 
+def inputs_hash(job: tuple, state: dict) -> str:
+    """Hash of a job's arguments (measure, corner, short, seed, lib_suffix, tag) and the state of
+    the tracked sources it runs (welkin.release.source_state)."""
+    return hashlib.sha256(json.dumps([list(job), state], sort_keys=True).encode()).hexdigest()
+
+
+def reused(job: tuple, state: dict) -> dict | None:
+    """The job's result.json when made at the same commit with the same inputs, else None."""
+    f = CHAR / job[0] / job[5] / "result.json"
+    if not f.exists():
+        return None
+    data = json.loads(f.read_text())
+    same = data.get("git", {}).get("commit") == state["commit"] and data.get("inputs") == inputs_hash(job, state)
+    return data if same else None
+
+
 def _job(measure: str, corner: dict, short: bool, seed, lib_suffix: str, tag: str, rerun: bool):
-    folder = CHAR / measure / tag
-    res_file = folder / "result.json"
-    if res_file.exists() and not rerun:
-        return measure, tag, json.loads(res_file.read_text()), 0.0, True
+    from welkin.release import source_state
+    job = (measure, corner, short, seed, lib_suffix, tag)
+    state = source_state()
+    data = None if rerun else reused(job, state)
+    if data is not None:
+        return measure, tag, data, 0.0, True
     t0 = time.time()
     mod, fn = MEASURES[measure].split(":")
     res = getattr(importlib.import_module(mod), fn)(corner, short=short, seed=seed,
                                                      lib_suffix=lib_suffix, tag=tag)
+    folder = CHAR / measure / tag
     folder.mkdir(parents=True, exist_ok=True)
-    from welkin.release import git_state
-    res_file.write_text(json.dumps({"corner": corner, "seed": seed, "git": git_state(), "figures": res},
-                                   indent=1))
+    res_file = folder / "result.json"
+    res_file.write_text(json.dumps({"corner": corner, "seed": seed, "git": state,
+                                    "inputs": inputs_hash(job, state),
+                                    "figures": res}, indent=1))
     return measure, tag, json.loads(res_file.read_text()), time.time() - t0, False
 
 
@@ -154,22 +177,36 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
                  cached_only=False):
     spec = specmod.load()
     todo = plan(spec, short, only, condition)
-    if cached_only:
-        # Summarise what has been run so far (an interrupted full run), running nothing.
-        todo = [j for j in todo if (CHAR / j[0] / j[5] / "result.json").exists()]
-    n_jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     corner_results: dict[str, dict] = {}
     mc_results: dict[str, dict] = {}
+
+    def keep(tag: str, data: dict):
+        target = mc_results if tag.startswith("mc") else corner_results
+        target.setdefault(tag, {}).update(data["figures"])
+
+    if cached_only:
+        # Summarise what has been run so far (an interrupted full run), running nothing: every
+        # result on file, whatever commit made it (the summary's job_commits names them).
+        for j in todo:
+            f = CHAR / j[0] / j[5] / "result.json"
+            if f.exists():
+                keep(j[5], json.loads(f.read_text()))
+        return spec, corner_results, [mc_results[k] for k in sorted(mc_results)]
+    from welkin.release import source_state
+    state = source_state()
+    # the jobs that run (the rest reuse their result.json): decided once, before any starts
+    fresh = {(j[0], j[5]) for j in todo if rerun or reused(j, state) is None}
+
+    def new(j) -> bool:
+        return (j[0], j[5]) in fresh
+    n_jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     t_start = time.time()
-    if any(j[0] in PEX and (rerun or not (CHAR / j[0] / j[5] / "result.json").exists()) for j in todo):
+    if any(j[0] in PEX and new(j) for j in todo):
         # build and extract the layout once, before the parallel jobs read it
         from welkin.biquadsim import pex
         pex.prepare()
         if not quiet:
             print(f"layout extracted ({time.time() - t_start:.0f} s)", flush=True)
-
-    def new(j) -> bool:
-        return rerun or not (CHAR / j[0] / j[5] / "result.json").exists()
     ran_wall, ran_cost = 0.0, 0.0
     # cached results first (no work), then the rest longest first, one job per free worker: the
     # parent starts each job, so its start line carries the elapsed time and the time left
@@ -202,8 +239,7 @@ def characterise(short: bool, only=None, condition=None, rerun=False, jobs=None,
                 j = running.pop(f)[0]
                 k += 1
                 measure, tag, data, dt, cached = f.result()
-                target = mc_results if tag.startswith("mc") else corner_results
-                target.setdefault(tag, {}).update(data["figures"])
+                keep(tag, data)
                 if not cached:
                     ran_wall, ran_cost = ran_wall + dt, ran_cost + cost(j)
                 say(f"[{k}/{len(todo)}] done {measure} {tag} {'(cached)' if cached else f'{dt:.0f} s'}")
