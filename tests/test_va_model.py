@@ -60,3 +60,27 @@ def test_planted_extra_c_a_unit_fails():
     u["c_a"] += 1
     c = model.compare(model.run(units=u, tag="fault_c_a"))
     assert not c["ok"], model.report(c)
+
+
+def test_openvaf_compiles_for_a_generic_cpu(monkeypatch):
+    """openvaf is run with --target_cpu generic (its default is the host CPU), and an .osdi made by
+    another command (an older build's) is compiled again."""
+    import subprocess
+    calls = []
+    real = subprocess.run
+
+    def run(cmd, *a, **k):
+        calls.append(list(cmd))
+        return real(cmd, *a, **k)
+    monkeypatch.setattr(subprocess, "run", run)
+    cmd = model.compile_command()
+    i = cmd.index("--target_cpu")
+    assert cmd[i + 1] == "generic" and "native" not in cmd
+    model.compile_model(force=True)
+    assert calls == [cmd] and model.OSDI.exists()
+    model.compile_model()
+    assert len(calls) == 1, "compiled again with nothing changed"
+    made_by = model.OSDI.with_name(model.OSDI.name + ".cmd")
+    made_by.write_text(" ".join(c for c in cmd if c not in ("--target_cpu", "generic")))
+    model.compile_model()
+    assert calls == [cmd, cmd] and made_by.read_text() == " ".join(cmd)

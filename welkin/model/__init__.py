@@ -82,12 +82,25 @@ def ref_figures(f_clk: float, units: dict, ref=None) -> dict:
     return figures(f, ref(f, f_clk, units))
 
 
+def compile_command() -> list[str]:
+    """openvaf for any CPU of the target (generic): by default it compiles for the host's own
+    (native), and the .osdi could then differ from machine to machine."""
+    return [tool("openvaf"), "--target_cpu", "generic", str(VA), "-o", str(OSDI)]
+
+
 def compile_model(force: bool = False) -> Path:
+    """The .osdi, compiled again when the .va is newer or it was made by another command (written
+    beside it): an older build's host-CPU .osdi is not kept."""
     OUT.mkdir(parents=True, exist_ok=True)
-    if force or not OSDI.exists() or OSDI.stat().st_mtime < VA.stat().st_mtime:
-        p = subprocess.run([tool("openvaf"), str(VA), "-o", str(OSDI)], capture_output=True, text=True)
+    cmd = compile_command()
+    made_by = OSDI.with_name(OSDI.name + ".cmd")
+    if force or not OSDI.exists() or OSDI.stat().st_mtime < VA.stat().st_mtime or \
+            not made_by.exists() or made_by.read_text() != " ".join(cmd):
+        made_by.unlink(missing_ok=True)
+        p = subprocess.run(cmd, capture_output=True, text=True)
         if p.returncode or not OSDI.exists():
             raise RuntimeError(f"openvaf failed on {VA}:\n{p.stdout}\n{p.stderr}")
+        made_by.write_text(" ".join(cmd))
     return OSDI
 
 
