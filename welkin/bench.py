@@ -41,9 +41,8 @@ def render(name: str, corner: dict, params: dict | None = None, seed: int | None
 
 def run(name: str, corner: dict, tag: str | None = None, **kw) -> Run:
     """Run bench `name` at `corner` in build/bench/<name>/<tag or corner name>/."""
-    threads = kw.pop("threads", None)
     deck = render(name, corner, **kw)
-    return run_deck(deck, Path("bench") / name / (tag or corner["name"]), name=name, threads=threads)
+    return run_deck(deck, Path("bench") / name / (tag or corner["name"]), name=name)
 
 
 def main(argv=None) -> int:
@@ -58,7 +57,7 @@ def main(argv=None) -> int:
     from welkin.ngspice import BUILD, SPICEINIT
     folder = BUILD / "bench" / a.name / "standalone"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(threads=2))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{a.name}.spice").write_text(render(a.name, specmod.load().corner(a.corner)))
     print(f"cd {folder} && ngspice -b {a.name}.spice")
     return 0

@@ -135,11 +135,9 @@ def missing_results(deck: str, results: dict[str, float]) -> list[str]:
     return out + [n for n, v in results.items() if math.isnan(v) and n not in out]
 
 
-def run_deck(deck: str, folder: Path | str, name: str = "bench", threads=None) -> Run:
+def run_deck(deck: str, folder: Path | str, name: str = "bench") -> Run:
     """Write deck to folder/name.spice with a .spiceinit beside it, run ngspice -b there. No time
-    limit: ngspice bounds itself by count (iterations per point, the time-step floor) and stops.
-    threads is not read (one thread, SPICEINIT); welkin/bench.py and welkin/biquadsim/mim_mc.py
-    still pass it."""
+    limit: ngspice bounds itself by count (iterations per point, the time-step floor) and stops."""
     folder = Path(folder)
     if not folder.is_absolute():
         folder = BUILD / folder

@@ -98,5 +98,5 @@ def measure(corner: dict, seed: int, lib_suffix: str, cells: Path | None = None,
     from welkin.layout.lvs import flatten
     caps = caps if caps is not None else flatten("welkin_biquad", cells)["caps"]
     r = run_deck(deck(caps, corner, seed, lib_suffix), Path("bench") / "mim_mc" / (tag or corner["name"]),
-                 name="mim_mc", threads=1)
+                 name="mim_mc")
     return evaluate(caps, r.results)
