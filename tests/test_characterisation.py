@@ -12,10 +12,28 @@ from welkin import spec as specmod
 @pytest.fixture(scope="module")
 def short_run():
     spec, corners, mc = runner.characterise(short=True, quiet=False)
+    # the loops over the short corners below hold something only if there are some
+    assert "tt" in {c["name"] for c in spec.short_corners}, spec.short_corners
     tables, _ = runner.verdict(spec, corners, mc)
     for name, rows in tables.items():
         print(f"\n{speccheck.TABLES[name][0]}:\n{speccheck.table(rows)}")
     return spec, corners, mc, tables
+
+
+def planned(spec, measure: str) -> set[str]:
+    """The conditions the short plan runs a measurement at (its Monte Carlo samples aside): what a
+    test holding that measurement's figures must find, each of them."""
+    tags = {j[5] for j in runner.plan(spec, short=True, only=measure) if j[3] is None}
+    assert tags, f"the short plan runs no {measure}"
+    return tags
+
+
+def held_where_planned(spec, measure: str, measured: set[str]) -> list[str]:
+    """The conditions holding a measurement's figures, asserted to be those the plan runs it at."""
+    want = planned(spec, measure)
+    assert measured == want, (f"{measure}: no figures at {sorted(want - measured)}, "
+                              f"figures at unplanned {sorted(measured - want)}")
+    return sorted(measured)
 
 
 def test_short_run_covers_corners_and_mc(short_run):
@@ -55,16 +73,17 @@ def test_tuning_runs_at_the_ends_themselves(short_run):
     spec, corners, _, _ = short_run
     d = common.design()
     ratio = d["f0_hz"] / d["f_clk_hz"]
-    n = 0
-    for tag, r in corners.items():
-        for pre, row in (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max")):
-            if pre + row not in r:
-                continue
-            end = spec[row].typical
-            assert r[pre + "f_clk_hz"] == pytest.approx(end * 1e3 / ratio, rel=1e-12), (tag, r)
-            assert r[pre + "f0_error"] == pytest.approx(100 * abs(r[pre + row] / end - 1), rel=1e-9)
-            n += 1
-    assert n >= 2, "no tuning end measured"
+    ends = (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max"))
+    # both ends at every condition the plan runs the tuning at, and nowhere else
+    measured = {(tag, pre) for tag, r in corners.items() for pre, row in ends if pre + row in r}
+    want = {(tag, pre) for tag in planned(spec, "tuning") for pre, _ in ends}
+    assert measured == want, (f"tuning ends missing {sorted(want - measured)}, "
+                              f"unplanned {sorted(measured - want)}")
+    for tag, pre in sorted(measured):
+        r, row = corners[tag], dict(ends)[pre]
+        end = spec[row].typical
+        assert r[pre + "f_clk_hz"] == pytest.approx(end * 1e3 / ratio, rel=1e-12), (tag, r)
+        assert r[pre + "f0_error"] == pytest.approx(100 * abs(r[pre + row] / end - 1), rel=1e-9)
 
 
 def test_planted_spec_fault_is_caught(short_run):
@@ -97,11 +116,10 @@ def test_mc_spread_of_f0_against_hand_analysis(short_run):
 def test_noise_measurement_agrees_with_hand_analysis(short_run):
     """The trnoise-injected in-band noise (runner) against the hand analysis fed with the same OTA
     noise: a broken injection or a broken prediction shows here."""
-    import math
-    _, corners, _, _ = short_run
-    for name, r in corners.items():
-        if "noise_out" in r:
-            assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)
+    spec, corners, _, _ = short_run
+    for name in held_where_planned(spec, "noise", {n for n, r in corners.items() if "noise_out" in r}):
+        r = corners[name]
+        assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)
 
 
 def test_transistor_transfer_matches_h_z_point_by_point(short_run):
@@ -109,11 +127,11 @@ def test_transistor_transfer_matches_h_z_point_by_point(short_run):
     counts: within 0.3 dB (finite OTA gain and bandwidth, MiM edge capacitance, charge injection)."""
     import numpy as np
     from welkin.biquadsim import common
-    _, corners, _, _ = short_run
+    spec, corners, _, _ = short_run
     f_clk = common.design()["f_clk_hz"]
-    for name, r in corners.items():
-        if "biquad_transfer_f_hz" not in r:
-            continue
+    transfer = {n for n, r in corners.items() if "biquad_transfer_f_hz" in r}
+    for name in held_where_planned(spec, "biquad", transfer):
+        r = corners[name]
         f = np.array(r["biquad_transfer_f_hz"])
         err = np.array(r["biquad_transfer_db"]) - 20 * np.log10(np.abs(common.h_predicted(f, f_clk, common.units())))
         assert np.max(np.abs(err)) < 0.3, (name, list(zip(f, err)))
@@ -209,9 +227,7 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
 
     tol = (F0_TOL, Q_TOL, GAIN_TOL_DB)
     planted = lpex.plant_extra_unit(view, lpex.OUT_DIR / "welkin_biquad.fault_c21.cx.spice", role="c_21")
-    measured = [n for n, m in corners.items() if "pex_f0" in m]
-    assert "tt" in measured
-    for name in measured:
+    for name in held_where_planned(spec, "pex_biquad", {n for n, m in corners.items() if "pex_f0" in m}):
         m = corners[name]
         e = err(view, m)
         assert all(x < t for x, t in zip(e, tol)), (name, e, tol)
