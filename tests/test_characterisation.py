@@ -235,29 +235,54 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
 
 
 # ---- the short form against the long reference runs (tests/cases/block_reference.yaml) ----------
+# Each view's block measurement in the runner and the prefix of its figures.
+VIEW_RUNS = {"sch": ("biquad", "biquad_"), "cx": ("pex_biquad", "pex_biquad_"),
+             "rcx": ("rcx_biquad", "rcx_biquad_")}
+
+
 def _short_figures(corners: dict, view: str, name: str) -> dict:
-    pre = "biquad_" if view == "sch" else "pex_biquad_"
+    pre = VIEW_RUNS[view][1]
     r = corners.get(name, {})
     return {k: r[pre + k] for k in ("f0_khz", "q", "gain_db", "thd_db") if pre + k in r}
+
+
+def reference_rows_due(spec) -> tuple[set, set]:
+    """(view, condition) pairs the long reference must hold: each view at every condition the short
+    plan runs it at; and those waived while an open figure `<view>_reference` names the run as not
+    yet made (spec/open_figures.yaml, its conditions comma-separated)."""
+    from welkin import open_figures
+    rows = {r["id"]: r for r in open_figures.load()}
+    due, waived = set(), set()
+    for view, (measure, _) in VIEW_RUNS.items():
+        row = rows.get(f"{view}_reference")
+        named = {c.strip() for c in str(row["condition"]).split(",")} if row else set()
+        for name in planned(spec, measure):
+            (waived if name in named else due).add((view, name))
+    return due, waived
 
 
 def test_short_form_matches_long_reference(short_run):
     """f0, Q, gain and THD of the runner's short form (identified H(z), kicked THD tone) against
     the stored long reference runs (reltol 1e-4, 1 ns, window after 10 tau) of the same view and
-    corner, within welkin.biquadsim.block.ACCURACY; every stored schematic and C-only corner."""
+    corner, within welkin.biquadsim.block.ACCURACY. Every view at every condition the short run
+    measures it must be stored, the schematic and the C-only view at every short corner; a row is
+    missing only where an open figure says the reference run is not made yet (the R+C view at tt)."""
     from welkin.biquadsim import block, reference
-    _, corners, _, _ = short_run
+    spec, corners, _, _ = short_run
     ref = reference.load()["views"]
-    checked = []
-    for view in ("sch", "cx"):
-        for name, figs in ref.get(view, {}).items():
-            short = _short_figures(corners, view, name)
-            assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
-            assert not block.off_reference(short, figs), (view, name, block.off_reference(short, figs))
-            checked.append((view, name))
-    # every short corner of the schematic; the extracted views' rows where stored (their absence
-    # is an open figure, spec/open_figures.yaml)
-    assert {("sch", c["name"]) for c in short_run[0].short_corners} <= set(checked), checked
+    due, waived = reference_rows_due(spec)
+    assert {(v, c["name"]) for v in ("sch", "cx") for c in spec.short_corners} <= due, (due, waived)
+    stored = {(v, c) for v, cs in ref.items() for c in cs}
+    missing = sorted(due - stored)
+    assert not missing, ("no long reference row in tests/cases/block_reference.yaml for "
+                         + ", ".join(f"{v} at {c}" for v, c in missing) + ": make reference")
+    # a waived row once stored is held too
+    held = sorted(due | (waived & stored))
+    for view, name in held:
+        short = _short_figures(corners, view, name)
+        assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
+        off = block.off_reference(short, ref[view][name])
+        assert not off, (view, name, off)
 
 
 def test_planted_short_record_breaks_reference_agreement(short_run):
