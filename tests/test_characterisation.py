@@ -298,9 +298,12 @@ def test_planted_short_record_breaks_reference_agreement(short_run):
     t, vo, vi = read_wave(folder)
     y, x = sampled(t, vo, vi, f_clk, block.N_START, 40)
     freqs = tones_for(f_clk, block.N_TONE_WINDOW, block.F_TARGETS)
+    # The cut record is identified and fitted (f0 +0.5 %, Q 14, gain +4.9 dB on the stored run): the
+    # fault has to reach the comparison; a refusal would leave it unchecked, so it fails here.
     try:
         fit = fit_bandpass(freqs, ident.oe_fit(y, x).h(freqs, f_clk))
-        figs = {"f0_khz": fit.f0 / 1e3, "q": fit.q, "gain_db": fit.gain_db}
-    except (ident.IdentError, ValueError):
-        return  # refused outright: caught as well
-    assert block.off_reference(figs, reference.load()["views"]["sch"]["tt"])
+    except ValueError as e:      # ident.IdentError and welkin.post.fit.FitError
+        pytest.fail(f"the 40-period record was refused ({type(e).__name__}: {e}), so the reference "
+                    "comparison was not reached")
+    figs = {"f0_khz": fit.f0 / 1e3, "q": fit.q, "gain_db": fit.gain_db}
+    assert block.off_reference(figs, reference.load()["views"]["sch"]["tt"]), figs
