@@ -57,16 +57,25 @@ def test_ref_fault_extra_unit_in_c21_moves_f0():
     assert not spec_ok(tr.fit)["f0"]
 
 
+def pole_radius(swapped: bool) -> float:
+    """Pole radius of the loop from the design's counts at the OTA's minimum gain
+    (welkin.analysis.biquad.coeffs): denominator (z - p1 + gq)(z - p2) + g21 g12 z; with phi1<->phi2
+    on c_12 and integrator 2 both integrators delay, and the loop term loses its z."""
+    from welkin.analysis.biquad import coeffs
+    c = coeffs(common.units(), a0=10 ** (common.design()["ota"]["dc_gain_min_db"] / 20))
+    p1, k = c["p1"] - c["gq"], c["g21"] * c["g12"]
+    den = [1.0, -(p1 + c["p2"]), p1 * c["p2"] + k] if swapped else [1.0, -(p1 + c["p2"] - k), p1 * c["p2"]]
+    return float(max(abs(np.roots(den))))
+
+
 def test_ref_fault_swapped_int2_phases_fails_q():
-    """Planted: phi1<->phi2 on c_12 and integrator 2. The loop then has two delayed integrators:
-    Q must leave its limits (or the response is no longer a 2nd-order bandpass at all)."""
-    from welkin.post.fit import FitError
-    try:
-        tr = ref("fault_swap", params={"swap_int2": 1})
-        q_ok = SPEC["q"].check(tr.fit.q)
-    except (FitError, ValueError):
-        q_ok = False
-    assert not q_ok
+    """Planted: phi1<->phi2 on c_12 and integrator 2. The loop then has two delayed integrators,
+    poles just outside the unit circle (radius 1.002, 0.990 unswapped): the output grows, and the
+    bandpass fitted to the window reads a Q far above its window (42 on this bench). A fit that
+    fails fails the test: it would not show Q leaving its gate."""
+    assert pole_radius(swapped=False) < 1 < pole_radius(swapped=True)
+    tr = ref("fault_swap", params={"swap_int2": 1})
+    assert not SPEC["q"].check(tr.fit.q), tr.fit
 
 
 # --- the parasitic test -------------------------------------------------------------------------
@@ -125,9 +134,14 @@ def block_faults(cells):
 
 def test_block_fault_c21(block_faults):
     m = block_faults["c21"]
-    assert not SPEC["f0"].check(m["f0_khz"]), m
+    # a measured f0 outside its window, not a missing one (NaN fails every check too)
+    assert np.isfinite(m["f0_khz"]) and not SPEC["f0"].check(m["f0_khz"]), m
 
 
 def test_block_fault_swap_int2(block_faults):
+    """The swapped loop's poles lie outside the unit circle (pole_radius), so the block has no Q to
+    read: the fault is caught by the identification finding exactly that, an unstable model, and
+    not by any other refusal of the record (a NaN Q alone would fail every check)."""
+    assert pole_radius(swapped=False) < 1 < pole_radius(swapped=True)
     m = block_faults["swap"]
-    assert not SPEC["q"].check(m["q"]), m
+    assert m.get("fit_error") == "identified model is unstable", m
