@@ -8,6 +8,7 @@ from welkin.clk import run
 
 def test_ron_below_limit_at_short_corners():
     res = [run.run_ron(c) for c in run.corners(short=True)]
+    assert "tt" in {r["corner"]["name"] for r in res}, res
     bad = [(r["corner"]["name"], r["res"], r["fail"]) for r in res if r["fail"]]
     assert not bad, bad
 
@@ -21,10 +22,12 @@ def test_planted_fault_small_switch_fails_ron():
 
 def test_charge_injection_measured():
     tt = spec.load().corner("tt")
-    small, big = (run.run_injection(tt, k) for k in ("caps_c_in", "caps_c_a"))
-    for r in (small, big):
+    runs = [run.run_injection(tt, k) for k in ("caps_c_in", "caps_c_a")]
+    for r in runs:
         assert math.isfinite(r["inj_abs_max_mv"]) and r["track_err_mv"] < 1.0, r
-    # the same charge on a larger capacitor gives a proportionally smaller step
+    # the same charge on a larger capacitor gives a smaller step: the two capacitors ordered by the
+    # design's counts, which must differ for the comparison to hold anything
     d = netlist.design_params()
-    if d["caps_c_a"] > d["caps_c_in"]:
-        assert big["inj_abs_max_mv"] < small["inj_abs_max_mv"]
+    assert d["caps_c_a"] != d["caps_c_in"], (d["caps_c_a"], d["caps_c_in"])
+    small, big = sorted(runs, key=lambda r: r["c_f"])
+    assert big["inj_abs_max_mv"] < small["inj_abs_max_mv"], (small, big)
