@@ -40,10 +40,12 @@ def test_sizes_follow_design_file(built):
     # the layout's finger widths times counts give back the netlist's W x m (no retyped numbers)
     cell, _, _ = built
     devs = ol.devices(cell)
-    for name, dv in devs.items():
-        if dv["kind"] in "np":
-            n, w = ol.fingers(dv)
-            assert abs(n * ol.sn(w) - dv["w"] * dv["m"]) <= 0.005 * dv["w"] * dv["m"], name
+    mos = {name: dv for name, dv in devs.items() if dv["kind"] in ("n", "p")}
+    # both polarities are in each cell: a device list that lost its transistors would check nothing
+    assert {dv["kind"] for dv in mos.values()} == {"n", "p"}, devs
+    for name, dv in mos.items():
+        n, w = ol.fingers(dv)
+        assert abs(n * ol.sn(w) - dv["w"] * dv["m"]) <= 0.005 * dv["w"] * dv["m"], name
 
 
 def test_fault_ring_gap_caught():
