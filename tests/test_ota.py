@@ -26,7 +26,11 @@ def corner_results(request):
 
 
 def _failed(res, figure):
-    return [r for r in benches.check(res, SPEC) if r[0] == figure and not r[3]]
+    """The failing rows of a figure, which must have been measured: a NaN (a failed measurement)
+    fails every check and would count a planted fault as caught without its figure moving."""
+    rows = [r for r in benches.check(res, SPEC) if r[0] == figure]
+    assert rows and all(math.isfinite(r[1]) for r in rows), (figure, rows, res)
+    return [r for r in rows if not r[3]]
 
 
 def test_sizes_file_is_current():
