@@ -34,10 +34,13 @@ def test_static_fit_and_kt(statics):
 def test_static_injection_matches_noise(statics):
     tt = SPEC.corner("tt")
     chk = noise.static_check(tt, statics["tt"], tag="test")
-    assert chk["pass"], chk
-    # planted fault: the source 1.5x too big (+3.5 dB) must fail the same check (short record)
+    # every band measured: max_err_db is Python's max, which can pass over a NaN band
+    assert all(math.isfinite(b["err_db"]) for b in chk["bands"]) and chk["pass"], chk
+    # planted fault: the source 1.5x too big (+3.5 dB) must fail the same check (short record), by
+    # a measured error past the tolerance, not by a band that read NaN
     bad = noise.static_check(tt, statics["tt"], scale=1.5, tag="test_fault", tstop=100e-6)
-    assert not bad["pass"], bad
+    assert all(math.isfinite(b["err_db"]) for b in bad["bands"]), bad
+    assert bad["max_err_db"] > noise.TOL_DB and not bad["pass"], bad
 
 
 # The in-band noise at the short corners is measured by the runner (welkin.measures / noise row)
@@ -47,4 +50,5 @@ def test_static_injection_matches_noise(statics):
 def test_biquad_noise_fault_ota_4x(statics):
     tt = SPEC.corner("tt")
     r = noise.measure(tt, st=statics["tt"], tag="test_fault", ota_scale=4.0, n_runs=1, n_window=4000)
-    assert not r["noise_pass"], r
+    # a measured noise above the limit (a NaN noise_out fails noise_pass as well)
+    assert r["noise_out"] > r["noise_limit_uv"] and not r["noise_pass"], r
