@@ -51,4 +51,6 @@ def test_planted_fault_no_nonoverlap_delay_is_caught():
     tt = spec.load().corner("tt")
     r = run.run_clock(tt, run.f_clk_range()[1], tag="fault_nodelay_",
                       clkgen=run.clkgen_variant_nodelay())
+    # a measured gap below the minimum, not a missing edge (NaN fails the same check)
+    assert math.isfinite(r["fig"]["gap_min"]) and r["fig"]["gap_min"] < post.GAP_MIN_NS, r["fig"]
     assert any("non-overlap" in m for m in r["fail"]), r["fig"]
