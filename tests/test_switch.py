@@ -17,7 +17,9 @@ def test_planted_fault_small_switch_fails_ron():
     # minimum-width devices instead of the design's sizes (override, sources untouched)
     tt = spec.load().corner("tt")
     r = run.run_ron(tt, tag="fault_small_", params={"switch_nmos_w_um": 0.42, "switch_pmos_w_um": 0.84})
-    assert r["fail"], r["res"]
+    # a measured on-resistance over the limit, not a missing one (NaN fails the same check)
+    ron = r["res"]["ron_max_ohm"]
+    assert math.isfinite(ron) and ron > r["ron_max_ohm"] and r["fail"], r["res"]
 
 
 def test_charge_injection_measured():
