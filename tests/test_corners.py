@@ -60,4 +60,6 @@ def test_sim_model_lib_check_catches_a_wrong_section():
     deck = bench.render("model_lib_check", {"lib": "tt", "temperature": 27, "vdd": 1.8})
     got = run_deck(deck.replace(str(lib), str(bad)), "test/model_lib/fault").results
     ref = run_deck(deck.replace(str(lib), str(kit.model_lib())), "test/model_lib/fault_kit").results
+    # both currents measured (a failed run reads NaN, which differs from anything)
+    assert got["id_n"] > 0 and ref["id_n"] > 0, (got, ref)
     assert got["id_n"] != pytest.approx(ref["id_n"], rel=1e-9)
