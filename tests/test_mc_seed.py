@@ -1,4 +1,6 @@
 """Monte Carlo is repeatable: the same seed gives identical figures, another seed different ones."""
+import math
+
 from welkin import bench
 from welkin import spec as specmod
 
@@ -15,5 +17,7 @@ def test_same_seed_same_figures_other_seed_differs():
     a = _mc(seed, "mc_a")
     b = _mc(seed, "mc_b")
     c = _mc(seed + 1, "mc_c")
+    # every current measured: a failed run reads NaN, which differs from anything
+    assert all(math.isfinite(x) and x > 0 for x in a + b + c), (a, b, c)
     assert a == b
     assert a != c
