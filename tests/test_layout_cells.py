@@ -79,7 +79,8 @@ def test_fault_short_fails_lvs(built):
     x = max(a[0], b[0])  # both tracks run right of their labels
     _edit(d, "welkin_tgate", _paint("metal2", x, min(a[1], b[1]), x + 0.3, max(a[3], b[3])))
     r = v.lvs_cell("welkin_tgate", cwd=d, build=False)
-    assert not r["pass"], r
+    # failed as a short fails (netlists differ), not by netgen stopping short of a verdict
+    assert not r["pass"] and r["mismatch"], r
 
 
 def test_fault_opened_net_fails_lvs(built):

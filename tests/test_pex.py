@@ -32,7 +32,8 @@ def test_extracted_views_pass_lvs(views, view):
 
 def test_planted_extra_unit_fails_lvs(views, planted):
     r = lpex.lvs_views({"lvs": views["lvs"], "cx": planted})["cx"]
-    assert not r["pass"], r
+    # failed on the unit count (a property of the MiM instance), not by netgen stopping short
+    assert not r["pass"] and r["property_errors"], r
 
 
 def test_pins_and_subckt(views):

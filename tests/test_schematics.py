@@ -59,7 +59,8 @@ def test_planted_width_fails():
 def test_planted_mim_count_fails():
     r = _planted("welkin_biquad", r"MF=\{caps_c_a\}", r"MF=\{caps_c_a-1\}")
     assert r["xschem_rc"] == 0
-    assert not r["pass"], r["final"]
+    # failed on the count (a property error), not by netgen stopping short of a verdict
+    assert not r["pass"] and r["property_errors"], r["final"]
 
 
 def test_planted_wrong_net_fails():
@@ -67,4 +68,4 @@ def test_planted_wrong_net_fails():
     r = _planted("welkin_tgate", "{name=l12 sig_type=std_logic lab=ctl}",
                  "{name=l12 sig_type=std_logic lab=ctl_b}")
     assert r["xschem_rc"] == 0
-    assert not r["pass"], r["final"]
+    assert not r["pass"] and r["mismatch"], r["final"]
