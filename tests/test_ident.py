@@ -53,14 +53,15 @@ def test_noisy_record_within_tolerances():
 
 
 def test_planted_short_record_is_refused():
-    with pytest.raises(ident.IdentError):
+    # refused for its length, not for anything the short record happens to show
+    with pytest.raises(ident.IdentError, match="too few"):
         ident.oe_fit(*record(n=12))
 
 
 def test_planted_wrong_order_is_refused():
     """A second resonance (poles 0.85 at +-45 degrees) that a second-order model cannot describe."""
     y, x = record(a=np.convolve(A, [1, -1.2, 0.72]), b=0.5 * B, offset=0)
-    with pytest.raises(ident.IdentError):
+    with pytest.raises(ident.IdentError, match="does not describe the record"):
         ident.oe_fit(y, x)
 
 

@@ -112,9 +112,10 @@ def test_fit_shifted_f0_is_seen():
 
 def test_fit_refuses_non_bandpass_and_too_few_points():
     f = np.array([80, 90, 95, 100, 105, 110, 120]) * 1e3
-    with pytest.raises(FitError):
+    # each refused for what it plants: no bandpass peak among the tones, too few tones
+    with pytest.raises(FitError, match="not bracketed|does not fit"):
         fit_bandpass(f, 1 / (1 + 1j * f / 100e3) ** 4)   # 4th-order lowpass: no 2nd-order bandpass
-    with pytest.raises(FitError):
+    with pytest.raises(FitError, match="need at least 4"):
         fit_bandpass(f[:3], mag_s(f[:3], 100e3, 8, 1))
 
 
