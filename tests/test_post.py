@@ -33,7 +33,7 @@ def test_sample_hold_picks_hold_value():
     v = np.floor(t / tc + 0.5 - 1e-9)  # value changes at (k+0.5) T
     s = spectrum.sample_hold(t, v, tc, tc / 4, 10 * tc, 20)
     assert np.allclose(s, np.arange(10, 30))
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="outside the waveform"):
         spectrum.sample_hold(t, v, tc, tc / 4, 40 * tc, 20)  # window beyond the waveform
 
 
