@@ -12,10 +12,28 @@ from welkin import spec as specmod
 @pytest.fixture(scope="module")
 def short_run():
     spec, corners, mc = runner.characterise(short=True, quiet=False)
+    # the loops over the short corners below hold something only if there are some
+    assert "tt" in {c["name"] for c in spec.short_corners}, spec.short_corners
     tables, _ = runner.verdict(spec, corners, mc)
     for name, rows in tables.items():
         print(f"\n{speccheck.TABLES[name][0]}:\n{speccheck.table(rows)}")
     return spec, corners, mc, tables
+
+
+def planned(spec, measure: str) -> set[str]:
+    """The conditions the short plan runs a measurement at (its Monte Carlo samples aside): what a
+    test holding that measurement's figures must find, each of them."""
+    tags = {j[5] for j in runner.plan(spec, short=True, only=measure) if j[3] is None}
+    assert tags, f"the short plan runs no {measure}"
+    return tags
+
+
+def held_where_planned(spec, measure: str, measured: set[str]) -> list[str]:
+    """The conditions holding a measurement's figures, asserted to be those the plan runs it at."""
+    want = planned(spec, measure)
+    assert measured == want, (f"{measure}: no figures at {sorted(want - measured)}, "
+                              f"figures at unplanned {sorted(measured - want)}")
+    return sorted(measured)
 
 
 def test_short_run_covers_corners_and_mc(short_run):
@@ -55,16 +73,17 @@ def test_tuning_runs_at_the_ends_themselves(short_run):
     spec, corners, _, _ = short_run
     d = common.design()
     ratio = d["f0_hz"] / d["f_clk_hz"]
-    n = 0
-    for tag, r in corners.items():
-        for pre, row in (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max")):
-            if pre + row not in r:
-                continue
-            end = spec[row].typical
-            assert r[pre + "f_clk_hz"] == pytest.approx(end * 1e3 / ratio, rel=1e-12), (tag, r)
-            assert r[pre + "f0_error"] == pytest.approx(100 * abs(r[pre + row] / end - 1), rel=1e-9)
-            n += 1
-    assert n >= 2, "no tuning end measured"
+    ends = (("tune_lo_", "f0_tuning_min"), ("tune_hi_", "f0_tuning_max"))
+    # both ends at every condition the plan runs the tuning at, and nowhere else
+    measured = {(tag, pre) for tag, r in corners.items() for pre, row in ends if pre + row in r}
+    want = {(tag, pre) for tag in planned(spec, "tuning") for pre, _ in ends}
+    assert measured == want, (f"tuning ends missing {sorted(want - measured)}, "
+                              f"unplanned {sorted(measured - want)}")
+    for tag, pre in sorted(measured):
+        r, row = corners[tag], dict(ends)[pre]
+        end = spec[row].typical
+        assert r[pre + "f_clk_hz"] == pytest.approx(end * 1e3 / ratio, rel=1e-12), (tag, r)
+        assert r[pre + "f0_error"] == pytest.approx(100 * abs(r[pre + row] / end - 1), rel=1e-9)
 
 
 def test_planted_spec_fault_is_caught(short_run):
@@ -97,11 +116,10 @@ def test_mc_spread_of_f0_against_hand_analysis(short_run):
 def test_noise_measurement_agrees_with_hand_analysis(short_run):
     """The trnoise-injected in-band noise (runner) against the hand analysis fed with the same OTA
     noise: a broken injection or a broken prediction shows here."""
-    import math
-    _, corners, _, _ = short_run
-    for name, r in corners.items():
-        if "noise_out" in r:
-            assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)
+    spec, corners, _, _ = short_run
+    for name in held_where_planned(spec, "noise", {n for n, r in corners.items() if "noise_out" in r}):
+        r = corners[name]
+        assert abs(20 * math.log10(r["noise_out"] / r["noise_pred_uv"])) < 2.0, (name, r)
 
 
 def test_transistor_transfer_matches_h_z_point_by_point(short_run):
@@ -109,11 +127,11 @@ def test_transistor_transfer_matches_h_z_point_by_point(short_run):
     counts: within 0.3 dB (finite OTA gain and bandwidth, MiM edge capacitance, charge injection)."""
     import numpy as np
     from welkin.biquadsim import common
-    _, corners, _, _ = short_run
+    spec, corners, _, _ = short_run
     f_clk = common.design()["f_clk_hz"]
-    for name, r in corners.items():
-        if "biquad_transfer_f_hz" not in r:
-            continue
+    transfer = {n for n, r in corners.items() if "biquad_transfer_f_hz" in r}
+    for name in held_where_planned(spec, "biquad", transfer):
+        r = corners[name]
         f = np.array(r["biquad_transfer_f_hz"])
         err = np.array(r["biquad_transfer_db"]) - 20 * np.log10(np.abs(common.h_predicted(f, f_clk, common.units())))
         assert np.max(np.abs(err)) < 0.3, (name, list(zip(f, err)))
@@ -209,9 +227,7 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
 
     tol = (F0_TOL, Q_TOL, GAIN_TOL_DB)
     planted = lpex.plant_extra_unit(view, lpex.OUT_DIR / "welkin_biquad.fault_c21.cx.spice", role="c_21")
-    measured = [n for n, m in corners.items() if "pex_f0" in m]
-    assert "tt" in measured
-    for name in measured:
+    for name in held_where_planned(spec, "pex_biquad", {n for n, m in corners.items() if "pex_f0" in m}):
         m = corners[name]
         e = err(view, m)
         assert all(x < t for x, t in zip(e, tol)), (name, e, tol)
@@ -219,29 +235,54 @@ def test_extracted_view_matches_h_z_of_layout_ratios(short_run):
 
 
 # ---- the short form against the long reference runs (tests/cases/block_reference.yaml) ----------
+# Each view's block measurement in the runner and the prefix of its figures.
+VIEW_RUNS = {"sch": ("biquad", "biquad_"), "cx": ("pex_biquad", "pex_biquad_"),
+             "rcx": ("rcx_biquad", "rcx_biquad_")}
+
+
 def _short_figures(corners: dict, view: str, name: str) -> dict:
-    pre = "biquad_" if view == "sch" else "pex_biquad_"
+    pre = VIEW_RUNS[view][1]
     r = corners.get(name, {})
     return {k: r[pre + k] for k in ("f0_khz", "q", "gain_db", "thd_db") if pre + k in r}
+
+
+def reference_rows_due(spec) -> tuple[set, set]:
+    """(view, condition) pairs the long reference must hold: each view at every condition the short
+    plan runs it at; and those waived while an open figure `<view>_reference` names the run as not
+    yet made (spec/open_figures.yaml, its conditions comma-separated)."""
+    from welkin import open_figures
+    rows = {r["id"]: r for r in open_figures.load()}
+    due, waived = set(), set()
+    for view, (measure, _) in VIEW_RUNS.items():
+        row = rows.get(f"{view}_reference")
+        named = {c.strip() for c in str(row["condition"]).split(",")} if row else set()
+        for name in planned(spec, measure):
+            (waived if name in named else due).add((view, name))
+    return due, waived
 
 
 def test_short_form_matches_long_reference(short_run):
     """f0, Q, gain and THD of the runner's short form (identified H(z), kicked THD tone) against
     the stored long reference runs (reltol 1e-4, 1 ns, window after 10 tau) of the same view and
-    corner, within welkin.biquadsim.block.ACCURACY; every stored schematic and C-only corner."""
+    corner, within welkin.biquadsim.block.ACCURACY. Every view at every condition the short run
+    measures it must be stored, the schematic and the C-only view at every short corner; a row is
+    missing only where an open figure says the reference run is not made yet (the R+C view at tt)."""
     from welkin.biquadsim import block, reference
-    _, corners, _, _ = short_run
+    spec, corners, _, _ = short_run
     ref = reference.load()["views"]
-    checked = []
-    for view in ("sch", "cx"):
-        for name, figs in ref.get(view, {}).items():
-            short = _short_figures(corners, view, name)
-            assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
-            assert not block.off_reference(short, figs), (view, name, block.off_reference(short, figs))
-            checked.append((view, name))
-    # every short corner of the schematic; the extracted views' rows where stored (their absence
-    # is an open figure, spec/open_figures.yaml)
-    assert {("sch", c["name"]) for c in short_run[0].short_corners} <= set(checked), checked
+    due, waived = reference_rows_due(spec)
+    assert {(v, c["name"]) for v in ("sch", "cx") for c in spec.short_corners} <= due, (due, waived)
+    stored = {(v, c) for v, cs in ref.items() for c in cs}
+    missing = sorted(due - stored)
+    assert not missing, ("no long reference row in tests/cases/block_reference.yaml for "
+                         + ", ".join(f"{v} at {c}" for v, c in missing) + ": make reference")
+    # a waived row once stored is held too
+    held = sorted(due | (waived & stored))
+    for view, name in held:
+        short = _short_figures(corners, view, name)
+        assert set(short) >= {"f0_khz", "q", "gain_db", "thd_db"}, (view, name, short)
+        off = block.off_reference(short, ref[view][name])
+        assert not off, (view, name, off)
 
 
 def test_planted_short_record_breaks_reference_agreement(short_run):
@@ -257,9 +298,12 @@ def test_planted_short_record_breaks_reference_agreement(short_run):
     t, vo, vi = read_wave(folder)
     y, x = sampled(t, vo, vi, f_clk, block.N_START, 40)
     freqs = tones_for(f_clk, block.N_TONE_WINDOW, block.F_TARGETS)
+    # The cut record is identified and fitted (f0 +0.5 %, Q 14, gain +4.9 dB on the stored run): the
+    # fault has to reach the comparison; a refusal would leave it unchecked, so it fails here.
     try:
         fit = fit_bandpass(freqs, ident.oe_fit(y, x).h(freqs, f_clk))
-        figs = {"f0_khz": fit.f0 / 1e3, "q": fit.q, "gain_db": fit.gain_db}
-    except (ident.IdentError, ValueError):
-        return  # refused outright: caught as well
-    assert block.off_reference(figs, reference.load()["views"]["sch"]["tt"])
+    except ValueError as e:      # ident.IdentError and welkin.post.fit.FitError
+        pytest.fail(f"the 40-period record was refused ({type(e).__name__}: {e}), so the reference "
+                    "comparison was not reached")
+    figs = {"f0_khz": fit.f0 / 1e3, "q": fit.q, "gain_db": fit.gain_db}
+    assert block.off_reference(figs, reference.load()["views"]["sch"]["tt"]), figs
