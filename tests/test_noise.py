@@ -34,7 +34,7 @@ def test_static_fit_and_kt(statics):
 def test_static_injection_matches_noise(statics):
     tt = SPEC.corner("tt")
     chk = noise.static_check(tt, statics["tt"], tag="test")
-    # every band measured: max_err_db is Python's max, which can pass over a NaN band
+    # every band measured (an unmeasured one makes max_err_db NaN, welkin/biquadsim/noise.py)
     assert all(math.isfinite(b["err_db"]) for b in chk["bands"]) and chk["pass"], chk
     # planted fault: the source 1.5x too big (+3.5 dB) must fail the same check (short record), by
     # a measured error past the tolerance, not by a band that read NaN

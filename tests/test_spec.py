@@ -149,3 +149,7 @@ def test_within_needs_a_typical_alone_and_a_percent_row():
 def test_extraction_settings_required():
     _fails(TEXT.replace("    extresist_tolerance: 10\n", ""), "extraction.rcx", "'extresist_tolerance'")
     _fails(TEXT.replace("      r_short_ohm: 10.0\n", ""), "extraction.rcx.reduce", "'r_short_ohm'")
+
+
+def test_empty_short_corners_refused():
+    _fails(mutate("short_corners: [tt, ss_hot_low, ff_cold_high]", "short_corners: []"), "short_corners", "empty")

@@ -237,6 +237,8 @@ def parse(text: str) -> Spec:
         for k in ("name", "lib", "vdd", "temperature"):
             if k not in c:
                 raise SpecError(f"conditions.corners '{c.get('name', '?')}', field '{k}': missing")
+    if not cond["short_corners"]:
+        raise SpecError("conditions.short_corners: empty (the CI plan would run no corner)")
     for n in cond["short_corners"]:
         spec.corner(n)
     for k in ("seed", "samples_full", "samples_short", "samples_full_extracted", "samples_short_extracted"):

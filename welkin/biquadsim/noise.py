@@ -124,7 +124,8 @@ def static_check(corner: dict, st: dict | None = None, seed: int = 1, scale: flo
         p_tr = np.sum(s[m]) * (f[1] - f[0])
         out["bands"].append({"lo_hz": lo, "hi_hz": hi, "noise_uv": math.sqrt(p_ac) * 1e6,
                              "tran_uv": math.sqrt(p_tr) * 1e6, "err_db": 10 * math.log10(p_tr / p_ac)})
-    out["max_err_db"] = max(abs(b["err_db"]) for b in out["bands"])
+    # np.max, not max(): an unmeasured (NaN) band makes the worst error NaN, and NaN fails
+    out["max_err_db"] = float(np.max([abs(b["err_db"]) for b in out["bands"]]))
     out["pass"] = out["max_err_db"] <= TOL_DB
     return out
 
