@@ -58,7 +58,7 @@ rows:
     what: make test on a fresh clone pinned to 2 cores within 30 minutes, extracted block at tt and both extremes
     view: all
     condition: CI form
-    why: measured 50 min 58 s on 2 cores (265 passed, 5720 s of CPU) - the characterisation 1789 s of it, and 925 s lost to the planted block faults running side by side at two ngspice threads each; the tests now run one thread per ngspice (tests/conftest.py), about 37 min expected, not measured; on 6 cores 17 min 42 s
+    why: measured 70 min 1 s on 2 cores of a 2.0 GHz Xeon (commit 3f6e49e, 476 passed, 7521 s of user CPU, the characterisation 3333 s of it); one schematic block transient alone takes 119 s there against 70 s on the machine the runner's cost table was measured on, and the CI plan is about 8000 s of CPU there; one ngspice thread everywhere (welkin/ngspice.py)
     closes: a cheaper characterisation (about 3500 s of CPU) or the serial tests beside it, and a measured 2-core time in the README
     attempts:
       - date: 2026-12-16
@@ -77,6 +77,10 @@ rows:
         commit: '167a34e'
         tried: "make test on a fresh clone pinned to 2 cores; then the tests set to one ngspice thread (tests/conftest.py)"
         reached: "50 min 58 s wall, 265 passed, 5720 s of CPU, 925 s of it the planted block faults at two threads side by side; one thread about 37 min expected, not measured"
+      - date: 2026-12-17
+        commit: '3f6e49e'
+        tried: "taskset -c 0,1 bash .ci/run on a fresh clone with an empty HOME, one ngspice thread everywhere, beside a 6-core CI run"
+        reached: "70 min 1 s wall, 476 passed, 7521 s of user CPU, the characterisation 3333 s (2.0 GHz Xeon; 6 cores: 52 min 54 s, shared for 35 min with a stray run)"
   - id: full_run_time
     block: welkin_biquad
     item: welkin_biquad

@@ -205,9 +205,13 @@ THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/s
   CPU; the short characterisation (37 jobs: block at the three short corners, C-only block at the
   same three, R+C block at tt, 8 + 4 MC samples, tuning ends, alias, dynamic range, OTA and
   extracted OTA, noise, clock, MiM arrays, area) took 653 s of it, the serial tests about 6 min
-  (the 25 longest are printed at the end). On 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of the same commit, beside the 6-core run): 50 min 58 s, 265 passed, 5720 s of CPU; the characterisation 1789 s of it, and 925 s went to the two planted block faults running side by side at two ngspice threads each (48 s on 6 cores). The tests now run ngspice at one thread (`tests/conftest.py`), which should bring the 2-core time to about 37 min (not measured). Time scales as (CPU of the
-  jobs, about 3500 s) / cores plus the serial tests (~7 min); the 30 minutes asked on 2 cores are
-  not reached (open figure).
+  (the 25 longest are printed at the end). Those figures were measured on a faster machine. On a
+  2.0 GHz Xeon (one schematic block transient alone 119 s against 70 s), commit 3f6e49e, fresh
+  clones, empty HOME, one ngspice thread everywhere (`welkin/ngspice.py`): 2 cores (`taskset -c 0,1
+  bash .ci/run`) 70 min 1 s, 476 passed, 7521 s of user CPU, the characterisation 3333 s of it;
+  6 cores (`taskset -c 2-7`, beside it) 52 min 54 s, slowed by a stray run sharing its cores for
+  35 min. Time scales as (CPU of the jobs, about 8000 s there) / cores plus the serial tests
+  (~14 min); the 30 minutes asked on 2 cores are not reached (open figure).
 - `make` (full): 220 jobs (45 conditions, 20 MC samples on the schematic and on the C-only view,
   the C-only view at the five named corners, R+C at the short corners, dynamic range at the named
   corners). This session's run went in parts while the layout changed under it: its last part, 200
