@@ -87,7 +87,7 @@ rows:
     what: make (full) on 8 cores within 60 minutes with the extracted view at the five corners, measured and stated for 8 and 2 cores
     view: all
     condition: full
-    why: the full run of this session ran in parts (the layout changed under it); its last part took 37 min 42 s wall on 8 cores with a long reference run beside it (15,640 s of CPU, 200 of its 220 jobs); the whole plan is about 22,700 s of CPU by the runner's cost table, so about 47 min on 8 idle cores and about 3 h on 2, not measured in one piece
+    why: one uninterrupted make on 8 idle cores of a 2.0 GHz Xeon (commit 60ccd1d) took 90 min 30 s wall, 41,600 s of user CPU for the 220 jobs (one schematic block transient alone 119 s there against 70 s in the runner's cost table); about 5.8 h on 2 cores by the same CPU, not measured
     closes: one uninterrupted make on 8 cores and one on 2 cores, times in the README
     attempts:
       - date: 2026-12-16
@@ -98,6 +98,10 @@ rows:
         commit: '4db24fd'
         tried: "make (full) run in parts while the layout changed under it"
         reached: "its last part, 200 of 220 jobs, 37 min 42 s wall on 8 cores beside a long reference run (15,640 s of CPU); not timed in one piece"
+      - date: 2026-12-17
+        commit: '60ccd1d'
+        tried: "make (full) in one piece on a fresh clone, 8 idle cores, empty HOME, one ngspice thread per run"
+        reached: "90 min 30 s wall, 693 min of user CPU, 220 jobs, every spec row passing (2.0 GHz Xeon)"
   - id: short_thd_resolution
     block: welkin_biquad
     item: welkin_biquad
@@ -162,7 +166,7 @@ rows:
     what: datasheet from a full run of the released commit (all 45 conditions, 20 MC samples, full-form noise, extracted view at the five corners)
     view: sch, cx
     condition: full
-    why: the committed datasheet is summarised from a partial run, made before the spec check held each view in its own table and before the tuning rows were measured at f_CLK = 1 and 6 MHz themselves (its tuning rows are the old 1 % beyond-the-end form)
+    why: the committed datasheet is from one complete full run (commit 60ccd1d, every job at that commit, clean tree), but no release commit exists yet; make release checks the run is of the commit it releases
     closes: make on the release commit
     attempts:
       - date: 2026-12-16
@@ -177,6 +181,10 @@ rows:
         commit: 'fb5eee5'
         tried: "datasheet re-summarised from the same full run"
         reached: "the jobs' commits unrecorded (they ran before jobs recorded them), so make release refuses the run"
+      - date: 2026-12-17
+        commit: '60ccd1d'
+        tried: "make (full) in one piece on a fresh clone of the commit"
+        reached: "complete: 45 conditions, 20 MC samples on the schematic and the C-only view, extracted view at the five corners, R+C at the short corners, tuning at f_CLK = 1 and 6 MHz; every spec row passes (schematic THD worst -57.1 dB at fs -40 C 1.71 V, the short form's bound)"
   - id: cace_flow
     block: welkin_biquad
     item: welkin_biquad

@@ -214,10 +214,11 @@ THD in one run (`welkin/biquadsim/block.py`, reasons and measurements in `docs/s
   (~14 min); the 30 minutes asked on 2 cores are not reached (open figure).
 - `make` (full): 220 jobs (45 conditions, 20 MC samples on the schematic and on the C-only view,
   the C-only view at the five named corners, R+C at the short corners, dynamic range at the named
-  corners). This session's run went in parts while the layout changed under it: its last part, 200
-  jobs, took 37 min 42 s wall on 8 cores beside a long reference run (15,640 s of CPU); the whole
-  plan is about 22,700 s of CPU by the runner's cost table, about 47 min on 8 idle cores and 3 h on 2 (not measured in one
-  piece: open figure). The noise jobs dominate the full form (8 runs of 8000 periods, ~630 s each).
+  corners). In one piece on a fresh clone of commit 60ccd1d, 8 idle cores of a 2.0 GHz Xeon: 90 min
+  30 s wall, 41,600 s of user CPU, every spec row passing (`docs/datasheet.md` is that run); about
+  5.8 h on 2 cores by the same CPU (not measured). The 60 minutes asked on 8 cores are not reached
+  on that machine (open figure). The noise jobs dominate the full form (8 runs of 8000 periods,
+  900-1100 s each there).
 - One ngspice thread per run and one run per core: a second thread gained ~10 % on the block, a
   second parallel run ~100 %. KLU took ~7× more Newton iterations per time step than the sparse
   solver on this block; the kit's `libs.tech/ngspice` library cannot run it (no model bin for the
