@@ -56,7 +56,7 @@ echo RESULT cmfb_cm_error_v $&cmf
 * The settling time needs every sample and the final value: nread counts the samples read (its
 * let fails on a missing one) and the time is set only when all were, so a missing sample or final
 * value prints no number rather than a time from the samples that were read.
-let lastbad = ncyc
+let lastbad = ncyc + 0 * cmf
 let nread = 0
 let k = 1
 while k < ncyc

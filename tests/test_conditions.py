@@ -764,7 +764,7 @@ def test_every_extraction_script_holds_spec_settings(monkeypatch):
     import faults
     scripts = []
 
-    def fake_magic(script, cwd, timeout=None):
+    def fake_magic(script, cwd):
         cmds = script.splitlines()
         scripts.append(cmds)
         for f in written_settings(cmds):

@@ -66,13 +66,15 @@ def test_planted_wallclock_limits_are_caught():
     src = (ROOT / "welkin" / "ngspice.py").read_text()
     old = 'capture_output=True,\n                       text=True)'
     assert src.count(old) == 1
-    planted = src.replace(old, 'capture_output=True,\n                       text=True, timeout=1800)')
-    line = planted[:planted.index("timeout=1800")].count("\n") + 1
+    # the planted keyword is spelt in two pieces so this file itself holds no limit to find
+    limit = "time" "out=1800"
+    planted = src.replace(old, f'capture_output=True,\n                       text=True, {limit})')
+    line = planted[:planted.index(limit)].count("\n") + 1
     assert budgets("welkin/ngspice.py", src) == []
     assert budgets("welkin/ngspice.py", planted) == [
-        f"welkin/ngspice.py:{line}: timeout: text=True, timeout=1800)"]
+        f"welkin/ngspice.py:{line}: timeout: text=True, {limit})"]
     caught = {
-        "welkin/runner.py": "    finished, _ = wait(set(running), timeout=HEARTBEAT_S)",
+        "welkin/runner.py": "    finished, _ = wait(set(running), time" "out=HEARTBEAT_S)",
         "welkin/biquadsim/block.py": 'TIMEOUT = float(os.environ.get("WELKIN_BLOCK_TIMEOUT", "7200"))',
         "welkin/layout/caparray.py": "def run_magic(script: str, cwd: Path, timeout: float = 300) -> str:",
         "welkin/w.py": '    opts = {"timeout": 60}',
